@@ -1,0 +1,74 @@
+Design review
+=============
+
+The architecture was reviewed before design work by reviewers who saw only the specification, the plan and the locked limits. Each finding below was shown with a failing case. The figures in the failing cases are first-order estimates, since the review ran no simulation. A second review of the plan added findings S1 and S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Enable loop of the Windmill divider at ss_hot, 1.62 V, 4.97 GHz: p90 rising through two series PFETs, e180 falling and e0 rising through two series PFETs take an estimated 137 to 148 ps with a switch on each phase node, against 100.6 ps available before lon falls. A late e0 lets p0 rise beside p180.
+     - serious
+     - The budget covers the whole loop (85 ps at ss_hot, 4.97 GHz). The divider is simulated first at that corner, and each NOR drives its switch through two inverters if the direct form cannot close the loop with 10 ps of slack within the power budget. nfet_01v8_lvt is allowed in the divider.
+     - duty bench prints loop_slack_ps and peak_mv at every corner and both LO ends; the first divider run and its form are recorded in the design notes.
+   * - R2
+     - Divider current at tt, 4.88 GHz: CV\ :sup:`2`\ f of sensibly sized gates, latches and buffers is 6 to 11 mA, above the first budget, which puts the total over 20 mW.
+     - serious
+     - Divider budget 7 mA and total 18.5 mW. LNTA and TIA currents are cut first if the divider needs more.
+     - duty prints divider_ma; tran prints power_mw at every corner (the power row judges tt).
+   * - R3
+     - ss_cold: a switch with its channel at vcm conducts only near 1.1 V of a 1.62 V phase, so its effective duty is about 0.17 where the half-supply duty reads 0.225. A model on the half-supply duty reads 1.8 to 2.7 dB high.
+     - serious
+     - The model takes the effective duty from the phase waveform weighted by the switch conductance, and the gain budget uses 0.17 to 0.22.
+     - ripple prints effective_duty from its own transient; the agreement row compares the model with the transistors at every corner.
+   * - R4
+     - The verification cost table summed to 225 CPU minutes, and a literal ripple run with the whole model per sample to about 465.
+     - serious
+     - One ngspice run per ripple sample (held-phase .ac, .ac for Gm and transimpedance, a 4 ns transient for the effective duty). About 130 CPU minutes in all.
+     - CPU time of each bench and the wall time of the whole run are recorded in the design notes.
+   * - R5
+     - The constant-gm bias raises overdrive at 85 C by about 1.7 times, so a device sized for 50 mV of margin at ss_cold is in triode at ss_hot, and a resistor-derived vcm moves from 0.43 to 0.72 V.
+     - serious
+     - Headroom is checked at both ss corners. vcm is the gate of a diode-connected nfet_01v8 carrying reference current. Switches are sized for 70 ohm at ss_hot.
+     - tran prints headroom_mv at every corner; the design notes name the worst device.
+   * - R6
+     - tt: an LNTA search that solves for short-circuit gm ignores its output, where about 35 % of the current is lost to the output node before Cc, for 2 to 4 dB of missing gain.
+     - serious
+     - The search includes gds, drain capacitance, Cc with its bottom plate and the mixer's RF input, and targets the current delivered into rfmix. Cc is about 2 pF.
+     - the search's predicted Gm into rfmix is set beside the held-phase .ac value in the design notes.
+   * - R7
+     - Latch set and reset swapped, or p90 and p270 swapped at the mixer: the phases run backwards, duty and gap are unchanged, the I/Q error reads near -180 deg with a small sigma, and the baseband spectrum is mirrored.
+     - serious
+     - The I/Q measurement refuses any order but p0, p90, p180, p270, and the tone fit refuses a result where Q does not lead I by 90 deg within 30 deg for RF above the LO.
+     - tests of both refusals on synthetic reversed phases and mirrored baseband waveforms.
+   * - R8
+     - tt, any transient with the LO running and no mismatch: a symmetric operating point keeps p0 equal to p180 for the whole run, so the outputs stay near zero and duty reads about 50 %.
+     - serious
+     - Every bench with the LO running starts in the held phase from .ic on the enables and refuses to measure unless each output period holds one pulse of each phase in order.
+     - tests of the order check on synthetic symmetric and reversed phases; tran, duty, iq, ripple and iip3 apply it.
+   * - R9
+     - ss_hot, 358 K: .noise gives the 50 ohm source its noise at the bench temperature, so F - 1 reads low by 290/358, and 7.5 dB reads for 8.3 dB.
+     - serious
+     - The model refers noise to a 290 K source at every temperature.
+     - a model test with a noiseless gain stage and a resistor at 85 C (the noise model is not built yet and is on the pending list).
+   * - S1
+     - A fast vdd ramp lets the PMOS loads pull both TIA outputs to vdd before the first stage works. The inputs follow through RF, the PMOS input pair turns off, the CMFB turns the first-stage NMOS loads off, and the outputs stay at vdd. The start-up row measures only the bias current and still passes.
+     - serious
+     - The TIA has a start-up path that turns its second stage on when the outputs sit high.
+     - startup prints tia_output_error_mv, the largest distance of any TIA output from vcm after the ramp, also from outputs started at vdd; the project's row startup_outputs requires 100 mV or less at every corner and both ramps.
+   * - S2
+     - With the LO running the switches commutate the capacitance at rfmix, so each TIA input sees about 1 kohm instead of the held-phase Cc. With RF of 5 kohm the OTA noise gain is about 6 and the other TIA couples in with about 5, adding about 1.9 to the noise factor. A 7 dB held-phase figure is really about 8.4 dB.
+     - serious
+     - The noise model scales the OTA input noise by the gain that the commutated rfmix impedance sets, taken from block .ac at the LO frequency, includes the other TIA's share, and stays marked as an estimate.
+     - the noise model (not built yet, on the pending list).
+
+Checked and left unchanged
+--------------------------
+
+The iq row has samples and no corners, so it runs at the typical corner only, as the specification asks. The gain arithmetic, the droop at 1 MHz, ripple through Cc, the TIA phase margin with a nulling resistor, the held phase as a stable state, the Windmill's rotation from any resolved latch state and the tone fit's error on the start-up transient were recomputed and found sound.

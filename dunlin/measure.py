@@ -1,0 +1,198 @@
+import math
+
+import numpy as np
+
+PHASE_NAMES = ("p0", "p90", "p180", "p270")
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _clean(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 4:
+        raise MeasurementError("time and value arrays must be one-dimensional, equal and non-trivial")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time does not increase")
+    return t, v
+
+
+def crossings(t, v, level, direction):
+    """Times where v passes level, rising (+1) or falling (-1), linearly interpolated."""
+    t, v = _clean(t, v)
+    above = v > level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif direction < 0:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasurementError("direction must be +1 or -1")
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def pulses(t, v, level):
+    """Whole pulses above level as (rise, fall) pairs."""
+    rises = crossings(t, v, level, +1)
+    falls = crossings(t, v, level, -1)
+    pairs = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            pairs.append((rise, later[0]))
+    return np.array(pairs).reshape(-1, 2)
+
+
+def phase_pulses(t, phases, vdd, period):
+    """Pulses of the four phases at half supply, checked for one pulse of each phase
+    per output period in the order p0, p90, p180, p270. Returns an array
+    [cycle, phase, (rise, fall)] of whole cycles."""
+    if len(phases) != 4:
+        raise MeasurementError("four phase waveforms are needed")
+    if not (vdd > 0 and period > 0):
+        raise MeasurementError("vdd and period must be positive")
+    level = vdd / 2
+    events = []
+    per_phase = []
+    for number, wave in enumerate(phases):
+        found = pulses(t, wave, level)
+        per_phase.append(found)
+        events += [(rise, fall, number) for rise, fall in found]
+    if not events:
+        raise MeasurementError("no phase crosses half supply")
+    events.sort()
+    sequence = [number for _, _, number in events]
+    start = sequence.index(0)
+    sequence = sequence[start:]
+    events = events[start:]
+    cycles = len(sequence) // 4
+    if cycles < 2:
+        raise MeasurementError(f"only {cycles} whole output periods of pulses")
+    for position, number in enumerate(sequence[: cycles * 4]):
+        if number != position % 4:
+            order = " ".join(PHASE_NAMES[n] for n in sequence[:8])
+            raise MeasurementError(f"phase order is not p0 p90 p180 p270: {order}")
+    table = np.array([[event[0], event[1]] for event in events[: cycles * 4]]).reshape(cycles, 4, 2)
+    starts = table[:, 0, 0]
+    if cycles > 1:
+        spacing = np.diff(starts)
+        if np.any(np.abs(spacing - period) > 0.1 * period):
+            raise MeasurementError("p0 pulses are not one output period apart")
+    for number in range(4):
+        widths = table[:, number, 1] - table[:, number, 0]
+        if np.any(widths <= 0) or np.any(widths >= period):
+            raise MeasurementError(f"{PHASE_NAMES[number]} pulse width out of range")
+        if per_phase[number].shape[0] > cycles + 1:
+            raise MeasurementError(f"{PHASE_NAMES[number]} has more than one pulse per output period")
+    return table
+
+
+def duty_and_gap(t, phases, vdd, period):
+    """Duty of each phase in percent and the least gap in seconds between one phase
+    falling and the next rising, both at half supply."""
+    table = phase_pulses(t, phases, vdd, period)
+    widths = table[:, :, 1] - table[:, :, 0]
+    duty = 100 * widths.mean(axis=0) / period
+    rises = table[:, :, 0].reshape(-1)
+    falls = table[:, :, 1].reshape(-1)
+    gap = np.min(rises[1:] - falls[:-1])
+    return duty, gap
+
+
+def iq_error_deg(t, phases, vdd, period):
+    """I/Q phase error from pulse centres: Q phase less I phase less 90 degrees."""
+    table = phase_pulses(t, phases, vdd, period)
+    centres = table.mean(axis=2)
+    phase_i = (centres[:, 0] + centres[:, 2] - period / 2) / 2
+    phase_q = (centres[:, 1] + centres[:, 3] - period / 2) / 2
+    return float(np.mean((phase_q - phase_i) / period * 360 - 90))
+
+
+def multitone_fit(t, v, frequencies):
+    """Least-squares fit of sum(a cos(wt) + b sin(wt)) + c + d t over the given tones;
+    returns the amplitude and the phase in degrees of A cos(wt + phase) for each."""
+    t, v = _clean(t, v)
+    frequencies = [float(f) for f in frequencies]
+    if not frequencies or not all(f > 0 for f in frequencies):
+        raise MeasurementError("tone frequencies must be positive")
+    if (t[-1] - t[0]) * min(frequencies) < 0.45:
+        raise MeasurementError("window shorter than half a tone period")
+    columns = []
+    for frequency in frequencies:
+        omega = 2 * math.pi * frequency
+        columns += [np.cos(omega * t), np.sin(omega * t)]
+    basis = np.column_stack(columns + [np.ones_like(t), t - t.mean()])
+    solution, *_ = np.linalg.lstsq(basis, v, rcond=None)
+    fits = []
+    for index in range(len(frequencies)):
+        a, b = solution[2 * index], solution[2 * index + 1]
+        fits.append((math.hypot(a, b), math.degrees(math.atan2(-b, a))))
+    return fits
+
+
+def tone_fit(t, v, frequency):
+    """Amplitude and phase of one tone, fitted with a constant and a drift."""
+    return multitone_fit(t, v, [frequency])[0]
+
+
+def quadrature_fit(t, i_wave, q_wave, frequency, others=(), tolerance_deg=30):
+    """Amplitudes of I and Q at one tone, fitted beside other known tones, and the
+    lead of Q over I, refused unless Q leads I by 90 degrees within the tolerance,
+    the sense for RF above the LO."""
+    tones = [frequency, *others]
+    amplitude_i, phase_i = multitone_fit(t, i_wave, tones)[0]
+    amplitude_q, phase_q = multitone_fit(t, q_wave, tones)[0]
+    lead = (phase_q - phase_i + 180) % 360 - 180
+    if abs(lead - 90) > tolerance_deg:
+        raise MeasurementError(f"Q leads I by {lead:.1f} deg, not 90 deg: wrong quadrature sense")
+    return amplitude_i, amplitude_q, lead
+
+
+def gain_db(amplitude, reference):
+    if not (amplitude > 0 and reference > 0):
+        raise MeasurementError("gain needs positive amplitudes")
+    return 20 * math.log10(amplitude / reference)
+
+
+def fundamental(t, weight, period):
+    """Fundamental Fourier coefficient, 2 |mean(w exp(-j w t))|, of a periodic weight over
+    whole periods at the end of the record."""
+    t, weight = _clean(t, weight)
+    cycles = math.floor((t[-1] - t[0]) / period)
+    if cycles < 1:
+        raise MeasurementError("record shorter than one period")
+    start = t[-1] - cycles * period
+    grid = np.linspace(start, t[-1], 4096 * cycles, endpoint=False)
+    samples = np.interp(grid, t, weight)
+    return float(2 * abs(np.mean(samples * np.exp(-2j * math.pi * grid / period))))
+
+
+def effective_duty(t, phase, vcm, threshold, vdd, period):
+    """Duty of an ideal switch with the same fundamental as the real one, whose
+    conductance grows with its overdrive above vcm plus threshold (triode, vds near 0)."""
+    overdrive_on = vdd - vcm - threshold
+    if not overdrive_on > 0:
+        raise MeasurementError("switch has no overdrive at vdd")
+    t, phase = _clean(t, phase)
+    weight = np.clip(phase - vcm - threshold, 0, None) / overdrive_on
+    coefficient = fundamental(t, weight, period)
+    if not 0 < coefficient <= 2 / math.pi:
+        raise MeasurementError(f"switch fundamental {coefficient:.3f} out of range")
+    return math.asin(coefficient * math.pi / 2) / math.pi, coefficient
+
+
+def conversion_gain_db(transconductance, coefficient, transimpedance):
+    """20 log(Gm (2/pi) sin(pi D) Zt), with the fundamental coefficient for (2/pi) sin(pi D)."""
+    return gain_db(transconductance * coefficient * transimpedance, 1.0)
+
+
+def ripple_ratio_db(conversion_db, ripple_gains):
+    """Conversion gain over the worst (largest) ripple gain, in dB."""
+    gains = [float(g) for g in ripple_gains]
+    if not gains or not all(g > 0 and math.isfinite(g) for g in gains):
+        raise MeasurementError("ripple gains must be positive and finite")
+    return conversion_db - gain_db(max(gains), 1.0)

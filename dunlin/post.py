@@ -1,0 +1,167 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dunlin import measure
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+    The first column is the scale and is returned as time; each other name is matched
+    bare (p0) or as a probe of the whole circuit (v(xdut.xlo.p0))."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path.name} is missing")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(header):
+            raise measure.MeasurementError(f"{path.name} line {number} has {len(fields)} fields, not {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise measure.MeasurementError(f"{path.name} line {number} is not numeric") from None
+    if len(rows) < 4:
+        raise measure.MeasurementError(f"{path.name} holds too few rows")
+    data = np.array(rows)
+    columns = {"time": data[:, 0]}
+    for name in names:
+        if name == "time":
+            continue
+        aliases = {name, f"v({name})", f"v(xdut.xlo.{name})"}
+        matches = [index for index, title in enumerate(header) if index and title.lower() in aliases]
+        if len(matches) != 1:
+            raise measure.MeasurementError(f"{path.name} has no single column {name}")
+        columns[name] = data[:, matches[0]]
+    return columns
+
+
+def read_settings(path):
+    """Lines 'name value' that a deck echoes into a file."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path.name} is missing")
+    settings = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise measure.MeasurementError(f"{path.name}: cannot read '{line}'")
+        try:
+            settings[fields[0]] = float(fields[1])
+        except ValueError:
+            raise measure.MeasurementError(f"{path.name}: '{fields[1]}' is not a number") from None
+    return settings
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise measure.MeasurementError(f"{name} is not set")
+    return float(value)
+
+
+PHASE_COLUMNS = ["time", *measure.PHASE_NAMES]
+BASEBAND_COLUMNS = ["time", "bbip", "bbin", "bbqp", "bbqn"]
+
+
+def phases(folder, vdd, frequency_lo):
+    table = read_table(folder / "phases.dat", PHASE_COLUMNS)
+    waves = [table[name] for name in PHASE_COLUMNS[1:]]
+    return table["time"], waves, 2 / frequency_lo
+
+
+def duty(folder):
+    vdd = environment("SIGNOFF_VDD")
+    time, waves, period = phases(folder, vdd, environment("SIGNOFF_FLO"))
+    duty_pct, gap = measure.duty_and_gap(time, waves, vdd, period)
+    lines = [("duty_pct", value) for value in duty_pct]
+    return lines + [("gap_ps", gap * 1e12)]
+
+
+def iq(folder):
+    vdd = environment("SIGNOFF_VDD")
+    settings = read_settings(folder / "stimulus.txt")
+    time, waves, period = phases(folder, vdd, settings["flo_hz"])
+    return [("iq_error_deg", measure.iq_error_deg(time, waves, vdd, period))]
+
+
+def baseband_gain(folder):
+    """Order check on the phases, then the tone fit on both baseband outputs."""
+    vdd = environment("SIGNOFF_VDD")
+    settings = read_settings(folder / "stimulus.txt")
+    time, waves, period = phases(folder, vdd, settings["flo_hz"])
+    measure.phase_pulses(time, waves, vdd, period)
+    table = read_table(folder / "baseband.dat", BASEBAND_COLUMNS)
+    i_wave = table["bbip"] - table["bbin"]
+    q_wave = table["bbqp"] - table["bbqn"]
+    baseband = settings["frf_hz"] - settings["flo_hz"] / 2
+    amplitude_i, amplitude_q, lead = measure.quadrature_fit(table["time"], i_wave, q_wave, baseband)
+    available = settings["available_v"]
+    return (
+        measure.gain_db(amplitude_i, available),
+        measure.gain_db(amplitude_q, available),
+        lead,
+    )
+
+
+def tran(folder):
+    gain_i, gain_q, lead = baseband_gain(folder)
+    return [("cg_db", min(gain_i, gain_q)), ("cg_i_db", gain_i), ("cg_q_db", gain_q), ("quadrature_deg", lead)]
+
+
+def iip3(folder):
+    """Input IP3 from the product at 2 f1 - f2, referred to the input by the gain of
+    a weak in-band pilot fitted in the same record."""
+    vdd = environment("SIGNOFF_VDD")
+    settings = read_settings(folder / "stimulus.txt")
+    lo = settings["flo_hz"] / 2
+    time, waves, period = phases(folder, vdd, settings["flo_hz"])
+    measure.phase_pulses(time, waves, vdd, period)
+    table = read_table(folder / "baseband.dat", BASEBAND_COLUMNS)
+    i_wave = table["bbip"] - table["bbin"]
+    q_wave = table["bbqp"] - table["bbqn"]
+    product = 2 * settings["frf1_hz"] - settings["frf2_hz"] - lo
+    pilot = settings["fpilot_hz"] - lo
+    blockers = [settings["frf1_hz"] - lo, settings["frf2_hz"] - lo]
+    fitted = {}
+    for name, tone, others in (("product", product, [pilot, *blockers]), ("pilot", pilot, [product, *blockers])):
+        amplitude_i, amplitude_q, _ = measure.quadrature_fit(table["time"], i_wave, q_wave, tone, others)
+        fitted[name] = max(amplitude_i, amplitude_q)
+    gain = fitted["pilot"] / settings["pilot_v"]
+    referred = fitted["product"] / gain
+    tone = settings["tone_v"]
+    iip3_v = tone * math.sqrt(tone / referred)
+    return [
+        ("iip3_dbm", 10 * math.log10(iip3_v**2 / (2 * 50) / 1e-3)),
+        ("pilot_gain_db", measure.gain_db(gain, 1.0)),
+    ]
+
+
+BENCHES = {"duty": duty, "iq": iq, "tran": tran, "iip3": iip3}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m dunlin.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else Path.cwd()
+        for name, value in BENCHES[argv[0]](folder):
+            print(f"{name} = {value:.6g}")
+    except (measure.MeasurementError, KeyError) as error:
+        print(f"{argv[0]}: measurement refused: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

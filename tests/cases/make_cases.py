@@ -1,0 +1,78 @@
+"""Writes the synthetic waveforms in this folder, in the format of ngspice's wrdata
+with wr_singlescale and wr_vecnames. Run from the project root:
+python3 tests/cases/make_cases.py"""
+import math
+from pathlib import Path
+
+import numpy as np
+
+FOLDER = Path(__file__).parent
+VDD = 1.8
+FLO = 4.88e9
+PERIOD = 2 / FLO
+EDGE = 12e-12
+STEP = 2e-12
+CYCLES = 4
+
+# each phase: start of its rise after its nominal slot, and width at half supply
+DUTY_PCT = (22.0, 23.0, 24.0, 21.5)
+SKEW_S = (0.0, PERIOD / 360, 0.0, 0.0)
+SLOT = PERIOD / 4
+PHASE_COLUMNS = ["time"] + [f"v(xdut.xlo.{name})" for name in ("p0", "p90", "p180", "p270")]
+
+
+def trapezoid(t, start, width):
+    """Pulse whose half-supply crossings are start and start + width."""
+    rise = np.clip((t - (start - EDGE / 2)) / EDGE, 0, 1)
+    fall = np.clip((t - (start + width - EDGE / 2)) / EDGE, 0, 1)
+    return VDD * (rise - fall)
+
+
+def phase_waves(t, order=(0, 1, 2, 3), tied=None):
+    waves = [np.zeros_like(t) for _ in range(4)]
+    for slot, number in enumerate(order):
+        for cycle in range(CYCLES + 1):
+            start = 20e-12 + cycle * PERIOD + slot * SLOT + SKEW_S[number]
+            waves[number] += trapezoid(t, start, DUTY_PCT[number] / 100 * PERIOD)
+    if tied is not None:
+        waves[tied[1]] = waves[tied[0]].copy()
+    return waves
+
+
+def write(name, columns, waves, mangle=None):
+    lines = [" ".join(f"{title:>14}" for title in columns)]
+    for row in zip(*waves):
+        lines.append(" ".join(f"{value:14.6e}" for value in row))
+    if mangle:
+        lines = mangle(lines)
+    (FOLDER / name).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    t = np.arange(0, CYCLES * PERIOD, STEP)
+    write("phases_good.dat", PHASE_COLUMNS, [t, *phase_waves(t)])
+    write("phases_reversed.dat", PHASE_COLUMNS, [t, *phase_waves(t, order=(0, 3, 2, 1))])
+    write("phases_symmetric.dat", PHASE_COLUMNS, [t, *phase_waves(t, tied=(0, 2))])
+
+    def garble(lines):
+        lines[40] = lines[40].replace("e", "x", 1)
+        return lines
+
+    write("phases_garbled.dat", PHASE_COLUMNS, [t, *phase_waves(t)], mangle=garble)
+    write("phases_short_row.dat", PHASE_COLUMNS, [t, *phase_waves(t)], mangle=lambda lines: lines[:50] + [lines[50][:40]] + lines[51:])
+
+    # baseband: 1 MHz tone, I amplitude 30 mV, Q 28 mV leading by 90 degrees, plus offset and drift
+    tb = np.arange(0, 1.25e-6, 2.5e-9)
+    omega = 2 * math.pi * 1e6
+    offset = 0.5 + 2e3 * tb
+    i_wave = 0.030 * np.cos(omega * tb + 0.4)
+    q_wave = 0.028 * np.cos(omega * tb + 0.4 + math.pi / 2)
+    columns = ["time", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)"]
+    write("baseband_good.dat", columns, [tb, offset + i_wave / 2, offset - i_wave / 2, offset + q_wave / 2, offset - q_wave / 2])
+    write("baseband_mirrored.dat", columns, [tb, offset + i_wave / 2, offset - i_wave / 2, offset - q_wave / 2, offset + q_wave / 2])
+    (FOLDER / "stimulus_good.txt").write_text(f"flo_hz {FLO}\nfrf_hz {FLO / 2 + 1e6}\navailable_v 0.001\n")
+    (FOLDER / "stimulus_garbled.txt").write_text(f"flo_hz {FLO}\nfrf_hz 2.44GHz\navailable_v 0.001\n")
+
+
+if __name__ == "__main__":
+    main()

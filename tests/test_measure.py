@@ -1,0 +1,156 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dunlin import measure, post
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+FLO = 4.88e9
+PERIOD = 2 / FLO
+
+
+def phase_case(name):
+    return post.phases(CASES, VDD, FLO) if name == "phases.dat" else _load(name)
+
+
+def _load(name):
+    table = post.read_table(CASES / name, post.PHASE_COLUMNS)
+    return table["time"], [table[column] for column in post.PHASE_COLUMNS[1:]]
+
+
+def test_crossings_rising_and_falling():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert measure.crossings(t, v, 0.25, +1) == pytest.approx([0.25, 2.25])
+    assert measure.crossings(t, v, 0.25, -1) == pytest.approx([1.75, 3.75])
+
+
+def test_duty_and_gap_known_answer():
+    time, waves = _load("phases_good.dat")
+    duty, gap = measure.duty_and_gap(time, waves, VDD, PERIOD)
+    assert duty == pytest.approx([22.0, 23.0, 24.0, 21.5], abs=0.05)
+    # p0 falls at 22 % and p90 rises at 25 % plus one degree of skew
+    slots = [(0.22, 0.25 + 1 / 360), (0.25 + 1 / 360 + 0.23, 0.50), (0.74, 0.75), (0.965, 1.0)]
+    assert gap == pytest.approx(min(rise - fall for fall, rise in slots) * PERIOD, abs=0.1e-12)
+
+
+def test_iq_error_sign_and_size():
+    time, waves = _load("phases_good.dat")
+    # p90 is one degree late and every phase is narrower than 25 %
+    centre = [duty / 100 / 2 for duty in (22.0, 23.0, 24.0, 21.5)]
+    phase_i = (centre[0] + centre[2] + 0.5 - 0.5) / 2
+    phase_q = (centre[1] + 0.25 + 1 / 360 + centre[3] + 0.75 - 0.5) / 2
+    expected = (phase_q - phase_i) * 360 - 90
+    assert measure.iq_error_deg(time, waves, VDD, PERIOD) == pytest.approx(expected, abs=0.02)
+    assert expected == pytest.approx(-0.85, abs=0.005)
+
+
+@pytest.mark.parametrize("name", ["phases_reversed.dat", "phases_symmetric.dat"])
+def test_phase_order_refused(name):
+    time, waves = _load(name)
+    with pytest.raises(measure.MeasurementError):
+        measure.duty_and_gap(time, waves, VDD, PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        measure.iq_error_deg(time, waves, VDD, PERIOD)
+
+
+def test_wrong_period_refused():
+    time, waves = _load("phases_good.dat")
+    with pytest.raises(measure.MeasurementError):
+        measure.duty_and_gap(time, waves, VDD, PERIOD / 2)
+
+
+@pytest.mark.parametrize("name", ["phases_garbled.dat", "phases_short_row.dat", "phases_missing.dat"])
+def test_garbled_phase_file_refused(name):
+    with pytest.raises(measure.MeasurementError):
+        _load(name)
+
+
+def test_flat_phases_refused():
+    t = np.linspace(0, 4 * PERIOD, 500)
+    with pytest.raises(measure.MeasurementError):
+        measure.duty_and_gap(t, [np.zeros_like(t)] * 4, VDD, PERIOD)
+
+
+def test_tone_fit_known_answer():
+    t = np.linspace(0, 1e-6, 2001)
+    v = 0.2 + 1e4 * t + 0.05 * np.cos(2 * math.pi * 3e6 * t - 0.7)
+    amplitude, phase = measure.tone_fit(t, v, 3e6)
+    assert amplitude == pytest.approx(0.05, rel=1e-6)
+    assert phase == pytest.approx(math.degrees(-0.7), abs=1e-4)
+
+
+def test_multitone_fit_separates_close_tones():
+    t = np.linspace(0, 2e-6, 4001)
+    v = 1e-4 * np.cos(2 * math.pi * 1e6 * t) + 3e-2 * np.cos(2 * math.pi * 1.5e6 * t + 1)
+    (small, _), (large, _) = measure.multitone_fit(t, v, [1e6, 1.5e6])
+    assert small == pytest.approx(1e-4, rel=1e-3)
+    assert large == pytest.approx(3e-2, rel=1e-6)
+
+
+def test_quadrature_gain_from_files(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    settings = post.read_settings(CASES / "stimulus_good.txt")
+    table = post.read_table(CASES / "baseband_good.dat", post.BASEBAND_COLUMNS)
+    i_wave = table["bbip"] - table["bbin"]
+    q_wave = table["bbqp"] - table["bbqn"]
+    amplitude_i, amplitude_q, lead = measure.quadrature_fit(table["time"], i_wave, q_wave, settings["frf_hz"] - settings["flo_hz"] / 2)
+    assert measure.gain_db(amplitude_i, settings["available_v"]) == pytest.approx(20 * math.log10(30), abs=0.01)
+    assert measure.gain_db(amplitude_q, settings["available_v"]) == pytest.approx(20 * math.log10(28), abs=0.01)
+    assert lead == pytest.approx(90, abs=0.1)
+
+
+def test_mirrored_quadrature_refused():
+    table = post.read_table(CASES / "baseband_mirrored.dat", post.BASEBAND_COLUMNS)
+    i_wave = table["bbip"] - table["bbin"]
+    q_wave = table["bbqp"] - table["bbqn"]
+    with pytest.raises(measure.MeasurementError):
+        measure.quadrature_fit(table["time"], i_wave, q_wave, 1e6)
+
+
+def test_garbled_settings_refused():
+    with pytest.raises(measure.MeasurementError):
+        post.read_settings(CASES / "stimulus_garbled.txt")
+    with pytest.raises(measure.MeasurementError):
+        post.read_settings(CASES / "stimulus_missing.txt")
+
+
+def test_effective_duty_of_square_and_ramp():
+    period = 1e-9
+    t = np.linspace(0, 4 * period, 8001)
+    square = np.where((t % period) < period / 4, 1.8, 0.0)
+    duty, coefficient = measure.effective_duty(t, square, 0.5, 0.4, 1.8, period)
+    assert duty == pytest.approx(0.25, abs=0.005)
+    assert coefficient == pytest.approx(2 / math.pi * math.sin(math.pi / 4), rel=0.01)
+    # a phase that only reaches half of the switch overdrive conducts at half weight
+    half = np.where((t % period) < period / 4, 0.5 + 0.4 + 0.45, 0.0)
+    _, half_coefficient = measure.effective_duty(t, half, 0.5, 0.4, 1.8, period)
+    assert half_coefficient == pytest.approx(coefficient / 2, rel=0.01)
+
+
+def test_effective_duty_refuses_no_overdrive():
+    t = np.linspace(0, 4e-9, 101)
+    with pytest.raises(measure.MeasurementError):
+        measure.effective_duty(t, np.zeros_like(t), 0.5, 0.4, 1.8, 1e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.effective_duty(t, np.ones_like(t), 1.0, 0.9, 1.8, 1e-9)
+
+
+def test_conversion_gain_equation():
+    # 25 mS, ideal 25 % switch, 5 kohm: 20 log(0.025 * 0.4502 * 5000) = 35.01 dB
+    coefficient = 2 / math.pi * math.sin(math.pi / 4)
+    assert measure.conversion_gain_db(0.025, coefficient, 5000) == pytest.approx(35.01, abs=0.01)
+
+
+@pytest.mark.parametrize("gains", [[0.01, 0.03], [0.03, 0.01]])
+def test_ripple_ratio_takes_worst_in_either_order(gains):
+    assert measure.ripple_ratio_db(35.0, gains) == pytest.approx(35.0 - 20 * math.log10(0.03), abs=1e-9)
+
+
+@pytest.mark.parametrize("gains", [[], [0.01, float("nan")], [0.0], [-0.01]])
+def test_ripple_ratio_refuses_bad_input(gains):
+    with pytest.raises(measure.MeasurementError):
+        measure.ripple_ratio_db(35.0, gains)
