@@ -42,7 +42,7 @@ cload_qn bbqn 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p {stop} 0 4p
+tran 2p $&stop 0 4p
 echo "flo_hz $&flo" > stimulus.txt
 echo "frf1_hz $&frf1" >> stimulus.txt
 echo "frf2_hz $&frf2" >> stimulus.txt

@@ -26,6 +26,8 @@ cload_in bbin 0 1p
 cload_qp bbqp 0 1p
 cload_qn bbqn 0 1p
 
+.include $ROOT/benches/held_phase.spice
+
 * start in the held phase so the divider cannot stay symmetric
 .ic v(xdut.xlo.xdivider.e0)=0 v(xdut.xlo.xdivider.e90)=0
 .ic v(xdut.xlo.xdivider.e180)={vdd} v(xdut.xlo.xdivider.e270)={vdd}
@@ -37,7 +39,28 @@ cload_qn bbqn 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p {stop} 0 4p
+
+* headroom at the held operating point: least vds - vdsat in the signal path,
+* and the on switch's overdrive above vcm
+op
+let least = 10
+foreach device m.xdut.xlnta.xmnmos.msky130_fd_pr__nfet_01v8 m.xdut.xlnta.xmpmos.msky130_fd_pr__pfet_01v8 m.xdut.xtia_i.xm1.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_i.xm2.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_i.xm3.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_i.xm4.msky130_fd_pr__nfet_01v8 m.xdut.xtia_i.xm5.msky130_fd_pr__nfet_01v8 m.xdut.xtia_i.xm6.msky130_fd_pr__nfet_01v8 m.xdut.xtia_i.xm7.msky130_fd_pr__nfet_01v8 m.xdut.xtia_i.xm8.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_i.xm9.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_q.xm1.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_q.xm2.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_q.xm3.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_q.xm4.msky130_fd_pr__nfet_01v8 m.xdut.xtia_q.xm5.msky130_fd_pr__nfet_01v8 m.xdut.xtia_q.xm6.msky130_fd_pr__nfet_01v8 m.xdut.xtia_q.xm7.msky130_fd_pr__nfet_01v8 m.xdut.xtia_q.xm8.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_q.xm9.msky130_fd_pr__pfet_01v8_lvt
+  let margin = abs(@{$device}[vds]) - abs(@{$device}[vdsat])
+  if margin lt least
+    let least = margin
+    set worst = $device
+  end
+end
+let switch_overdrive = @m.xdut.xlo.xmixer.xm0.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xlo.xmixer.xm0.msky130_fd_pr__nfet_01v8_lvt[vth]
+if switch_overdrive lt least
+  let least = switch_overdrive
+  set worst = m.xdut.xlo.xmixer.xm0
+end
+let headroom_mv = least * 1e3
+echo "headroom_mv = $&headroom_mv"
+echo "headroom device: $worst"
+
+tran 2p $&stop 0 4p
 if length(time) < 10
   echo "tran failed"
   quit 1

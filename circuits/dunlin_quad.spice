@@ -4,7 +4,7 @@
 
 * external network, lumped, q = 10 at 2.44 GHz
 * values from make search; rs = 2 pi 2.44G l / 10
-.param lg = 6n lsn = 1n lsp = 1n
+.param lg = 9.25n lsn = 1.5n lsp = 2.5n
 cpad rfin vss 100f
 cesdn rfin vss 75f
 cesdp rfin vdd 75f

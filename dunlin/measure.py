@@ -66,6 +66,8 @@ def phase_pulses(t, phases, vdd, period):
         raise MeasurementError("no phase crosses half supply")
     events.sort()
     sequence = [number for _, _, number in events]
+    if 0 not in sequence:
+        raise MeasurementError("p0 has no pulse")
     start = sequence.index(0)
     sequence = sequence[start:]
     events = events[start:]

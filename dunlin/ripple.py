@@ -43,8 +43,7 @@ cload_qn bbqn 0 1p
 iinject_i xdut.bin xdut.bip dc 0 ac 0
 iinject_q xdut.bqn xdut.bqp dc 0 ac 0
 
-.nodeset v(xdut.xlo.xdivider.e0)=0 v(xdut.xlo.xdivider.e90)=0
-.nodeset v(xdut.xlo.xdivider.e180)={{vdd}} v(xdut.xlo.xdivider.e270)={{vdd}}
+.include {root}/benches/held_phase.spice
 .ic v(xdut.xlo.xdivider.e0)=0 v(xdut.xlo.xdivider.e90)=0
 .ic v(xdut.xlo.xdivider.e180)={{vdd}} v(xdut.xlo.xdivider.e270)={{vdd}}
 
@@ -82,7 +81,7 @@ echo "transimpedance_q $&transimpedance_q" >> ac.txt
 
 alter iinject_i acmag=0
 alter iinject_q acmag=0
-tran 2p 4n 0 5p
+tran 2p 4.5n 0 5p
 wrdata phases.dat v(xdut.xlo.p0) v(xdut.xlo.p90) v(xdut.xlo.p180) v(xdut.xlo.p270)
 .endc
 .end
@@ -121,7 +120,7 @@ def figures(folder, vdd):
     table = post.read_table(folder / "phases.dat", post.PHASE_COLUMNS)
     period = 2 / FREQUENCY_LO
     time = table["time"]
-    window = time >= time[-1] - 3 * period
+    window = time >= time[-1] - 5 * period
     waves = [table[name][window] for name in post.PHASE_COLUMNS[1:]]
     measure.phase_pulses(time[window], waves, vdd, period)
     duty, coefficient = measure.effective_duty(time[window], waves[0], vcm, threshold, vdd, period)

@@ -154,3 +154,10 @@ def test_ripple_ratio_takes_worst_in_either_order(gains):
 def test_ripple_ratio_refuses_bad_input(gains):
     with pytest.raises(measure.MeasurementError):
         measure.ripple_ratio_db(35.0, gains)
+
+
+def test_missing_p0_refused():
+    time, waves = _load("phases_good.dat")
+    waves[0] = np.zeros_like(waves[0])
+    with pytest.raises(measure.MeasurementError):
+        measure.duty_and_gap(time, waves, VDD, PERIOD)
