@@ -173,23 +173,34 @@ def fundamental(t, weight, period):
     return float(2 * abs(np.mean(samples * np.exp(-2j * math.pi * grid / period))))
 
 
-def effective_duty(t, phase, vcm, threshold, vdd, period):
-    """Duty of an ideal switch with the same fundamental as the real one, whose
-    conductance grows with its overdrive above vcm plus threshold (triode, vds near 0)."""
+def switch_weights(phases, vcm, threshold, vdd):
+    """Share of the RF current that each switch carries: its conductance, which grows
+    with its overdrive above vcm plus threshold (triode, vds near 0), over the sum of
+    all four. No switch conducts in a gap, where the share is zero."""
     overdrive_on = vdd - vcm - threshold
     if not overdrive_on > 0:
         raise MeasurementError("switch has no overdrive at vdd")
-    t, phase = _clean(t, phase)
-    weight = np.clip(phase - vcm - threshold, 0, None) / overdrive_on
-    coefficient = fundamental(t, weight, period)
+    ratios = [np.clip((np.asarray(phase, dtype=float) - vcm - threshold) / overdrive_on, 0, None) for phase in phases]
+    total = sum(ratios)
+    safe = np.where(total > 0, total, 1.0)
+    return [np.where(total > 0, ratio / safe, 0.0) for ratio in ratios]
+
+
+def mixer_coefficient(t, positive, negative, period):
+    """Fundamental coefficient of the differential weight (positive - negative) / 2,
+    which is (2/pi) sin(pi D) for ideal switches of duty D, and the duty D of an
+    ideal switch with that coefficient."""
+    coefficient = fundamental(t, (positive - negative) / 2, period)
     if not 0 < coefficient <= 2 / math.pi:
-        raise MeasurementError(f"switch fundamental {coefficient:.3f} out of range")
-    return math.asin(coefficient * math.pi / 2) / math.pi, coefficient
+        raise MeasurementError(f"mixer coefficient {coefficient:.3f} out of range")
+    return coefficient, math.asin(coefficient * math.pi / 2) / math.pi
 
 
 def conversion_gain_db(transconductance, coefficient, transimpedance):
-    """20 log(Gm (2/pi) sin(pi D) Zt), with the fundamental coefficient for (2/pi) sin(pi D)."""
-    return gain_db(transconductance * coefficient * transimpedance, 1.0)
+    """20 log(Gm c Zt / 2): Gm is the RF current into rfmix per available volt, c the
+    mixer coefficient, (2/pi) sin(pi D) for ideal switches, and Zt the differential
+    output over a current driven into one input and out of the other (twice RF)."""
+    return gain_db(transconductance * coefficient * transimpedance / 2, 1.0)
 
 
 def ripple_ratio_db(conversion_db, ripple_gains):

@@ -55,7 +55,6 @@ op
 echo "phases $&v(xdut.xlo.p0) $&v(xdut.xlo.p90) $&v(xdut.xlo.p180) $&v(xdut.xlo.p270)" > operating.txt
 echo "vcm $&v(xdut.vcm)" >> operating.txt
 echo "threshold $&@{switch}[vth]" >> operating.txt
-echo "conductance $&@{switch}[gds]" >> operating.txt
 
 alter vsupply acmag=1
 ac lin 1 {baseband} {baseband}
@@ -67,8 +66,10 @@ echo "ripple_q $&ripple_q" >> ac.txt
 alter vsupply acmag=0
 alter vrf acmag=1
 ac lin 1 {rf} {rf}
-let switch_volts = mag(v(xdut.rfmix) - v(xdut.bip))
-echo "switch_volts $&switch_volts" >> ac.txt
+* rf current into rfmix through cc, per volt of emf
+let coupling = @c.xdut.xlnta.xcoutput.c1[capacitance]
+let rf_current = mag(2 * pi * frequency * coupling * (v(xdut.xlnta.drain) - v(xdut.rfmix)))
+echo "rf_current $&rf_current" >> ac.txt
 
 alter vrf acmag=0
 alter iinject_i acmag=1
@@ -116,19 +117,20 @@ def figures(folder, vdd):
     vcm = operating["vcm"][0]
     threshold = operating["threshold"][0]
     # 1 V of ac emf gives 0.5 V available from the 50 ohm source
-    transconductance = operating["conductance"][0] * values["switch_volts"] / 0.5
+    transconductance = values["rf_current"] / 0.5
     table = post.read_table(folder / "phases.dat", post.PHASE_COLUMNS)
     period = 2 / FREQUENCY_LO
     time = table["time"]
     window = time >= time[-1] - 5 * period
     waves = [table[name][window] for name in post.PHASE_COLUMNS[1:]]
     measure.phase_pulses(time[window], waves, vdd, period)
-    duty, coefficient = measure.effective_duty(time[window], waves[0], vcm, threshold, vdd, period)
-    gains = [
-        measure.conversion_gain_db(transconductance, coefficient, values[f"transimpedance_{side}"])
-        for side in ("i", "q")
-    ]
-    conversion = min(gains)
+    weights = measure.switch_weights(waves, vcm, threshold, vdd)
+    sides = {}
+    for side, (positive, negative) in (("i", (0, 2)), ("q", (1, 3))):
+        coefficient, duty = measure.mixer_coefficient(time[window], weights[positive], weights[negative], period)
+        gain = measure.conversion_gain_db(transconductance, coefficient, values[f"transimpedance_{side}"])
+        sides[side] = (gain, duty)
+    conversion, duty = min(sides.values())
     ratio = measure.ripple_ratio_db(conversion, [values["ripple_i"], values["ripple_q"]])
     return [
         ("ratio_db", ratio),

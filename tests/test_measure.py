@@ -118,31 +118,57 @@ def test_garbled_settings_refused():
         post.read_settings(CASES / "stimulus_missing.txt")
 
 
-def test_effective_duty_of_square_and_ramp():
+def square_phases(period, t, high=1.8):
+    slot = (t % period) / period
+    return [np.where((slot >= k / 4) & (slot < (k + 1) / 4), high, 0.0) for k in range(4)]
+
+
+def test_mixer_coefficient_of_ideal_switches():
     period = 1e-9
-    t = np.linspace(0, 4 * period, 8001)
-    square = np.where((t % period) < period / 4, 1.8, 0.0)
-    duty, coefficient = measure.effective_duty(t, square, 0.5, 0.4, 1.8, period)
-    assert duty == pytest.approx(0.25, abs=0.005)
-    assert coefficient == pytest.approx(2 / math.pi * math.sin(math.pi / 4), rel=0.01)
-    # a phase that only reaches half of the switch overdrive conducts at half weight
-    half = np.where((t % period) < period / 4, 0.5 + 0.4 + 0.45, 0.0)
-    _, half_coefficient = measure.effective_duty(t, half, 0.5, 0.4, 1.8, period)
-    assert half_coefficient == pytest.approx(coefficient / 2, rel=0.01)
+    t = np.linspace(0, 4 * period, 16001)
+    weights = measure.switch_weights(square_phases(period, t), 0.5, 0.4, 1.8)
+    coefficient, duty = measure.mixer_coefficient(t, weights[0], weights[2], period)
+    assert coefficient == pytest.approx(2 / math.pi * math.sin(math.pi / 4), rel=0.005)
+    assert duty == pytest.approx(0.25, abs=0.003)
 
 
-def test_effective_duty_refuses_no_overdrive():
+def test_mixer_coefficient_of_slow_phases():
+    period = 1e-9
+    t = np.linspace(0, 4 * period, 16001)
+    # trapezoids that spend a quarter of each slot ramping; alone, a switch takes all
+    # the current once its phase passes vcm plus threshold (0.9 V, half of each ramp)
+    slot = (t % period) / period
+    ramp = np.clip(np.minimum(slot * 16, (0.25 - slot) * 16), 0, 1)
+    phases = [1.8 * np.roll(ramp, k * 1000) for k in range(4)]
+    weights = measure.switch_weights(phases, 0.5, 0.4, 1.8)
+    coefficient, duty = measure.mixer_coefficient(t, weights[0], weights[2], period)
+    assert duty == pytest.approx(0.25 - 1 / 16, abs=0.002)
+    assert coefficient == pytest.approx(2 / math.pi * math.sin(math.pi * 0.1875), rel=0.01)
+
+
+def test_mixer_coefficient_sign_and_pair():
+    period = 1e-9
+    t = np.linspace(0, 4 * period, 16001)
+    weights = measure.switch_weights(square_phases(period, t), 0.5, 0.4, 1.8)
+    # the same switch on both sides cancels, which the measurement refuses
+    with pytest.raises(measure.MeasurementError):
+        measure.mixer_coefficient(t, weights[0], weights[0], period)
+
+
+def test_switch_weights_refuse_bad_input():
     t = np.linspace(0, 4e-9, 101)
     with pytest.raises(measure.MeasurementError):
-        measure.effective_duty(t, np.zeros_like(t), 0.5, 0.4, 1.8, 1e-9)
+        measure.switch_weights([np.zeros_like(t)] * 4, 1.0, 0.9, 1.8)
+    # no switch ever conducts, so there is no fundamental to refuse on
+    weights = measure.switch_weights([np.zeros_like(t)] * 4, 0.5, 0.4, 1.8)
     with pytest.raises(measure.MeasurementError):
-        measure.effective_duty(t, np.ones_like(t), 1.0, 0.9, 1.8, 1e-9)
+        measure.mixer_coefficient(t, weights[0], weights[2], 1e-9)
 
 
 def test_conversion_gain_equation():
-    # 25 mS, ideal 25 % switch, 5 kohm: 20 log(0.025 * 0.4502 * 5000) = 35.01 dB
+    # 25 mS, ideal 25 % switches, twice 5 kohm: 20 log(0.025 * 0.4502 * 10000 / 2) = 35.01 dB
     coefficient = 2 / math.pi * math.sin(math.pi / 4)
-    assert measure.conversion_gain_db(0.025, coefficient, 5000) == pytest.approx(35.01, abs=0.01)
+    assert measure.conversion_gain_db(0.025, coefficient, 10000) == pytest.approx(35.01, abs=0.01)
 
 
 @pytest.mark.parametrize("gains", [[0.01, 0.03], [0.03, 0.01]])
