@@ -31,6 +31,13 @@ cbbqn bbqn 0 1p
 .ic v(xdut.xlo.xdivider.e0)=0 v(xdut.xlo.xdivider.e90)=0
 + v(xdut.xlo.xdivider.e180)={vdd} v(xdut.xlo.xdivider.e270)={vdd}
 
+* the whole-circuit op does not converge from zero at ss_cold (tia), and the
+* transient op that ngspice falls back on drops the .ic, so the baseband and
+* bias lines get starting values
+.nodeset v(bbip)=0.58 v(bbin)=0.58 v(bbqp)=0.58 v(bbqn)=0.58
++ v(xdut.bip)=0.58 v(xdut.bin)=0.58 v(xdut.bqp)=0.58 v(xdut.bqn)=0.58
++ v(xdut.vcm)=0.58 v(xdut.vbn)=0.8 v(xdut.vbp)=0.85
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -70,6 +77,7 @@ let threshold = vdd_op - 0.5
 let half = vdd_op / 2
 let cycles = floor((12e-9 - 3.5e-9 - 2 * period) / (2 * period))
 let slack = 1
+let slack_half = 1
 let k = 2
 while k <= cycles
   meas tran rise_e0 WHEN v(xdut.xlo.xdivider.e0)=$&threshold RISE=$&k
@@ -78,14 +86,25 @@ while k <= cycles
   let before = rise_nor - period / 2
   meas tran fall_lop WHEN v(xdut.xlo.xdivider.lop_buffered)=$&half FALL=1 TD=$&before
   meas tran fall_lon WHEN v(xdut.xlo.xdivider.lon_buffered)=$&half FALL=1 TD=$&fall_lop
+  meas tran half_e0 WHEN v(xdut.xlo.xdivider.e0)=$&half RISE=1 TD=$&fall_lop
   let margin = fall_lon - rise_e0
   if margin < slack
     let slack = margin
+  end
+  let margin = fall_lon - half_e0
+  if margin < slack_half
+    let slack_half = margin
   end
   let k = k + 1
 end
 let loop_slack_ps = slack * 1e12
 print loop_slack_ps
+
+* loop_slack_half_ps: the same loop to e0 through vdd/2. A p0 gate whose pfet
+* stack is still on there is held low by its enable nmos, so the pulse ends by
+* ratio rather than by cut-off
+let loop_slack_half_ps = slack_half * 1e12
+print loop_slack_half_ps
 
 * peak_mv: the lowest top of any single phase pulse in the window
 let peak = vdd_op * 2

@@ -32,6 +32,13 @@ cbbqn bbqn 0 1p
 .ic v(xdut.xlo.xdivider.e0)=0 v(xdut.xlo.xdivider.e90)=0
 + v(xdut.xlo.xdivider.e180)={vdd} v(xdut.xlo.xdivider.e270)={vdd}
 
+* the whole-circuit op does not converge from zero at ss_cold (tia), and the
+* transient op that ngspice falls back on drops the .ic, so the baseband and
+* bias lines get starting values
+.nodeset v(bbip)=0.58 v(bbin)=0.58 v(bbqp)=0.58 v(bbqn)=0.58
++ v(xdut.bip)=0.58 v(xdut.bin)=0.58 v(xdut.bqp)=0.58 v(xdut.bqn)=0.58
++ v(xdut.vcm)=0.58 v(xdut.vbn)=0.8 v(xdut.vbp)=0.85
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -12,10 +12,10 @@ C {opin.sym} -300 -480 0 0 {name=p5 lab=p180}
 C {opin.sym} -300 -450 0 0 {name=p6 lab=p270}
 C {iopin.sym} -300 -420 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 -390 0 0 {name=p8 lab=vss}
-T {lo buffers, weak cross-coupled pairs align lop and lon} -40 -80 0 0 0.2 0.2 {}
+T {lo buffers} -40 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN_lop_input
 L=0.15
-W=1.1
+W=1.49
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -34,7 +34,7 @@ C {lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {first lo stage, light on the 50 ohm source} 90 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 110 0 0 {name=MP_lop_input
 L=0.15
-W=2.75
+W=3.73
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -52,7 +52,7 @@ C {lab_pin.sym} -20 110 0 0 {name=l15 sig_type=std_logic lab=lop}
 C {lab_pin.sym} 20 110 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 220 0 0 {name=MN_lop_output
 L=0.15
-W=2.2
+W=3.73
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -68,10 +68,10 @@ C {lab_pin.sym} 20 190 0 1 {name=l17 sig_type=std_logic lab=lop_buffered}
 C {lab_pin.sym} 20 250 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 220 0 0 {name=l19 sig_type=std_logic lab=lop_inverted}
 C {lab_pin.sym} 20 220 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {drives two shared pfets and two nor nmos, fanout about 3} 90 210 0 0 0.2 0.2 {}
+T {drives a 19.7 um shared pfet and two nor nmos} 90 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 330 0 0 {name=MP_lop_output
 L=0.15
-W=5.55
+W=9.33
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -89,7 +89,7 @@ C {lab_pin.sym} -20 330 0 0 {name=l23 sig_type=std_logic lab=lop_inverted}
 C {lab_pin.sym} 20 330 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 440 0 0 {name=MN_lon_input
 L=0.15
-W=1.1
+W=1.49
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -107,7 +107,7 @@ C {lab_pin.sym} -20 440 0 0 {name=l27 sig_type=std_logic lab=lon}
 C {lab_pin.sym} 20 440 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 550 0 0 {name=MP_lon_input
 L=0.15
-W=2.75
+W=3.73
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -125,7 +125,7 @@ C {lab_pin.sym} -20 550 0 0 {name=l31 sig_type=std_logic lab=lon}
 C {lab_pin.sym} 20 550 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 660 0 0 {name=MN_lon_output
 L=0.15
-W=2.2
+W=3.73
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -143,7 +143,7 @@ C {lab_pin.sym} -20 660 0 0 {name=l35 sig_type=std_logic lab=lon_inverted}
 C {lab_pin.sym} 20 660 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 770 0 0 {name=MP_lon_output
 L=0.15
-W=5.55
+W=9.33
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -178,7 +178,7 @@ C {lab_pin.sym} 440 -30 0 1 {name=l41 sig_type=std_logic lab=lon_inverted}
 C {lab_pin.sym} 440 30 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 0 0 0 {name=l43 sig_type=std_logic lab=lop_inverted}
 C {lab_pin.sym} 440 0 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {minimum size, pulls lop and lon edges together} 510 -10 0 0 0.2 0.2 {}
+T {weak cross-coupled pair, pulls lop and lon edges together} 510 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 110 0 0 {name=MP_skew_inverted_p
 L=0.15
 W=0.84
@@ -251,7 +251,6 @@ C {lab_pin.sym} 440 410 0 1 {name=l57 sig_type=std_logic lab=lon_buffered}
 C {lab_pin.sym} 440 470 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 440 0 0 {name=l59 sig_type=std_logic lab=lop_buffered}
 C {lab_pin.sym} 440 440 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {minimum size, evens the last edge skew} 510 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 550 0 0 {name=MP_skew_buffered_p
 L=0.15
 W=0.84
@@ -325,10 +324,10 @@ C {lab_pin.sym} 860 -30 0 1 {name=l73 sig_type=std_logic lab=nor0}
 C {lab_pin.sym} 860 30 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l75 sig_type=std_logic lab=lon_buffered}
 C {lab_pin.sym} 860 0 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {lvt, falls well ahead of the next rise so phases never overlap} 930 -10 0 0 0.2 0.2 {}
+T {lo nmos ends each pulse} 930 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 110 0 0 {name=MN_nor0_enable
 L=0.15
-W=0.42
+W=1.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -344,10 +343,10 @@ C {lab_pin.sym} 860 80 0 1 {name=l77 sig_type=std_logic lab=nor0}
 C {lab_pin.sym} 860 140 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 110 0 0 {name=l79 sig_type=std_logic lab=e0}
 C {lab_pin.sym} 860 110 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {holds the output low, light on the enable} 930 100 0 0 0.2 0.2 {}
+T {enable nmos ends a late pulse against the pfet stack} 930 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 220 0 0 {name=MP_nor0_enable
 L=0.15
-W=8.55
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -363,7 +362,7 @@ C {lab_pin.sym} 860 250 0 1 {name=l81 sig_type=std_logic lab=nor0}
 C {lab_pin.sym} 860 190 0 1 {name=l82 sig_type=std_logic lab=shared_lon}
 C {lab_pin.sym} 820 220 0 0 {name=l83 sig_type=std_logic lab=e0}
 C {lab_pin.sym} 860 220 0 1 {name=l84 sig_type=std_logic lab=vdd}
-T {series pair, kept small to spare the enable} 930 210 0 0 0.2 0.2 {}
+T {small enable pfet keeps the enable load light} 930 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 330 0 0 {name=MN_nor180_lo
 L=0.15
 W=2.0
@@ -384,7 +383,7 @@ C {lab_pin.sym} 820 330 0 0 {name=l87 sig_type=std_logic lab=lon_buffered}
 C {lab_pin.sym} 860 330 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 440 0 0 {name=MN_nor180_enable
 L=0.15
-W=0.42
+W=1.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -402,7 +401,7 @@ C {lab_pin.sym} 820 440 0 0 {name=l91 sig_type=std_logic lab=e180}
 C {lab_pin.sym} 860 440 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 840 550 0 0 {name=MP_nor180_enable
 L=0.15
-W=8.55
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -438,7 +437,7 @@ C {lab_pin.sym} 820 660 0 0 {name=l99 sig_type=std_logic lab=lop_buffered}
 C {lab_pin.sym} 860 660 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 770 0 0 {name=MN_nor90_enable
 L=0.15
-W=0.42
+W=1.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -456,7 +455,7 @@ C {lab_pin.sym} 820 770 0 0 {name=l103 sig_type=std_logic lab=e90}
 C {lab_pin.sym} 860 770 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 840 880 0 0 {name=MP_nor90_enable
 L=0.15
-W=8.55
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -492,7 +491,7 @@ C {lab_pin.sym} 820 990 0 0 {name=l111 sig_type=std_logic lab=lop_buffered}
 C {lab_pin.sym} 860 990 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1100 0 0 {name=MN_nor270_enable
 L=0.15
-W=0.42
+W=1.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -510,7 +509,7 @@ C {lab_pin.sym} 820 1100 0 0 {name=l115 sig_type=std_logic lab=e270}
 C {lab_pin.sym} 860 1100 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1210 0 0 {name=MP_nor270_enable
 L=0.15
-W=8.55
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -528,7 +527,7 @@ C {lab_pin.sym} 820 1210 0 0 {name=l119 sig_type=std_logic lab=e270}
 C {lab_pin.sym} 860 1210 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MP_shared_lon
 L=0.15
-W=14.5
+W=19.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -544,10 +543,10 @@ C {lab_pin.sym} 1280 30 0 1 {name=l121 sig_type=std_logic lab=shared_lon}
 C {lab_pin.sym} 1280 -30 0 1 {name=l122 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 0 0 0 {name=l123 sig_type=std_logic lab=lon_buffered}
 C {lab_pin.sym} 1280 0 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {one pfet makes two rising edges} 1350 -10 0 0 0.2 0.2 {}
+T {one pfet makes two rising edges, wide since it carries the loop} 1350 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 110 0 0 {name=MP_shared_lop
 L=0.15
-W=14.5
+W=19.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -563,10 +562,10 @@ C {lab_pin.sym} 1280 140 0 1 {name=l125 sig_type=std_logic lab=shared_lop}
 C {lab_pin.sym} 1280 80 0 1 {name=l126 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 110 0 0 {name=l127 sig_type=std_logic lab=lop_buffered}
 C {lab_pin.sym} 1280 110 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {enable latches, set and reset by the phases} 1640 -80 0 0 0.2 0.2 {}
+T {enable latches} 1640 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 0 0 0 {name=MN_e180_a
 L=0.15
-W=2.2
+W=3.65
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -582,10 +581,10 @@ C {lab_pin.sym} 1700 -30 0 1 {name=l129 sig_type=std_logic lab=e180}
 C {lab_pin.sym} 1700 30 0 1 {name=l130 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 0 0 0 {name=l131 sig_type=std_logic lab=nor90}
 C {lab_pin.sym} 1700 0 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {latch a, set by p90 and reset by p270} 1770 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 110 0 0 {name=MN_e180_b
+T {latch a, set by p90 and reset by p270, wide phase nmos pulls the enable down fast} 1770 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 110 0 0 {name=MN_e180_b
 L=0.15
-W=2.2
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -594,16 +593,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1700 80 0 1 {name=l133 sig_type=std_logic lab=e180}
 C {lab_pin.sym} 1700 140 0 1 {name=l134 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 110 0 0 {name=l135 sig_type=std_logic lab=e0}
 C {lab_pin.sym} 1700 110 0 1 {name=l136 sig_type=std_logic lab=vss}
+T {regular vt and minimum, holds only and lets the output rise early in the loop} 1770 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 220 0 0 {name=MP_e180_a
 L=0.15
-W=2.6
+W=4.44
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -619,10 +619,10 @@ C {lab_pin.sym} 1700 250 0 1 {name=l137 sig_type=std_logic lab=e180_stack}
 C {lab_pin.sym} 1700 190 0 1 {name=l138 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1660 220 0 0 {name=l139 sig_type=std_logic lab=nor90}
 C {lab_pin.sym} 1700 220 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {enable side wide, it carries the loop} 1770 210 0 0 0.2 0.2 {}
+T {phase input at the top, stack node stays charged} 1770 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 330 0 0 {name=MP_e180_b
 L=0.15
-W=4.8
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -640,7 +640,7 @@ C {lab_pin.sym} 1660 330 0 0 {name=l143 sig_type=std_logic lab=e0}
 C {lab_pin.sym} 1700 330 0 1 {name=l144 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 440 0 0 {name=MN_e0_a
 L=0.15
-W=2.2
+W=3.65
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -656,9 +656,9 @@ C {lab_pin.sym} 1700 410 0 1 {name=l145 sig_type=std_logic lab=e0}
 C {lab_pin.sym} 1700 470 0 1 {name=l146 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 440 0 0 {name=l147 sig_type=std_logic lab=nor270}
 C {lab_pin.sym} 1700 440 0 1 {name=l148 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 550 0 0 {name=MN_e0_b
+C {sky130_fd_pr/nfet_01v8.sym} 1680 550 0 0 {name=MN_e0_b
 L=0.15
-W=2.2
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -667,7 +667,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1700 520 0 1 {name=l149 sig_type=std_logic lab=e0}
@@ -676,7 +676,7 @@ C {lab_pin.sym} 1660 550 0 0 {name=l151 sig_type=std_logic lab=e180}
 C {lab_pin.sym} 1700 550 0 1 {name=l152 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 660 0 0 {name=MP_e0_a
 L=0.15
-W=2.6
+W=4.44
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -694,7 +694,7 @@ C {lab_pin.sym} 1660 660 0 0 {name=l155 sig_type=std_logic lab=nor270}
 C {lab_pin.sym} 1700 660 0 1 {name=l156 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 770 0 0 {name=MP_e0_b
 L=0.15
-W=4.8
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -712,7 +712,7 @@ C {lab_pin.sym} 1660 770 0 0 {name=l159 sig_type=std_logic lab=e180}
 C {lab_pin.sym} 1700 770 0 1 {name=l160 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 880 0 0 {name=MN_e90_a
 L=0.15
-W=2.2
+W=3.65
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -729,9 +729,9 @@ C {lab_pin.sym} 1700 910 0 1 {name=l162 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 880 0 0 {name=l163 sig_type=std_logic lab=nor0}
 C {lab_pin.sym} 1700 880 0 1 {name=l164 sig_type=std_logic lab=vss}
 T {latch b, set by p0 and reset by p180} 1770 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 990 0 0 {name=MN_e90_b
+C {sky130_fd_pr/nfet_01v8.sym} 1680 990 0 0 {name=MN_e90_b
 L=0.15
-W=2.2
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -740,7 +740,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1700 960 0 1 {name=l165 sig_type=std_logic lab=e90}
@@ -749,7 +749,7 @@ C {lab_pin.sym} 1660 990 0 0 {name=l167 sig_type=std_logic lab=e270}
 C {lab_pin.sym} 1700 990 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 1100 0 0 {name=MP_e90_a
 L=0.15
-W=2.6
+W=4.44
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -765,10 +765,9 @@ C {lab_pin.sym} 1700 1130 0 1 {name=l169 sig_type=std_logic lab=e90_stack}
 C {lab_pin.sym} 1700 1070 0 1 {name=l170 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1660 1100 0 0 {name=l171 sig_type=std_logic lab=nor0}
 C {lab_pin.sym} 1700 1100 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {enable side wide, it carries the loop} 1770 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 1210 0 0 {name=MP_e90_b
 L=0.15
-W=4.8
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -786,7 +785,7 @@ C {lab_pin.sym} 1660 1210 0 0 {name=l175 sig_type=std_logic lab=e270}
 C {lab_pin.sym} 1700 1210 0 1 {name=l176 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MN_e270_a
 L=0.15
-W=2.2
+W=3.65
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -802,9 +801,9 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l177 sig_type=std_logic lab=e270}
 C {lab_pin.sym} 2120 30 0 1 {name=l178 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 0 0 0 {name=l179 sig_type=std_logic lab=nor180}
 C {lab_pin.sym} 2120 0 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 110 0 0 {name=MN_e270_b
+C {sky130_fd_pr/nfet_01v8.sym} 2100 110 0 0 {name=MN_e270_b
 L=0.15
-W=2.2
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -813,7 +812,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2120 80 0 1 {name=l181 sig_type=std_logic lab=e270}
@@ -822,7 +821,7 @@ C {lab_pin.sym} 2080 110 0 0 {name=l183 sig_type=std_logic lab=e90}
 C {lab_pin.sym} 2120 110 0 1 {name=l184 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 220 0 0 {name=MP_e270_a
 L=0.15
-W=2.6
+W=4.44
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -840,7 +839,7 @@ C {lab_pin.sym} 2080 220 0 0 {name=l187 sig_type=std_logic lab=nor180}
 C {lab_pin.sym} 2120 220 0 1 {name=l188 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 330 0 0 {name=MP_e270_b
 L=0.15
-W=4.8
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -856,10 +855,10 @@ C {lab_pin.sym} 2120 360 0 1 {name=l189 sig_type=std_logic lab=e270}
 C {lab_pin.sym} 2120 300 0 1 {name=l190 sig_type=std_logic lab=e270_stack}
 C {lab_pin.sym} 2080 330 0 0 {name=l191 sig_type=std_logic lab=e90}
 C {lab_pin.sym} 2120 330 0 1 {name=l192 sig_type=std_logic lab=vdd}
-T {switch drivers, two inverters a phase so the nor and latch see a light load} 2480 -80 0 0 0.2 0.2 {}
+T {switch drivers} 2480 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 0 0 0 {name=MN_drive0
 L=0.15
-W=1.5
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -875,10 +874,10 @@ C {lab_pin.sym} 2540 -30 0 1 {name=l193 sig_type=std_logic lab=drive0}
 C {lab_pin.sym} 2540 30 0 1 {name=l194 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2500 0 0 0 {name=l195 sig_type=std_logic lab=nor0}
 C {lab_pin.sym} 2540 0 0 1 {name=l196 sig_type=std_logic lab=vss}
-T {light load on the nor and latch, weak pfet delays the fall} 2610 -10 0 0 0.2 0.2 {}
+T {first driver, light load on the nor and latch} 2610 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 110 0 0 {name=MP_drive0
 L=0.15
-W=3.0
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -894,7 +893,7 @@ C {lab_pin.sym} 2540 140 0 1 {name=l197 sig_type=std_logic lab=drive0}
 C {lab_pin.sym} 2540 80 0 1 {name=l198 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2500 110 0 0 {name=l199 sig_type=std_logic lab=nor0}
 C {lab_pin.sym} 2540 110 0 1 {name=l200 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 220 0 0 {name=MN_phase0
+C {sky130_fd_pr/nfet_01v8.sym} 2520 220 0 0 {name=MN_phase0
 L=0.15
 W=7.5
 nf=1
@@ -905,17 +904,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2540 190 0 1 {name=l201 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 2540 250 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2500 220 0 0 {name=l203 sig_type=std_logic lab=drive0}
 C {lab_pin.sym} 2540 220 0 1 {name=l204 sig_type=std_logic lab=vss}
-T {drives the 36 um switch, about 80 fF with its wire} 2610 210 0 0 0.2 0.2 {}
+T {drives the 36 um switch, regular vt nmos tracks the pfet over corners, weak pfet delays each rise so phases never overlap} 2610 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 330 0 0 {name=MP_phase0
 L=0.15
-W=14.6
+W=9.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -933,7 +932,7 @@ C {lab_pin.sym} 2500 330 0 0 {name=l207 sig_type=std_logic lab=drive0}
 C {lab_pin.sym} 2540 330 0 1 {name=l208 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 440 0 0 {name=MN_drive90
 L=0.15
-W=1.5
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -951,7 +950,7 @@ C {lab_pin.sym} 2500 440 0 0 {name=l211 sig_type=std_logic lab=nor90}
 C {lab_pin.sym} 2540 440 0 1 {name=l212 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 550 0 0 {name=MP_drive90
 L=0.15
-W=3.0
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -967,7 +966,7 @@ C {lab_pin.sym} 2540 580 0 1 {name=l213 sig_type=std_logic lab=drive90}
 C {lab_pin.sym} 2540 520 0 1 {name=l214 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2500 550 0 0 {name=l215 sig_type=std_logic lab=nor90}
 C {lab_pin.sym} 2540 550 0 1 {name=l216 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 660 0 0 {name=MN_phase90
+C {sky130_fd_pr/nfet_01v8.sym} 2520 660 0 0 {name=MN_phase90
 L=0.15
 W=7.5
 nf=1
@@ -978,7 +977,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2540 630 0 1 {name=l217 sig_type=std_logic lab=p90}
@@ -987,7 +986,7 @@ C {lab_pin.sym} 2500 660 0 0 {name=l219 sig_type=std_logic lab=drive90}
 C {lab_pin.sym} 2540 660 0 1 {name=l220 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 770 0 0 {name=MP_phase90
 L=0.15
-W=14.6
+W=9.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1005,7 +1004,7 @@ C {lab_pin.sym} 2500 770 0 0 {name=l223 sig_type=std_logic lab=drive90}
 C {lab_pin.sym} 2540 770 0 1 {name=l224 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 880 0 0 {name=MN_drive180
 L=0.15
-W=1.5
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1023,7 +1022,7 @@ C {lab_pin.sym} 2500 880 0 0 {name=l227 sig_type=std_logic lab=nor180}
 C {lab_pin.sym} 2540 880 0 1 {name=l228 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 990 0 0 {name=MP_drive180
 L=0.15
-W=3.0
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1039,7 +1038,7 @@ C {lab_pin.sym} 2540 1020 0 1 {name=l229 sig_type=std_logic lab=drive180}
 C {lab_pin.sym} 2540 960 0 1 {name=l230 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2500 990 0 0 {name=l231 sig_type=std_logic lab=nor180}
 C {lab_pin.sym} 2540 990 0 1 {name=l232 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 1100 0 0 {name=MN_phase180
+C {sky130_fd_pr/nfet_01v8.sym} 2520 1100 0 0 {name=MN_phase180
 L=0.15
 W=7.5
 nf=1
@@ -1050,7 +1049,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2540 1070 0 1 {name=l233 sig_type=std_logic lab=p180}
@@ -1059,7 +1058,7 @@ C {lab_pin.sym} 2500 1100 0 0 {name=l235 sig_type=std_logic lab=drive180}
 C {lab_pin.sym} 2540 1100 0 1 {name=l236 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 1210 0 0 {name=MP_phase180
 L=0.15
-W=14.6
+W=9.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1077,7 +1076,7 @@ C {lab_pin.sym} 2500 1210 0 0 {name=l239 sig_type=std_logic lab=drive180}
 C {lab_pin.sym} 2540 1210 0 1 {name=l240 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 0 0 0 {name=MN_drive270
 L=0.15
-W=1.5
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1095,7 +1094,7 @@ C {lab_pin.sym} 2920 0 0 0 {name=l243 sig_type=std_logic lab=nor270}
 C {lab_pin.sym} 2960 0 0 1 {name=l244 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2940 110 0 0 {name=MP_drive270
 L=0.15
-W=3.0
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1111,7 +1110,7 @@ C {lab_pin.sym} 2960 140 0 1 {name=l245 sig_type=std_logic lab=drive270}
 C {lab_pin.sym} 2960 80 0 1 {name=l246 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2920 110 0 0 {name=l247 sig_type=std_logic lab=nor270}
 C {lab_pin.sym} 2960 110 0 1 {name=l248 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 220 0 0 {name=MN_phase270
+C {sky130_fd_pr/nfet_01v8.sym} 2940 220 0 0 {name=MN_phase270
 L=0.15
 W=7.5
 nf=1
@@ -1122,7 +1121,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2960 190 0 1 {name=l249 sig_type=std_logic lab=p270}
@@ -1131,7 +1130,7 @@ C {lab_pin.sym} 2920 220 0 0 {name=l251 sig_type=std_logic lab=drive270}
 C {lab_pin.sym} 2960 220 0 1 {name=l252 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2940 330 0 0 {name=MP_phase270
 L=0.15
-W=14.6
+W=9.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -6,7 +6,91 @@ These notes record how each block was sized, which runs decided it, and every de
 Divider
 -------
 
-DIVIDER_NOTES
+The divider was built and simulated first, as the plan asks, because its enable loop is the block most likely to fail.
+
+**First run and choice of form.** The reference form (each mixer switch driven straight from its NOR) was simulated at ss_hot, 1.62 V, 85 C and 4.97 GHz, before the TIA existed, under a stand-in load of four 20 um switches with their channels at an ideal 0.5 V and 30 ohm on each baseband node. With a 6 um lvt NMOS and 40 um series PFETs in each NOR, 2 um and 8 um latches and 20 um and 50 um buffers, the phase order broke: the pulses were 5 to 24 % wide, peaked at 1.46 V and the divider drew 5.25 mA. No valid loop slack could be measured, so the form cannot close the loop with 10 ps of slack and the inverter form was chosen: each NOR drives its switch through two inverters, and the latches take their inputs from the NOR outputs.
+
+**Sizing.** In SKY130 at ss_hot a pfet_01v8 gives about 100 uA/um at full gate drive against 310 uA/um for an nfet_01v8_lvt, and a pfet_01v8_lvt at its 0.35 um minimum length is worse per unit of gate capacitance (a device run at ss_hot, plain ngspice). The loop holds two series-PFET rises and one NMOS fall, so the sizes keep the load on e0 light. The enable NMOS of each NOR is sized to end a late pulse against the PFET stack, and the second driver uses a regular-Vt NMOS so that the rise and fall paths track over corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices (L 0.15 um)
+     - W, NMOS / PMOS
+     - Reason
+   * - LO buffers, first and second stage
+     - 1.49 / 3.73 um, 3.73 / 9.33 um
+     - second stage drives the 19.7 um shared PFET at a fanout under 3
+   * - Cross-coupled deskew inverters
+     - 0.42 / 0.84 um
+     - weak, pull the lop and lon edges together
+   * - NOR gates
+     - shared PFET 19.68 um, enable PFET 6 um, LO NMOS 2 um, enable NMOS 1.1 um
+     - light enable load; the enable NMOS ends a late pulse
+   * - Latches
+     - phase NMOS 3.65 um, feedback NMOS 0.42 um regular-Vt, PFETs 4.44 um and 3 um
+     - the small feedback NMOS only holds, so the output starts to rise earlier
+   * - First and second driver
+     - 2 / 4 um; 7.5 um regular-Vt / 9.5 um
+     - light load on the NOR; weak PFET delays each rise so the phases do not overlap
+   * - Mixer switches
+     - nfet_01v8_lvt 36 um, 8 fingers
+     - 62 ohm at ss_hot with the channel at 0.5 V; 20 um gave 119 ohm
+
+**Results.** From ``signoff sim`` of the duty bench (schematic, whole circuit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, LO
+     - Duty %
+     - Gap ps
+     - Loop slack ps, PFET threshold / half supply
+     - Peak mV
+     - Divider mA
+   * - tt 4.80 GHz
+     - 22.49
+     - 10.45
+     - -60.9 / -35.5
+     - 1591
+     - 3.37
+   * - tt 4.97 GHz
+     - 21.69
+     - 13.31
+     - -63.9 / -38.7
+     - 1543
+     - 3.43
+   * - ff_cold 4.80 GHz
+     - 24.12
+     - 3.67
+     - -25.5 / -4.6
+     - 1920
+     - 4.00
+   * - ff_cold 4.97 GHz
+     - 23.86
+     - 4.59
+     - -29.0 / -7.7
+     - 1902
+     - 4.12
+   * - ss_hot, ss_cold
+     - no phase pulses
+     -
+     -
+     -
+     -
+
+The divider draws 3.4 mA at tt and 4.88 GHz, half of its 7 mA budget. The I/Q phase error sigma from ``signoff sim`` of the iq bench over 25 fixed-seed mismatch samples at tt is 0.68 deg. At tt the loop is 61 to 64 ps late at the PFET threshold and still divides, because the enable NMOS holds the late pulse low and the drivers filter what is left.
+
+**The ss corners.** The divider does not divide at ss_hot or ss_cold at either LO end. Each two-PFET rise takes 70 to 90 ps at ss_hot, and the loop holds two of them plus an NMOS fall, about 170 to 180 ps against 100.6 ps at 4.97 GHz. Even with the enable NMOS ending late pulses the loop is 80 to 95 ps short. A wrong-half-period pulse then reaches about 0.88 V, pulls e180 down through the latch's phase NMOS, and the divider loses count. The best figure at ss_hot is division with the phases over half supply up to 4.0 GHz (duty 20.1 %). The duty, overlap, function and ripple rows stay pending at the ss corners. The attempts were:
+
+#. The reference form, as above.
+#. About 180 sizings of the inverter form at ss_hot and 4.97 GHz (random search, skewed drivers, regular-Vt driver and latch inputs, a local search around the tt design). None divided.
+#. Minimising the loop alone at ss_hot with a 2.5 GHz LO, down to minimum-size cores. The buffered lop fall to e0 at vdd - 0.5 V never came under 170 to 220 ps; the two-PFET latch rise into its own cross-coupled gate sets a floor of about 45 ps before any other load.
+#. A light enable load with a ratioed enable NMOS, then a regular-Vt latch feedback NMOS and 20 fF on the stack node: e0 at half supply still came 204 to 230 ps after the buffered lop fall.
+#. A sizing search on the loop delay at ss_hot (38 runs): from 231 ps down to 179 ps.
+#. A search over ss_hot, tt and ff_cold together with hand trials on tolerance to the wrong-half-period pulse (enable NMOS 2.5 um, regular-Vt latch phase NMOS, stronger or rebalanced drivers): the best half-supply slack at ss_hot and 4.97 GHz was -82 ps, and none divided.
+
+Closing the loop needs a change of form, not of sizes. One candidate is the NAND form of the Windmill on the inverted LO, which puts the series stacks on the lvt NMOS side, about three times stronger, and drives the switches through one or three inverters. A change of form changes the architecture, so it goes through a design review first.
 
 LNTA
 ----
@@ -118,4 +202,117 @@ COST_NOTES
 Design failures
 ---------------
 
-FAILURE_NOTES
+Each entry gives what failed, its cause and the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - Block
+     - Failure
+     - Cause
+     - Fix
+   * - divider
+     - Buffered LO never swung at ss_hot.
+     - A 2 um by 4 um inverter drove 12 um by 24 um, a fanout of 6.
+     - Fanout of 3 or less, with the 50 ohm source driving the first stage.
+   * - divider
+     - Phase order broke in the reference form.
+     - Two series PFETs into the switch could not charge the phase within the pulse.
+     - Inverter form: each NOR drives its switch through two inverters.
+   * - divider
+     - Latches too slow to flip.
+     - Large latch-input PFETs loaded the NOR outputs.
+     - Small phase-gated PFET, larger enable-gated PFET, 2.2 um latch NMOS.
+   * - divider
+     - Enable loop 134 ps late at tt in the first cut.
+     - e0 carried about 16 um of gate driven by a series stack.
+     - Lighter enable load and a wider shared PFET: 64 ps late, and the enable NMOS ends the late pulse.
+   * - divider
+     - No phase crossed half supply at 4.97 GHz after a sizing search.
+     - The search shrank the first driver to 0.66 um by 1.32 um to speed the loop.
+     - First driver back to 2 um by 4 um.
+   * - divider
+     - Duty 29 % and overlap at ff_cold.
+     - The rise path holds more PFET delay than the fall path, so the phases rise early at ff_cold.
+     - Regular-Vt NMOS and a 9.5 um PFET in the second driver: 24.1 % with a 3.7 ps gap.
+   * - divider
+     - No division at ss_hot and ss_cold.
+     - The enable loop needs about 180 ps against 100.6 ps (see Divider).
+     - None by sizing; a change of form is pending.
+   * - mixer
+     - 119 ohm on-resistance at ss_hot.
+     - 20 um switches with the channel at vcm.
+     - 36 um switches, 62 ohm.
+   * - LNTA
+     - NMOS current up to 40 % above the mirror ratio.
+     - DIBL at the higher drain, and the single narrow diode finger has a higher threshold.
+     - The search evaluates the NMOS at the diode's gate voltage and its real drain voltage, with 4 um fingers.
+   * - LNTA
+     - Match frequency about 5 % off.
+     - Operating-point capacitances miss Cgb, which is large for the 400 um PMOS.
+     - The search takes a 3 by 3 terminal admittance per bias point from .ac.
+   * - LNTA
+     - Match moved by layout capacitance at rfg.
+     - The kit's MIM model has no bottom plate and there is no wire load at rfg.
+     - The search requires -12 dB with and without an estimate of 100 fF.
+   * - LNTA
+     - Search and bench currents differed by 16 %.
+     - The benches run ngspice under the sign-off start-up file, whose compatibility mode changes device figures.
+     - The device sweeps run under the same start-up file; Gm then agrees within 0.6 dB.
+   * - TIA
+     - PMOS sources and mirrors out of headroom.
+     - pfet_01v8 needs 1.1 to 1.3 V of VSG at lengths of 0.5 um and more.
+     - pfet_01v8_lvt for every PMOS source and mirror.
+   * - TIA
+     - 100 mV output common-mode offset.
+     - The first CMFB pair ran at high VSG and pushed its tail into triode.
+     - Pair of W 8 um, L 1 um, balancing offset against common-mode phase margin.
+   * - TIA
+     - 47 mV of input-pair margin at ss_hot.
+     - Input pair at L 0.35 um.
+     - L 0.5 um and a second stage of twice the width.
+   * - TIA
+     - Outputs latched at vdd after power-up (review finding S1).
+     - The inputs follow the outputs through RF and turn the PMOS pair off, and the CMFB turns the loads off.
+     - The reference half of the CMFB pair feeds the first-stage outputs.
+   * - TIA
+     - 43 nV/rtHz of output noise at 1 MHz.
+     - First-stage loads of W 6 um, L 1 um, mostly 1/f noise.
+     - W 12 um, L 4 um: 25 nV/rtHz.
+   * - bias
+     - vcm too high.
+     - nfet_01v8 needs about 300 um to give 0.5 V at 20 uA.
+     - W 160 um, L 1 um: 0.552 V at tt.
+   * - bias
+     - Reference current moved 25 %/V with the supply.
+     - Channel-length modulation in L 1 um mirrors.
+     - L 4 um mirrors and a separate vbp diode: 8 %/V.
+   * - benches
+     - Held phase lost at the operating point (p0 and p180 both high).
+     - From a cold start the TIA does not converge, ngspice falls back to gmin stepping, which drops the nodesets and leaves the latches at their symmetric point.
+     - Nodesets on the enables, the bias, the LNTA and inside both TIAs (benches/held_phase.spice); every held-phase bench checks the phases.
+   * - benches
+     - Start-up ramp began at full supply.
+     - The transient's operating point used the DC value of the ramp source.
+     - A supply-start parameter, and the deck fails unless vdd starts at zero.
+   * - benches
+     - Held-phase check passed silently.
+     - In ngspice control lines, ``<`` and ``&`` inside ``let`` are taken as redirection.
+     - ``lt`` and ``and``.
+   * - benches
+     - Values of 82 V in the duty waveforms.
+     - ``option interp`` with a transient start time.
+     - Removed.
+   * - ripple
+     - Model gain 6 dB high.
+     - The differential transimpedance from a current driven into one input and out of the other is twice RF, and the gain equation took it as RF.
+     - Gain is Gm c Zt / 2.
+   * - ripple
+     - Gm from the switch conductance read above the current through Cc.
+     - The device's gds leaves out its series resistance (35.2 mS against 31.3 mS measured through an ammeter at tt).
+     - Gm is the current through Cc.
+   * - ripple
+     - Effective duty of 0.07 at tt.
+     - Each switch was weighted by its conductance against full overdrive, but a partly-on switch alone still takes the current.
+     - Each switch is weighted by its share of the four switch conductances.
