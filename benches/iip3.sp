@@ -3,10 +3,12 @@ dunlin-quad out-of-band iip3, tones at 10 and 19 MHz offset, transient
 .include $ROOT/circuits/dunlin_quad.spice
 
 * two -30 dBm tones (20 mV available) and a -70 dBm in-band pilot (0.2 mV)
-* that gives the gain at baseband; the product 2 f1 - f2 falls at +1 MHz
-.param flo = 4.880e9 frf1 = 2.450e9 frf2 = 2.459e9 fpilot = 2.4415e9
+* that gives the gain at baseband; the product 2 f1 - f2 falls at +1 MHz.
+* the pilot sits at +2 MHz so that 1 us holds whole periods of every tone; the
+* tia droops about 0.7 dB more there than at 1 MHz, so iip3 reads about 0.35 dB low
+.param flo = 4.880e9 frf1 = 2.450e9 frf2 = 2.459e9 fpilot = 2.442e9
 .param tone = 20m pilot = 0.2m
-.param lo_delay = 2n settle = 250n stop = 2.25u
+.param lo_delay = 2n settle = 250n stop = 1.25u
 .param lo_period = {1 / flo}
 .csparam flo = {flo}
 .csparam frf1 = {frf1}
@@ -50,8 +52,7 @@ echo "fpilot_hz $&fpilot" >> stimulus.txt
 echo "tone_v $&tone" >> stimulus.txt
 echo "pilot_v $&pilot" >> stimulus.txt
 
-* two microseconds hold whole periods of every baseband tone
-let start = stop - 2u
+let start = stop - 1u
 let phase_start = stop - 2.5n
 set window_start = $&start
 set window_stop = $&stop

@@ -4,6 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import shutil
+
 from dunlin import measure, post
 
 CASES = Path(__file__).parent / "cases"
@@ -187,3 +189,53 @@ def test_missing_p0_refused():
     waves[0] = np.zeros_like(waves[0])
     with pytest.raises(measure.MeasurementError):
         measure.duty_and_gap(time, waves, VDD, PERIOD)
+
+
+def iip3_folder(tmp_path, monkeypatch, baseband="baseband_iip3.dat", phases="phases_good.dat"):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    shutil.copy(CASES / baseband, tmp_path / "baseband.dat")
+    shutil.copy(CASES / phases, tmp_path / "phases.dat")
+    shutil.copy(CASES / "stimulus_iip3.txt", tmp_path / "stimulus.txt")
+    return tmp_path
+
+
+def test_iip3_known_answer(tmp_path, monkeypatch):
+    figures = dict(post.iip3(iip3_folder(tmp_path, monkeypatch)))
+    assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=0.05)
+    assert figures["pilot_gain_db"] == pytest.approx(20 * math.log10(50), abs=0.05)
+
+
+def test_iip3_refuses_reversed_phases(tmp_path, monkeypatch):
+    with pytest.raises(measure.MeasurementError):
+        post.iip3(iip3_folder(tmp_path, monkeypatch, phases="phases_reversed.dat"))
+
+
+def test_iip3_refuses_mirrored_baseband(tmp_path, monkeypatch):
+    folder = iip3_folder(tmp_path, monkeypatch)
+    table = post.read_table(folder / "baseband.dat", post.BASEBAND_COLUMNS)
+    swapped = ["time  bbip  bbin  bbqp  bbqn"] + [
+        f"{t} {a} {b} {d} {c}" for t, a, b, c, d in zip(table["time"], table["bbip"], table["bbin"], table["bbqp"], table["bbqn"])
+    ]
+    (folder / "baseband.dat").write_text("\n".join(swapped) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        post.iip3(folder)
+
+
+def test_post_main_fails_on_missing_files(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    for bench in ("duty", "iq", "tran", "iip3"):
+        assert post.main([bench]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_post_duty_from_files(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "phases_good.dat", tmp_path / "phases.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    assert post.main(["duty"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["duty_pct"] * 4 + ["gap_ps"]
+    assert float(lines[2].split(" = ")[1]) == pytest.approx(24.0, abs=0.05)

@@ -70,6 +70,19 @@ def main():
     columns = ["time", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)"]
     write("baseband_good.dat", columns, [tb, offset + i_wave / 2, offset - i_wave / 2, offset + q_wave / 2, offset - q_wave / 2])
     write("baseband_mirrored.dat", columns, [tb, offset + i_wave / 2, offset - i_wave / 2, offset - q_wave / 2, offset + q_wave / 2])
+    # iip3: gain 50, pilot 0.2 mV at +2 MHz, tones 20 mV at +10 and +19 MHz, and the
+    # product at +1 MHz of an input-referred 0.8 mV, which puts iip3 at 0.1 V, -10 dBm
+    ti = np.arange(0, 1e-6, 2e-9)
+    gain = 50.0
+    parts = [(1e6, gain * 0.8e-3), (2e6, gain * 0.2e-3), (10e6, 0.02), (19e6, 0.005)]
+    i_iip3 = sum(amplitude * np.cos(2 * math.pi * frequency * ti + 0.3) for frequency, amplitude in parts)
+    q_iip3 = sum(amplitude * np.cos(2 * math.pi * frequency * ti + 0.3 + math.pi / 2) for frequency, amplitude in parts)
+    offset = 0.5 + 0 * ti
+    write("baseband_iip3.dat", columns, [ti, offset + i_iip3 / 2, offset - i_iip3 / 2, offset + q_iip3 / 2, offset - q_iip3 / 2])
+    lo = FLO / 2
+    (FOLDER / "stimulus_iip3.txt").write_text(
+        f"flo_hz {FLO}\nfrf1_hz {lo + 10e6}\nfrf2_hz {lo + 19e6}\nfpilot_hz {lo + 2e6}\ntone_v 0.02\npilot_v 0.0002\n"
+    )
     (FOLDER / "stimulus_good.txt").write_text(f"flo_hz {FLO}\nfrf_hz {FLO / 2 + 1e6}\navailable_v 0.001\n")
     (FOLDER / "stimulus_garbled.txt").write_text(f"flo_hz {FLO}\nfrf_hz 2.44GHz\navailable_v 0.001\n")
 
