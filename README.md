@@ -11,6 +11,10 @@ rfin -+- Lg -- rfg -- [lnta] -- Cc -- rfmix -- [mixer] - bip,bin - [tia I] - bbi
                                  [bias]: vbn to lnta, vbp and vcm to both tia
 ```
 
+## Results
+
+RESULTS_TABLE
+
 ## Ports
 
 | Port | Direction | Function |
@@ -20,10 +24,6 @@ rfin -+- Lg -- rfg -- [lnta] -- Cc -- rfmix -- [mixer] - bip,bin - [tia I] - bbi
 | bbip, bbin | out | I baseband, differential, common mode at vcm |
 | bbqp, bbqn | out | Q baseband, differential, common mode at vcm |
 | vdd, vss | supply | 1.62 to 1.98 V, shared with the baseband logic |
-
-## Results
-
-RESULTS_TABLE
 
 ## Use
 
