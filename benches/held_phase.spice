@@ -13,3 +13,10 @@
 .nodeset v(xdut.xtia_i.comp_p)=0.73 v(xdut.xtia_i.comp_n)=0.73 v(xdut.xtia_q.comp_p)=0.73 v(xdut.xtia_q.comp_n)=0.73
 .nodeset v(xdut.xtia_i.tail)=1.15 v(xdut.xtia_q.tail)=1.15 v(xdut.xtia_i.cm_gate)=0.8 v(xdut.xtia_q.cm_gate)=0.8
 .nodeset v(xdut.xtia_i.cm_tail)=1.33 v(xdut.xtia_q.cm_tail)=1.33 v(xdut.xtia_i.sense)=0.55 v(xdut.xtia_q.sense)=0.55
+.nodeset v(xdut.xlo.xdivider.lop_inverted)=0 v(xdut.xlo.xdivider.lop_buffered)={vdd}
+.nodeset v(xdut.xlo.xdivider.lon_inverted)={vdd} v(xdut.xlo.xdivider.lon_buffered)=0
+.nodeset v(xdut.xlo.xdivider.shared_lon)={vdd}
+.nodeset v(xdut.xlo.xdivider.nor0)={vdd} v(xdut.xlo.xdivider.nor90)=0 v(xdut.xlo.xdivider.nor180)=0 v(xdut.xlo.xdivider.nor270)=0
+.nodeset v(xdut.xlo.xdivider.drive0)=0 v(xdut.xlo.xdivider.drive90)={vdd} v(xdut.xlo.xdivider.drive180)={vdd} v(xdut.xlo.xdivider.drive270)={vdd}
+.nodeset v(xdut.xlo.p0)={vdd} v(xdut.xlo.p90)=0 v(xdut.xlo.p180)=0 v(xdut.xlo.p270)=0
+.nodeset v(xdut.xlo.xdivider.e0_stack)={vdd} v(xdut.xlo.xdivider.e180_stack)={vdd} v(xdut.xlo.xdivider.e270_stack)={vdd}

@@ -23,12 +23,7 @@ cbqp bbqp 0 1p
 cbqn bbqn 0 1p
 
 * intended state for the reference operating point
-.nodeset v(xdut.xbias.gate_n)=0.7 v(xdut.xbias.kick)=0 v(xdut.vbp)={vdd - 0.7}
-.nodeset v(xdut.vcm)=0.55 v(xdut.vbn)=0.77
-.nodeset v(bbip)=0.55 v(bbin)=0.55 v(bbqp)=0.55 v(bbqn)=0.55
-.nodeset v(xdut.bip)=0.55 v(xdut.bin)=0.55 v(xdut.bqp)=0.55 v(xdut.bqn)=0.55
-.nodeset v(xdut.xlo.xdivider.e0)=0 v(xdut.xlo.xdivider.e90)=0
-.nodeset v(xdut.xlo.xdivider.e180)={vdd} v(xdut.xlo.xdivider.e270)={vdd}
+.include $ROOT/benches/held_phase.spice
 
 * tia start state. the ramp run starts every node at zero with the supply.
 * the second run starts with the supply up and both tias latched: outputs and
@@ -39,9 +34,6 @@ cbqn bbqn 0 1p
 
 .control
 set num_threads=1
-* a failed first iteration goes straight to the transient operating point,
-* which keeps the nodesets that gmin and source stepping would drop
-optran 1 0 0 10n 10u 0
 save v(xdut.xbias.degenerate) v(xdut.vcm) v(bbip) v(bbin) v(bbqp) v(bbqn) v(vdd)
 * the drop across the bias resistor stands for the reference current,
 * so the ratio does not depend on the resistor corner

@@ -43,6 +43,11 @@ set wr_vecnames
 * headroom at the held operating point: least vds - vdsat in the signal path,
 * and the on switch's overdrive above vcm
 op
+let held = abs(v(xdut.xlo.p0) - supply) lt 0.05 and abs(v(xdut.xlo.p90)) lt 0.05 and abs(v(xdut.xlo.p180)) lt 0.05 and abs(v(xdut.xlo.p270)) lt 0.05
+if held = 0
+  echo "held phase not reached at the operating point"
+  quit 1
+end
 let least = 10
 foreach device m.xdut.xlnta.xmnmos.msky130_fd_pr__nfet_01v8 m.xdut.xlnta.xmpmos.msky130_fd_pr__pfet_01v8 m.xdut.xtia_i.xm1.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_i.xm2.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_i.xm3.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_i.xm4.msky130_fd_pr__nfet_01v8 m.xdut.xtia_i.xm5.msky130_fd_pr__nfet_01v8 m.xdut.xtia_i.xm6.msky130_fd_pr__nfet_01v8 m.xdut.xtia_i.xm7.msky130_fd_pr__nfet_01v8 m.xdut.xtia_i.xm8.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_i.xm9.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_q.xm1.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_q.xm2.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_q.xm3.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_q.xm4.msky130_fd_pr__nfet_01v8 m.xdut.xtia_q.xm5.msky130_fd_pr__nfet_01v8 m.xdut.xtia_q.xm6.msky130_fd_pr__nfet_01v8 m.xdut.xtia_q.xm7.msky130_fd_pr__nfet_01v8 m.xdut.xtia_q.xm8.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_q.xm9.msky130_fd_pr__pfet_01v8_lvt
   let margin = abs(@{$device}[vds]) - abs(@{$device}[vdsat])
