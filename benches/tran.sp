@@ -4,7 +4,8 @@ dunlin-quad conversion gain, 2.440 GHz tone against a 2.439 GHz lo, transient
 
 * -50 dBm available from 50 ohm is 1 mV amplitude, so 2 mV of emf
 .param frf = 2.440e9 flo = 4.878e9 available = 1m
-.param lo_delay = 2n settle = 250n stop = 1.25u
+* half a baseband period after settling, fitted as one rotating phasor
+.param lo_delay = 2n settle = 250n stop = 750n
 .param lo_period = {1 / flo}
 .csparam frf = {frf}
 .csparam flo = {flo}

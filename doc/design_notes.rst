@@ -192,12 +192,71 @@ Headroom
 
 The tran bench prints headroom_mv, the least VDS minus VDSsat over the LNTA and TIA signal-path devices and the overdrive of the on mixer switch, from the held-phase operating point, and names the device in its log.
 
-HEADROOM_NOTES
+From the tran bench in the sign-off run of ``make test``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - headroom_mv
+     - Device
+   * - tt
+     - 208
+     - TIA input pair (xtia_i.xm1)
+   * - ss_cold
+     - 198
+     - TIA tail (xtia_q.xm3)
+   * - ss_hot
+     - 144
+     - TIA input pair (xtia_i.xm1)
+   * - ff_cold
+     - 276
+     - TIA input pair (xtia_i.xm1)
+
+Every signal-path device keeps more than the 50 mV margin of the plan at both ss corners. The LNTA is not the tightest stack: its NMOS keeps 648 mV at ss_cold and 799 mV at ss_hot (an earlier whole-circuit run with the same transistors). The CMFB tail, outside the signal path, sits at 55 mV at ss_cold.
 
 Verification cost
 -----------------
 
-COST_NOTES
+Wall time of each run in the sign-off run of ``make test`` on 8 cores, from the run folders' file times. Every ngspice run is single-threaded, so a run's wall time is close to its CPU time, lengthened a little by the runs that share the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run
+     - Sum
+   * - tran
+     - 4 corners
+     - 20.3 min (ff_cold)
+     - 63.9 min
+   * - iip3
+     - 1 (tt)
+     - 16.1 min
+     - 16.1 min
+   * - ripple
+     - 20 samples at 4 corners
+     - 17 s
+     - 7.9 min
+   * - iq
+     - 25 samples at tt
+     - 20 s
+     - 7.4 min
+   * - duty
+     - 8
+     - 19 s
+     - 2.3 min
+   * - startup
+     - 8
+     - 16 s
+     - 2.1 min
+   * - s11, stability
+     - 4 each
+     - under 10 s
+     - under 1 min
+
+With the tran window at one whole baseband period (1.25 us of simulated time) the tran runs took 13.6 to 20.3 minutes (tt 16.0, ff_cold 20.3), over the plan's 15 CPU minutes, and the whole ``make test`` took 22.7 minutes of wall time (96 CPU minutes). The tran window was therefore cut as the plan allows: half a baseband period after 250 ns of settling, with I and Q fitted together as one rotating phasor I + jQ (the wanted sense and its image, a complex constant and a complex drift), which keeps the quadrature-sense refusal. On the same waveform at tt the half-period phasor fit reads 38.07 dB against 38.06 dB from the whole period, and the run takes 8.7 CPU minutes (signoff sim of tran at tt).
 
 Design failures
 ---------------

@@ -154,6 +154,30 @@ def quadrature_fit(t, i_wave, q_wave, frequency, others=(), tolerance_deg=30):
     return amplitude_i, amplitude_q, lead
 
 
+def phasor_fit(t, i_wave, q_wave, frequency, sense=-1):
+    """Amplitude of the rotating phasor W in z = I + jQ = W exp(j sense w t) +
+    M exp(-j sense w t) + c + d t, with complex c and d; a window of half a tone period
+    is enough. RF above the LO gives Q leading I, which is sense -1. The fit is refused
+    unless W is at least three times its image M."""
+    t, i_wave = _clean(t, i_wave)
+    _, q_wave = _clean(t, q_wave)
+    if not frequency > 0:
+        raise MeasurementError("tone frequency must be positive")
+    if (t[-1] - t[0]) * frequency < 0.45:
+        raise MeasurementError("window shorter than half a tone period")
+    z = i_wave + 1j * q_wave
+    omega = 2 * math.pi * frequency
+    wanted = np.exp(1j * sense * omega * t)
+    image = np.exp(-1j * sense * omega * t)
+    common = [np.ones_like(t), t - t.mean()]
+    both, *_ = np.linalg.lstsq(np.column_stack([wanted, image, *common]).astype(complex), z, rcond=None)
+    if not abs(both[0]) >= 3 * abs(both[1]):
+        raise MeasurementError(
+            f"phasor of the expected sense {abs(both[0]):.3g} is not three times its image {abs(both[1]):.3g}: wrong quadrature sense"
+        )
+    return abs(both[0])
+
+
 def gain_db(amplitude, reference):
     if not (amplitude > 0 and reference > 0):
         raise MeasurementError("gain needs positive amplitudes")

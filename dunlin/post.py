@@ -94,8 +94,8 @@ def iq(folder):
     return [("iq_error_deg", measure.iq_error_deg(time, waves, vdd, period))]
 
 
-def baseband_gain(folder):
-    """Order check on the phases, then the tone fit on both baseband outputs."""
+def tran(folder):
+    """Order check on the phases, then one rotating phasor fitted to I + jQ."""
     vdd = environment("SIGNOFF_VDD")
     settings = read_settings(folder / "stimulus.txt")
     time, waves, period = phases(folder, vdd, settings["flo_hz"])
@@ -104,18 +104,8 @@ def baseband_gain(folder):
     i_wave = table["bbip"] - table["bbin"]
     q_wave = table["bbqp"] - table["bbqn"]
     baseband = settings["frf_hz"] - settings["flo_hz"] / 2
-    amplitude_i, amplitude_q, lead = measure.quadrature_fit(table["time"], i_wave, q_wave, baseband)
-    available = settings["available_v"]
-    return (
-        measure.gain_db(amplitude_i, available),
-        measure.gain_db(amplitude_q, available),
-        lead,
-    )
-
-
-def tran(folder):
-    gain_i, gain_q, lead = baseband_gain(folder)
-    return [("cg_db", min(gain_i, gain_q)), ("cg_i_db", gain_i), ("cg_q_db", gain_q), ("quadrature_deg", lead)]
+    amplitude = measure.phasor_fit(table["time"], i_wave, q_wave, baseband)
+    return [("cg_db", measure.gain_db(amplitude, settings["available_v"]))]
 
 
 def iip3(folder):

@@ -239,3 +239,49 @@ def test_post_duty_from_files(tmp_path, monkeypatch, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["duty_pct"] * 4 + ["gap_ps"]
     assert float(lines[2].split(" = ")[1]) == pytest.approx(24.0, abs=0.05)
+
+
+def half_period_record(lead_deg=90.0, drift=True):
+    t = np.linspace(0.25e-6, 0.75e-6, 1001)
+    omega = 2 * math.pi * 1e6
+    i_wave = 0.030 * np.cos(omega * t + 0.4) + (0.01 + 4e3 * t if drift else 0)
+    q_wave = 0.030 * np.cos(omega * t + 0.4 + math.radians(lead_deg)) + (-0.02 + 1e3 * t if drift else 0)
+    return t, i_wave, q_wave
+
+
+def test_phasor_fit_half_period_known_answer():
+    t, i_wave, q_wave = half_period_record()
+    assert measure.phasor_fit(t, i_wave, q_wave, 1e6) == pytest.approx(0.030, rel=1e-4)
+
+
+def test_phasor_fit_accepts_small_phase_error():
+    t, i_wave, q_wave = half_period_record(lead_deg=80.0, drift=False)
+    assert measure.phasor_fit(t, i_wave, q_wave, 1e6) == pytest.approx(0.030 * math.cos(math.radians(5)), rel=0.02)
+
+
+def test_phasor_fit_refuses_reversed_sense():
+    t, i_wave, q_wave = half_period_record(lead_deg=-90.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.phasor_fit(t, i_wave, q_wave, 1e6)
+
+
+def test_phasor_fit_refuses_short_or_garbled_window():
+    t, i_wave, q_wave = half_period_record()
+    with pytest.raises(measure.MeasurementError):
+        measure.phasor_fit(t[:200], i_wave[:200], q_wave[:200], 1e6)
+    i_wave[10] = float("nan")
+    with pytest.raises(measure.MeasurementError):
+        measure.phasor_fit(t, i_wave, q_wave, 1e6)
+
+
+def test_post_tran_from_files(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    shutil.copy(CASES / "baseband_good.dat", tmp_path / "baseband.dat")
+    shutil.copy(CASES / "phases_good.dat", tmp_path / "phases.dat")
+    shutil.copy(CASES / "stimulus_good.txt", tmp_path / "stimulus.txt")
+    figures = dict(post.tran(tmp_path))
+    # I is 30 mV and Q 28 mV, so the common phasor is their mean
+    assert figures["cg_db"] == pytest.approx(20 * math.log10(29), abs=0.02)
+    shutil.copy(CASES / "baseband_mirrored.dat", tmp_path / "baseband.dat")
+    with pytest.raises(measure.MeasurementError):
+        post.tran(tmp_path)

@@ -13,7 +13,27 @@ rfin -+- Lg -- rfg -- [lnta] -- Cc -- rfmix -- [mixer] - bip,bin - [tia I] - bbi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `signoff run signoff/dunlin_quad.toml` inside `make test`, on the schematic (xschem netlists of the leaf cells with estimated wire loads) unless the source column says model. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C). The verdict of that run is SIGNOFF OPEN: every unmet row is on the pending list.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench, source |
+|---|---|---|---|---|---|---|
+| Conversion gain on transistors, 1 MHz | 28 dB min | 38.1 | no division | no division | 40.2 | tran, schematic |
+| Conversion gain from the gain equation, worst of 20 samples | 28 dB min | 36.2 | no division | no division | 39.0 | ripple, model equation on same-run .ac and transient |
+| S11, worst over 2.400 to 2.4835 GHz | -10 dB max | -13.8 | -15.8 | -14.7 | -12.7 | s11, schematic |
+| DSB noise figure | 8 dB max | not built | | | | |
+| Duty at half supply, 4.80 and 4.97 GHz | 20 to 25 % | 21.7 to 22.5 | no division | no division | 23.9 to 24.1 | duty, schematic |
+| Least gap between phases | 0 ps min | 10.5 | no division | no division | 3.7 | duty, schematic |
+| I/Q phase error sigma, 25 samples | 1.5 deg max | 0.68 | | | | iq, schematic |
+| Ripple ratio, worst of 20 samples | 45 dB min | 59.5 | no division | no division | 65.0 | ripple, schematic and model equation |
+| Supply power | 20 mW max | 10.9 | | | | tran, schematic |
+| Out-of-band IIP3 (stretch) | -12 dBm min | -4.2 | | | | iip3, schematic |
+| TIA phase margin, differential | 60 deg min | 84.6 | 83.0 | 85.0 | 85.2 | stability, schematic |
+| TIA phase margin, common mode | 45 deg min | 73.0 | 71.9 | 71.5 | 74.6 | stability, schematic |
+| Reference current after a 100 ns and a 100 us ramp | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | startup, schematic |
+| TIA outputs from vcm after start-up, also from outputs at vdd | 100 mV max | 10.8 | 14.0 | 15.5 | 10.8 | startup, schematic |
+| Model against transistors | 1.5 dB max | not built | | | | |
+
+"No division" marks the ss corners, where the Windmill divider does not divide at 4.80 or 4.97 GHz (see the design notes). The model rows (cg, nf, agreement), the drawn lo_core, the planted faults and the datasheet are not built yet. signoff/pending lists each of them with its reason.
 
 ## Ports
 
