@@ -6,7 +6,7 @@ These notes record how each block was sized, which runs decided it, and every de
 Divider
 -------
 
-The divider was built and simulated first, as the plan asks, because its enable loop is the block most likely to fail.
+The divider was built and simulated first, because its enable loop is the block most likely to fail.
 
 **First run and choice of form.** The reference form (each mixer switch driven straight from its NOR) was simulated at ss_hot, 1.62 V, 85 C and 4.97 GHz, before the TIA existed, under a stand-in load of four 20 um switches with their channels at an ideal 0.5 V and 30 ohm on each baseband node. With a 6 um lvt NMOS and 40 um series PFETs in each NOR, 2 um and 8 um latches and 20 um and 50 um buffers, the phase order broke: the pulses were 5 to 24 % wide, peaked at 1.46 V and the divider drew 5.25 mA. No valid loop slack could be measured, so the form cannot close the loop with 10 ps of slack and the inverter form was chosen: each NOR drives its switch through two inverters, and the latches take their inputs from the NOR outputs.
 
@@ -114,12 +114,12 @@ The LNTA is sized by ``make search`` (``dunlin.search``). The search sweeps nfet
      - input match; every inductor 10 nH or less
    * - Gate coupling and Cc
      - cap_mim_m3_1, two 22 by 22 um units each (1.96 pF)
-     - about 2 pF, as the plan sets for Cc
+     - about 2 pF for Cc, so the ripple current through it stays small
    * - Gate resistors
      - res_high_po 0.35 um: 21.9 kohm (NMOS, from vbn), 43.7 kohm (PMOS, from the drains)
      - above the 10 kohm and 20 kohm floors
 
-The search predicts a worst S11 of -12.15 dB at tt and 46.8 mS of RF current through Cc per available input volt (43.2 mS into the mixer with the layout estimate). The s11 bench measures the Cc branch current at 2.44 GHz in the held phase:
+The search predicts a worst S11 of -12.15 dB at tt and 46.8 mS of RF current through Cc per available input volt (43.2 mS into the mixer with the layout estimate). The s11 bench measures S11 and the Cc branch current at 2.44 GHz in the held phase, in the sign-off run of ``make test``:
 
 .. list-table::
    :header-rows: 1
@@ -128,24 +128,24 @@ The search predicts a worst S11 of -12.15 dB at tt and 46.8 mS of RF current thr
      - s11_db
      - gm_ms
    * - tt
-     - -15.46
-     - 43.7
+     - -13.80
+     - 46.0
    * - ss_cold
-     - -18.51
-     - 35.3
+     - -15.82
+     - 38.2
    * - ss_hot
-     - -17.24
-     - 36.0
+     - -14.71
+     - 39.4
    * - ff_cold
-     - -14.00
-     - 54.8
+     - -12.75
+     - 56.8
 
-The predicted and measured Gm at tt differ by 0.6 dB. The LNTA draws 0.93 mA at tt. The NMOS runs at 11.7 uA/um where its 4 um diode runs at 10 uA/um, because its drain sits higher (DIBL).
+The predicted and measured Gm at tt differ by 0.15 dB. S11 at tt is 0.2 dB above the -14 dB budget and every corner meets the -10 dB limit. An earlier whole-circuit run with the first-cut divider and mixer read -15.46 dB at tt. The search still models the mixer input with a 70 ohm switch of 80 fF and has not been rerun since the switches grew to 36 um. The LNTA draws 0.93 mA at tt. The NMOS runs at 11.7 uA/um where its 4 um diode runs at 10 uA/um, because its drain sits higher (DIBL).
 
 TIA
 ---
 
-Each TIA is a fully differential two-stage Miller OTA with RF and CF feedback and a 20 pF differential input capacitor.
+Each TIA is a fully differential two-stage Miller OTA with RF and CF feedback and a 20 pF differential input capacitor. The droop, noise and current figures in this section and the next come from plain ngspice runs of the whole-circuit schematic at the named corner, not from a sign-off bench.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +213,7 @@ From the tran bench in the sign-off run of ``make test``:
      - 276
      - TIA input pair (xtia_i.xm1)
 
-Every signal-path device keeps more than the 50 mV margin of the plan at both ss corners. The LNTA is not the tightest stack: its NMOS keeps 648 mV at ss_cold and 799 mV at ss_hot (an earlier whole-circuit run with the same transistors). The CMFB tail, outside the signal path, sits at 55 mV at ss_cold.
+Every signal-path device keeps more than the required 50 mV of margin at both ss corners. The LNTA is not the tightest stack: its NMOS keeps 648 mV at ss_cold and 799 mV at ss_hot (an earlier whole-circuit run with the same transistors). The CMFB tail, outside the signal path, sits at 55 mV at ss_cold.
 
 Verification cost
 -----------------
@@ -229,12 +229,12 @@ Wall time of each run in the sign-off run of ``make test`` on 8 cores, from the 
      - Sum
    * - tran
      - 4 corners
-     - 20.3 min (ff_cold)
-     - 63.9 min
+     - 11.3 min (ff_cold)
+     - 34.6 min
    * - iip3
      - 1 (tt)
-     - 16.1 min
-     - 16.1 min
+     - 15.6 min
+     - 15.6 min
    * - ripple
      - 20 samples at 4 corners
      - 17 s
@@ -256,7 +256,7 @@ Wall time of each run in the sign-off run of ``make test`` on 8 cores, from the 
      - under 10 s
      - under 1 min
 
-With the tran window at one whole baseband period (1.25 us of simulated time) the tran runs took 13.6 to 20.3 minutes (tt 16.0, ff_cold 20.3), over the plan's 15 CPU minutes, and the whole ``make test`` took 22.7 minutes of wall time (96 CPU minutes). The tran window was therefore cut as the plan allows: half a baseband period after 250 ns of settling, with I and Q fitted together as one rotating phasor I + jQ (the wanted sense and its image, a complex constant and a complex drift), which keeps the quadrature-sense refusal. On the same waveform at tt the half-period phasor fit reads 38.07 dB against 38.06 dB from the whole period, and the run takes 8.7 CPU minutes (signoff sim of tran at tt).
+A first sign-off run, with the tran window at one whole baseband period (1.25 us of simulated time), took 13.6 to 20.3 minutes a tran run (tt 16.0, ff_cold 20.3), over the 15 CPU minutes budgeted for it, and the whole ``make test`` took 22.7 minutes of wall time (96 CPU minutes). The tran window was therefore cut to half a baseband period after 250 ns of settling, with I and Q fitted together as one rotating phasor I + jQ (the wanted sense and its image, a complex constant and a complex drift), which keeps the quadrature-sense refusal. At tt the half-period phasor fit reads 38.07 dB against 38.06 dB from the whole period. The table above is from the run after that change, in which ``make test`` took 17.3 minutes of wall time (64 CPU minutes), and iip3 at 15.6 minutes is the longest run.
 
 Design failures
 ---------------
@@ -375,3 +375,15 @@ Each entry gives what failed, its cause and the fix.
      - Effective duty of 0.07 at tt.
      - Each switch was weighted by its conductance against full overdrive, but a partly-on switch alone still takes the current.
      - Each switch is weighted by its share of the four switch conductances.
+   * - benches
+     - s11, stability and ripple gave no value at ff_cold, and the tran headroom read -713 mV there.
+     - With the second-round divider the first Newton solve failed at ff_cold, and gmin stepping left all four phases low.
+     - Nodesets on the divider's own nodes in the held-phase set; tran checks the held phase before it takes the headroom.
+   * - tran
+     - 16 to 20 minutes a run.
+     - A whole baseband period of 1 us after settling.
+     - Half a period, fitted as one rotating phasor: 7 to 11 minutes.
+   * - iip3
+     - Timed out after 30 minutes.
+     - A 2 us window, chosen so that a pilot at +1.5 MHz held whole periods.
+     - Pilot at +2 MHz and a 1 us window: 15.6 minutes. The pilot's extra droop makes iip3 read about 0.35 dB low.

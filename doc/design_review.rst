@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who saw only the specification, the plan and the locked limits. Each finding below was shown with a failing case. The figures in the failing cases are first-order estimates, since the review ran no simulation. A second review of the plan added findings S1 and S2.
+The architecture was reviewed before design work by reviewers who saw only the specification, the architecture and the locked limits. Each finding below was shown with a failing case. The figures in the failing cases are first-order estimates, since the review ran no simulation. A second review of the architecture added findings S1 and S2.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - The model takes the effective duty from the phase waveform weighted by the switch conductance, and the gain budget uses 0.17 to 0.22.
      - ripple prints effective_duty from its own transient; the agreement row compares the model with the transistors at every corner.
    * - R4
-     - The verification cost table summed to 225 CPU minutes, and a literal ripple run with the whole model per sample to about 465.
+     - The first verification cost estimate summed to 225 CPU minutes, and a literal ripple run with the whole model per sample to about 465.
      - serious
      - One ngspice run per ripple sample (held-phase .ac, .ac for Gm and transimpedance, a 4 ns transient for the effective duty). About 130 CPU minutes in all.
      - CPU time of each bench and the wall time of the whole run are recorded in the design notes.
