@@ -136,11 +136,6 @@ def multitone_fit(t, v, frequencies):
     return fits
 
 
-def tone_fit(t, v, frequency):
-    """Amplitude and phase of one tone, fitted with a constant and a drift."""
-    return multitone_fit(t, v, [frequency])[0]
-
-
 def quadrature_fit(t, i_wave, q_wave, frequency, others=(), tolerance_deg=30):
     """Amplitudes of I and Q at one tone, fitted beside other known tones, and the
     lead of Q over I, refused unless Q leads I by 90 degrees within the tolerance,

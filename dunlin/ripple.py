@@ -1,14 +1,9 @@
-"""Supply ripple ratio: conversion gain from the model's gain equation over the gain from
-a 1 MHz vdd ripple to the differential baseband, both from one ngspice run of one
-mismatch sample in the held phase."""
 import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 from dunlin import measure, post
 
@@ -143,6 +138,8 @@ def figures(folder, vdd):
 
 
 def main():
+    """Ripple ratio of one mismatch sample: the gain equation's conversion gain over the
+    gain from 1 MHz on vdd to the differential baseband, from one ngspice run."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]

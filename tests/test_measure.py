@@ -80,7 +80,7 @@ def test_flat_phases_refused():
 def test_tone_fit_known_answer():
     t = np.linspace(0, 1e-6, 2001)
     v = 0.2 + 1e4 * t + 0.05 * np.cos(2 * math.pi * 3e6 * t - 0.7)
-    amplitude, phase = measure.tone_fit(t, v, 3e6)
+    ((amplitude, phase),) = measure.multitone_fit(t, v, [3e6])
     assert amplitude == pytest.approx(0.05, rel=1e-6)
     assert phase == pytest.approx(math.degrees(-0.7), abs=1e-4)
 
