@@ -11,8 +11,8 @@ all: deps netlist
 	signoff sim signoff/dunlin_quad.toml tran --corner tt
 
 deps:
-	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet numpy pytest
 
 netlist: $(NETLISTS)
 

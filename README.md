@@ -59,15 +59,15 @@ Every figure below comes from one whole `signoff run signoff/dunlin_quad.toml` i
 | ngspice | every simulation |
 | xschem | netlists of the leaf schematics |
 | SKY130 kit under PDK_ROOT | device models and xschem symbols |
-| Python 3 with numpy, scipy, matplotlib, pytest | measurement, the LNTA search, the model and tests |
+| Python 3 with numpy and pytest | measurement, the LNTA search, the gain equation and tests |
 
 ## Layout of the project
 
 | Path | Content |
 |---|---|
 | circuits/ | leaf schematics and symbols (bias, lnta, divider, mixer, tia), lo_core.spice and dunlin_quad.spice |
-| benches/ | ngspice testbenches, one per bench of the sign-off configuration |
+| benches/ | ngspice testbenches, one per bench of the sign-off configuration, and the held-phase nodesets they share |
 | dunlin/ | measurement code, the ripple bench, the LNTA search |
-| tests/ | tests of the measurement code; tests/cases holds the synthetic waveforms and their generator |
+| tests/ | tests of the measurement code and the LNTA search; tests/cases holds the synthetic waveforms and their generator |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
