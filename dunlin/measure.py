@@ -74,16 +74,14 @@ def phase_pulses(t, phases, vdd, period):
     cycles = len(sequence) // 4
     if cycles < 2:
         raise MeasurementError(f"only {cycles} whole output periods of pulses")
-    for position, number in enumerate(sequence[: cycles * 4]):
+    for position, number in enumerate(sequence):
         if number != position % 4:
             order = " ".join(PHASE_NAMES[n] for n in sequence[:8])
             raise MeasurementError(f"phase order is not p0 p90 p180 p270: {order}")
     table = np.array([[event[0], event[1]] for event in events[: cycles * 4]]).reshape(cycles, 4, 2)
-    starts = table[:, 0, 0]
-    if cycles > 1:
-        spacing = np.diff(starts)
-        if np.any(np.abs(spacing - period) > 0.1 * period):
-            raise MeasurementError("p0 pulses are not one output period apart")
+    spacing = np.diff(table[:, 0, 0])
+    if np.any(np.abs(spacing - period) > 0.1 * period):
+        raise MeasurementError("p0 pulses are not one output period apart")
     for number in range(4):
         widths = table[:, number, 1] - table[:, number, 0]
         if np.any(widths <= 0) or np.any(widths >= period):

@@ -285,3 +285,14 @@ def test_post_tran_from_files(tmp_path, monkeypatch):
     shutil.copy(CASES / "baseband_mirrored.dat", tmp_path / "baseband.dat")
     with pytest.raises(measure.MeasurementError):
         post.tran(tmp_path)
+
+
+def test_order_broken_in_the_last_partial_period_refused():
+    time, waves = _load("phases_good.dat")
+    # the record ends in a partial period p0 p90 p180; its p180 pulse moves to p270
+    rise, fall = measure.pulses(time, waves[2], VDD / 2)[-1]
+    window = (time > rise - 20e-12) & (time < fall + 20e-12)
+    waves[3] = np.where(window, waves[2], waves[3])
+    waves[2] = np.where(window, 0.0, waves[2])
+    with pytest.raises(measure.MeasurementError):
+        measure.duty_and_gap(time, waves, VDD, PERIOD)
