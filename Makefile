@@ -1,4 +1,11 @@
 PYTHON ?= python3
+VENV := build/venv
+
+# a system python3 that refuses pip gets a virtual environment under build/,
+# first on PATH, so that the benches' python3 is the same one
+ifneq ($(wildcard $(VENV)/bin/python3),)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+endif
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -7,12 +14,16 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all deps netlist search sim test pytest signoff pending clean
 
-all: deps netlist
-	signoff sim signoff/dunlin_quad.toml tran --corner tt
+all: deps
+	@$(MAKE) --no-print-directory netlist
+	@$(MAKE) --no-print-directory sim BENCH=tran
 
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet numpy pytest
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest 2>/dev/null || \
+		{ echo "pip refused; virtual environment in $(VENV)"; \
+		$(PYTHON) -m venv $(VENV) && \
+		$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check numpy pytest; }
 
 netlist: $(NETLISTS)
 
@@ -42,7 +53,8 @@ signoff: deps netlist
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: pytest signoff pending
+test: deps
+	@$(MAKE) --no-print-directory pytest signoff pending
 
 clean:
 	rm -rf build

@@ -25,11 +25,11 @@ cbbqp bbqp 0 1p
 cbbqn bbqn 0 1p
 
 * held phase: p0 alone high
-.nodeset v(xdut.xlo.xdivider.e0)=0 v(xdut.xlo.xdivider.e90)=0
-+ v(xdut.xlo.xdivider.e180)={vdd} v(xdut.xlo.xdivider.e270)={vdd}
+.nodeset v(xdut.xlo.e0)=0 v(xdut.xlo.e90)=0
++ v(xdut.xlo.e180)={vdd} v(xdut.xlo.e270)={vdd}
 + v(xdut.xlo.p0)={vdd} v(xdut.xlo.p90)=0 v(xdut.xlo.p180)=0 v(xdut.xlo.p270)=0
-.ic v(xdut.xlo.xdivider.e0)=0 v(xdut.xlo.xdivider.e90)=0
-+ v(xdut.xlo.xdivider.e180)={vdd} v(xdut.xlo.xdivider.e270)={vdd}
+.ic v(xdut.xlo.e0)=0 v(xdut.xlo.e90)=0
++ v(xdut.xlo.e180)={vdd} v(xdut.xlo.e270)={vdd}
 
 * the whole-circuit op does not converge from zero at ss_cold (tia), and the
 * transient op that ngspice falls back on drops the .ic, so the baseband and
@@ -62,74 +62,21 @@ if held_p0 < vdd_op - 0.05 | held_p90 > 0.05 | held_p180 > 0.05 | held_p270 > 0.
 end
 
 save v(xdut.xlo.p0) v(xdut.xlo.p90) v(xdut.xlo.p180) v(xdut.xlo.p270) i(vvdd)
-+ v(xdut.xlo.xdivider.e0) v(xdut.xlo.xdivider.nor90) v(xdut.xlo.xdivider.lop_buffered)
-+ v(xdut.xlo.xdivider.lon_buffered)
++ v(xdut.xlo.e0) v(xdut.xlo.nor90) v(xdut.xlo.lop_buffered) v(xdut.xlo.lon_buffered)
 tran 1p 12n 3.5n 2p
 
-* loop_slack_ps: for every rise of e0 through vdd - |Vtp| in the window, the
-* loop start is the fall of lop_buffered through vdd/2 that last precedes the
-* rise of nor90 through vdd/2 before that e0 rise, and the deadline is the next
-* fall of lon_buffered through vdd/2. The slack is the deadline less the e0 rise,
-* the least over the window. |Vtp| is taken as 0.5 V, below the 0.6 V of the
-* model at tt and ss_hot, so the check is strict.
-let period = 1 / lo_hz
-let threshold = vdd_op - 0.5
-let half = vdd_op / 2
-let cycles = floor((12e-9 - 3.5e-9 - 2 * period) / (2 * period))
-let slack = 1
-let slack_half = 1
-let k = 2
-while k <= cycles
-  meas tran rise_e0 WHEN v(xdut.xlo.xdivider.e0)=$&threshold RISE=$&k
-  let before = rise_e0 - period
-  meas tran rise_nor WHEN v(xdut.xlo.xdivider.nor90)=$&half RISE=1 TD=$&before
-  let before = rise_nor - period / 2
-  meas tran fall_lop WHEN v(xdut.xlo.xdivider.lop_buffered)=$&half FALL=1 TD=$&before
-  meas tran fall_lon WHEN v(xdut.xlo.xdivider.lon_buffered)=$&half FALL=1 TD=$&fall_lop
-  meas tran half_e0 WHEN v(xdut.xlo.xdivider.e0)=$&half RISE=1 TD=$&fall_lop
-  let margin = fall_lon - rise_e0
-  if margin < slack
-    let slack = margin
-  end
-  let margin = fall_lon - half_e0
-  if margin < slack_half
-    let slack_half = margin
-  end
-  let k = k + 1
-end
-let loop_slack_ps = slack * 1e12
-print loop_slack_ps
-
-* loop_slack_half_ps: the same loop to e0 through vdd/2. A p0 gate whose pfet
-* stack is still on there is held low by its enable nmos, so the pulse ends by
-* ratio rather than by cut-off
-let loop_slack_half_ps = slack_half * 1e12
-print loop_slack_half_ps
-
-* peak_mv: the lowest top of any single phase pulse in the window
-let peak = vdd_op * 2
-foreach phase p0 p90 p180 p270
-  let k = 1
-  while k <= cycles
-    meas tran rise_p WHEN v(xdut.xlo.$phase)=$&half RISE=$&k
-    meas tran fall_p WHEN v(xdut.xlo.$phase)=$&half FALL=1 TD=$&rise_p
-    meas tran top_p MAX v(xdut.xlo.$phase) FROM=$&rise_p TO=$&fall_p
-    if top_p < peak
-      let peak = top_p
-    end
-    let k = k + 1
-  end
-end
-let peak_mv = peak * 1000
-print peak_mv
-
-* divider_ma: mean supply current over whole lo periods, less the held phase
-let span_start = 12e-9 - 2 * cycles * period
+* divider_ma: mean supply current over whole output periods, less the held phase
+let period = 2 / lo_hz
+let cycles = floor((12e-9 - 3.5e-9) / period)
+let span_start = 12e-9 - cycles * period
 meas tran supply_avg AVG i(vvdd) FROM=$&span_start TO=12e-9
 let divider_ma = -supply_avg * 1000 - held_ma
 print divider_ma
 
+* loop slack and peak are taken from the written waveforms by the post step
+echo "flo_hz $&lo_hz" > stimulus.txt
 wrdata phases.dat v(xdut.xlo.p0) v(xdut.xlo.p90) v(xdut.xlo.p180) v(xdut.xlo.p270)
+wrdata loop.dat v(xdut.xlo.e0) v(xdut.xlo.nor90) v(xdut.xlo.lop_buffered) v(xdut.xlo.lon_buffered)
 quit 0
 .endc
 

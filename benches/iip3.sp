@@ -34,8 +34,8 @@ cload_in bbin 0 1p
 cload_qp bbqp 0 1p
 cload_qn bbqn 0 1p
 
-.ic v(xdut.xlo.xdivider.e0)=0 v(xdut.xlo.xdivider.e90)=0
-.ic v(xdut.xlo.xdivider.e180)={vdd} v(xdut.xlo.xdivider.e270)={vdd}
+.ic v(xdut.xlo.e0)=0 v(xdut.xlo.e90)=0
+.ic v(xdut.xlo.e180)={vdd} v(xdut.xlo.e270)={vdd}
 
 .save v(bbip) v(bbin) v(bbqp) v(bbqn)
 .save v(xdut.xlo.p0) v(xdut.xlo.p90) v(xdut.xlo.p180) v(xdut.xlo.p270)

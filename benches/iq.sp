@@ -26,11 +26,11 @@ cbbqp bbqp 0 1p
 cbbqn bbqn 0 1p
 
 * held phase: p0 alone high
-.nodeset v(xdut.xlo.xdivider.e0)=0 v(xdut.xlo.xdivider.e90)=0
-+ v(xdut.xlo.xdivider.e180)={vdd} v(xdut.xlo.xdivider.e270)={vdd}
+.nodeset v(xdut.xlo.e0)=0 v(xdut.xlo.e90)=0
++ v(xdut.xlo.e180)={vdd} v(xdut.xlo.e270)={vdd}
 + v(xdut.xlo.p0)={vdd} v(xdut.xlo.p90)=0 v(xdut.xlo.p180)=0 v(xdut.xlo.p270)=0
-.ic v(xdut.xlo.xdivider.e0)=0 v(xdut.xlo.xdivider.e90)=0
-+ v(xdut.xlo.xdivider.e180)={vdd} v(xdut.xlo.xdivider.e270)={vdd}
+.ic v(xdut.xlo.e0)=0 v(xdut.xlo.e90)=0
++ v(xdut.xlo.e180)={vdd} v(xdut.xlo.e270)={vdd}
 
 * the whole-circuit op does not converge from zero at ss_cold (tia), and the
 * transient op that ngspice falls back on drops the .ic, so the baseband and

@@ -28,10 +28,11 @@ cload_qp bbqp 0 1p
 cload_qn bbqn 0 1p
 
 .include $ROOT/benches/held_phase.spice
+.include $ROOT/benches/switch_replica.spice
 
 * start in the held phase so the divider cannot stay symmetric
-.ic v(xdut.xlo.xdivider.e0)=0 v(xdut.xlo.xdivider.e90)=0
-.ic v(xdut.xlo.xdivider.e180)={vdd} v(xdut.xlo.xdivider.e270)={vdd}
+.ic v(xdut.xlo.e0)=0 v(xdut.xlo.e90)=0
+.ic v(xdut.xlo.e180)={vdd} v(xdut.xlo.e270)={vdd}
 
 .save v(bbip) v(bbin) v(bbqp) v(bbqn) i(vsupply)
 .save v(xdut.xlo.p0) v(xdut.xlo.p90) v(xdut.xlo.p180) v(xdut.xlo.p270)
@@ -57,10 +58,10 @@ foreach device m.xdut.xlnta.xmnmos.msky130_fd_pr__nfet_01v8 m.xdut.xlnta.xmpmos.
     set worst = $device
   end
 end
-let switch_overdrive = @m.xdut.xlo.xmixer.xm0.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xlo.xmixer.xm0.msky130_fd_pr__nfet_01v8_lvt[vth]
+let switch_overdrive = v(xdut.xlo.p0) - v(xdut.rfmix) - @m.xreplica.msky130_fd_pr__nfet_01v8_lvt[vth]
 if switch_overdrive lt least
   let least = switch_overdrive
-  set worst = m.xdut.xlo.xmixer.xm0
+  set worst = p0_switch
 end
 let headroom_mv = least * 1e3
 echo "headroom_mv = $&headroom_mv"

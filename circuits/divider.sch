@@ -10,8 +10,18 @@ C {opin.sym} -300 -540 0 0 {name=p3 lab=p0}
 C {opin.sym} -300 -510 0 0 {name=p4 lab=p90}
 C {opin.sym} -300 -480 0 0 {name=p5 lab=p180}
 C {opin.sym} -300 -450 0 0 {name=p6 lab=p270}
-C {iopin.sym} -300 -420 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -300 -390 0 0 {name=p8 lab=vss}
+C {opin.sym} -300 -420 0 0 {name=p9 lab=e0}
+C {opin.sym} -300 -390 0 0 {name=p10 lab=e90}
+C {opin.sym} -300 -360 0 0 {name=p11 lab=e180}
+C {opin.sym} -300 -330 0 0 {name=p12 lab=e270}
+C {opin.sym} -300 -300 0 0 {name=p13 lab=nor0}
+C {opin.sym} -300 -270 0 0 {name=p14 lab=nor90}
+C {opin.sym} -300 -240 0 0 {name=p15 lab=nor180}
+C {opin.sym} -300 -210 0 0 {name=p16 lab=nor270}
+C {opin.sym} -300 -180 0 0 {name=p17 lab=lop_buffered}
+C {opin.sym} -300 -150 0 0 {name=p18 lab=lon_buffered}
+C {iopin.sym} -300 -120 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -300 -90 0 0 {name=p8 lab=vss}
 T {lo buffers} -40 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN_lop_input
 L=0.15

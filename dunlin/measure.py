@@ -103,6 +103,53 @@ def duty_and_gap(t, phases, vdd, period):
     return duty, gap
 
 
+def loop_slack(t, e0, nor90, lop_buffered, lon_buffered, level, vdd, period_lo):
+    """Least slack of the enable loop, in seconds. Each loop starts at the fall of
+    lop_buffered through half supply that precedes the rise of nor90 (within half an
+    LO period), and must bring e0 up through level before the next fall of
+    lon_buffered. Loops whose e0 rise lies within one LO period of either end of the
+    record are left out; a loop with a missing edge is refused."""
+    t, e0 = _clean(t, e0)
+    if not (vdd > 0 and period_lo > 0 and 0 < level < vdd):
+        raise MeasurementError("vdd, level and LO period must be positive, level below vdd")
+    half = vdd / 2
+    e0_rises = crossings(t, e0, level, +1)
+    nor_rises = crossings(t, nor90, half, +1)
+    lop_falls = crossings(t, lop_buffered, half, -1)
+    lon_falls = crossings(t, lon_buffered, half, -1)
+    slacks = []
+    for rise in e0_rises:
+        if rise < t[0] + period_lo or rise > t[-1] - period_lo:
+            continue
+        starts = nor_rises[(nor_rises < rise) & (nor_rises >= rise - period_lo)]
+        if not starts.size:
+            raise MeasurementError(f"no nor90 rise within one LO period before the e0 rise at {rise:.4e} s")
+        lop = lop_falls[(lop_falls < starts[-1]) & (lop_falls >= starts[-1] - period_lo / 2)]
+        if not lop.size:
+            raise MeasurementError(f"no lop_buffered fall within half an LO period before the nor90 rise at {starts[-1]:.4e} s")
+        deadline = lon_falls[lon_falls > lop[-1]]
+        if not deadline.size:
+            raise MeasurementError(f"no lon_buffered fall after the lop_buffered fall at {lop[-1]:.4e} s")
+        slacks.append(deadline[0] - rise)
+    if len(slacks) < 2:
+        raise MeasurementError(f"only {len(slacks)} whole enable loops in the record")
+    return float(min(slacks))
+
+
+def lowest_peak(t, phases, vdd, period):
+    """Lowest top of any whole phase pulse, in volts."""
+    table = phase_pulses(t, phases, vdd, period)
+    t = np.asarray(t, dtype=float)
+    lowest = math.inf
+    for cycle in table:
+        for number, (rise, fall) in enumerate(cycle):
+            inside = (t >= rise) & (t <= fall)
+            if not inside.any():
+                raise MeasurementError(f"{PHASE_NAMES[number]} pulse holds no sample")
+            lowest = min(lowest, float(np.max(np.asarray(phases[number])[inside])))
+    return lowest
+
+
 def iq_error_deg(t, phases, vdd, period):
     """I/Q phase error from pulse centres: Q phase less I phase less 90 degrees."""
     table = phase_pulses(t, phases, vdd, period)

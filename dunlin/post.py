@@ -79,12 +79,32 @@ def phases(folder, vdd, frequency_lo):
     return table["time"], waves, 2 / frequency_lo
 
 
+LOOP_COLUMNS = ["time", "e0", "nor90", "lop_buffered", "lon_buffered"]
+
+# the pfet stack of the p0 gate is taken as cut off once e0 is 0.5 V below vdd,
+# under the 0.6 V threshold of the model at tt and ss_hot, so the check is strict
+PFET_THRESHOLD = 0.5
+
+
 def duty(folder):
+    """Duty, gap and lowest peak of the phases; slack of the enable loop to e0 at the
+    pfet threshold and at half supply. A p0 gate whose pfet stack is still on at half
+    supply is held low by its enable nmos, so the pulse ends by ratio, not cut-off."""
     vdd = environment("SIGNOFF_VDD")
-    time, waves, period = phases(folder, vdd, environment("SIGNOFF_FLO"))
+    frequency_lo = environment("SIGNOFF_FLO")
+    time, waves, period = phases(folder, vdd, frequency_lo)
     duty_pct, gap = measure.duty_and_gap(time, waves, vdd, period)
+    loop = read_table(folder / "loop.dat", LOOP_COLUMNS)
+    edges = [loop[name] for name in LOOP_COLUMNS]
+    slack = measure.loop_slack(*edges, vdd - PFET_THRESHOLD, vdd, 1 / frequency_lo)
+    slack_half = measure.loop_slack(*edges, vdd / 2, vdd, 1 / frequency_lo)
     lines = [("duty_pct", value) for value in duty_pct]
-    return lines + [("gap_ps", gap * 1e12)]
+    return lines + [
+        ("gap_ps", gap * 1e12),
+        ("loop_slack_ps", slack * 1e12),
+        ("loop_slack_half_ps", slack_half * 1e12),
+        ("peak_mv", measure.lowest_peak(time, waves, vdd, period) * 1e3),
+    ]
 
 
 def iq(folder):

@@ -39,8 +39,9 @@ iinject_i xdut.bin xdut.bip dc 0 ac 0
 iinject_q xdut.bqn xdut.bqp dc 0 ac 0
 
 .include {root}/benches/held_phase.spice
-.ic v(xdut.xlo.xdivider.e0)=0 v(xdut.xlo.xdivider.e90)=0
-.ic v(xdut.xlo.xdivider.e180)={{vdd}} v(xdut.xlo.xdivider.e270)={{vdd}}
+.include {root}/benches/switch_replica.spice
+.ic v(xdut.xlo.e0)=0 v(xdut.xlo.e90)=0
+.ic v(xdut.xlo.e180)={{vdd}} v(xdut.xlo.e270)={{vdd}}
 
 .control
 set num_threads=1
@@ -49,7 +50,7 @@ set wr_vecnames
 op
 echo "phases $&v(xdut.xlo.p0) $&v(xdut.xlo.p90) $&v(xdut.xlo.p180) $&v(xdut.xlo.p270)" > operating.txt
 echo "vcm $&v(xdut.vcm)" >> operating.txt
-echo "threshold $&@{switch}[vth]" >> operating.txt
+echo "threshold $&@m.xreplica.msky130_fd_pr__nfet_01v8_lvt[vth]" >> operating.txt
 
 alter vsupply acmag=1
 ac lin 1 {baseband} {baseband}
@@ -82,20 +83,6 @@ wrdata phases.dat v(xdut.xlo.p0) v(xdut.xlo.p90) v(xdut.xlo.p180) v(xdut.xlo.p27
 .endc
 .end
 """
-
-
-def switch_device(netlist):
-    """The mixer switch whose gate is p0, as an ngspice device path in the whole circuit."""
-    text = Path(netlist).read_text()
-    body = re.search(r"^\.subckt mixer (.*?)^\.ends", text, re.S | re.M | re.I)
-    if not body:
-        raise measure.MeasurementError("no mixer subcircuit in the netlist")
-    for line in body.group(1).splitlines():
-        fields = line.split()
-        if len(fields) > 5 and fields[0][0] in "xX" and fields[2] == "p0" and "nfet" in fields[5]:
-            model = fields[5].lower()
-            return f"m.xdut.xlo.xmixer.{fields[0].lower()}.m{model}"
-    raise measure.MeasurementError("no mixer switch gated by p0")
 
 
 def figures(folder, vdd):
@@ -149,7 +136,6 @@ def main():
         header=header,
         netlist=netlist,
         root=ROOT,
-        switch=switch_device(netlist),
         half_period=f"{period / 2 - 25e-12:.6e}",
         period=f"{period:.6e}",
         baseband=FREQUENCY_BASEBAND,

@@ -232,13 +232,25 @@ def test_post_main_fails_on_missing_files(tmp_path, monkeypatch, capsys):
 
 def test_post_duty_from_files(tmp_path, monkeypatch, capsys):
     shutil.copy(CASES / "phases_good.dat", tmp_path / "phases.dat")
+    shutil.copy(CASES / "loop_good.dat", tmp_path / "loop.dat")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
     assert post.main(["duty"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["duty_pct"] * 4 + ["gap_ps"]
+    names = ["duty_pct"] * 4 + ["gap_ps", "loop_slack_ps", "loop_slack_half_ps", "peak_mv"]
+    assert [line.split(" = ")[0] for line in lines] == names
     assert float(lines[2].split(" = ")[1]) == pytest.approx(24.0, abs=0.05)
+    assert float(lines[6].split(" = ")[1]) == pytest.approx((LO_PERIOD / 2 - 70e-12) * 1e12, abs=0.5)
+    assert float(lines[7].split(" = ")[1]) == pytest.approx(VDD * 1e3, abs=0.01)
+
+
+def test_post_duty_refuses_a_missing_loop_record(tmp_path, monkeypatch):
+    shutil.copy(CASES / "phases_good.dat", tmp_path / "phases.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    assert post.main(["duty"]) == 1
 
 
 def half_period_record(lead_deg=90.0, drift=True):
@@ -296,3 +308,55 @@ def test_order_broken_in_the_last_partial_period_refused():
     waves[2] = np.where(window, 0.0, waves[2])
     with pytest.raises(measure.MeasurementError):
         measure.duty_and_gap(time, waves, VDD, PERIOD)
+
+
+
+LO_PERIOD = 1 / FLO
+EDGE = 12e-12
+
+
+def _loop(name):
+    table = post.read_table(CASES / name, post.LOOP_COLUMNS)
+    return [table[column] for column in post.LOOP_COLUMNS]
+
+
+def test_loop_slack_known_answer():
+    edges = _loop("loop_good.dat")
+    # half an lo period less 30 ps to nor90 and 40 ps to e0
+    slack = measure.loop_slack(*edges, VDD / 2, VDD, LO_PERIOD)
+    assert slack == pytest.approx(LO_PERIOD / 2 - 70e-12, abs=0.5e-12)
+    # at 0.9 vdd the e0 rise is 0.4 of an edge later
+    late = measure.loop_slack(*edges, 0.9 * VDD, VDD, LO_PERIOD)
+    assert late == pytest.approx(slack - 0.4 * EDGE, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("name", ["loop_worst_first.dat", "loop_worst_last.dat"])
+def test_loop_slack_takes_the_worst_loop_in_either_order(name):
+    slack = measure.loop_slack(*_loop(name), VDD / 2, VDD, LO_PERIOD)
+    assert slack == pytest.approx(LO_PERIOD / 2 - 160e-12, abs=0.5e-12)
+    assert slack < 0
+
+
+def test_loop_slack_refuses_a_missing_edge():
+    with pytest.raises(measure.MeasurementError, match="no nor90 rise"):
+        measure.loop_slack(*_loop("loop_missing.dat"), VDD / 2, VDD, LO_PERIOD)
+
+
+def test_loop_slack_refuses_garbled_input():
+    edges = _loop("loop_good.dat")
+    edges[1] = edges[1].copy()
+    edges[1][100] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.loop_slack(*edges, VDD / 2, VDD, LO_PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        measure.loop_slack(*[edge[:3] for edge in _loop("loop_good.dat")], VDD / 2, VDD, LO_PERIOD)
+
+
+def test_lowest_peak_known_answer():
+    time, waves = _load("phases_good.dat")
+    rise, fall = measure.phase_pulses(time, waves, VDD, PERIOD)[1, 2]
+    low = [wave.copy() for wave in waves]
+    inside = (time > rise - EDGE) & (time < fall + EDGE)
+    low[2][inside] = np.minimum(low[2][inside], 1.3)
+    assert measure.lowest_peak(time, waves, VDD, PERIOD) == pytest.approx(VDD, abs=1e-9)
+    assert measure.lowest_peak(time, low, VDD, PERIOD) == pytest.approx(1.3, abs=1e-9)

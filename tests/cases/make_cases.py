@@ -19,6 +19,9 @@ DUTY_PCT = (22.0, 23.0, 24.0, 21.5)
 SKEW_S = (0.0, PERIOD / 360, 0.0, 0.0)
 SLOT = PERIOD / 4
 PHASE_COLUMNS = ["time"] + [f"v(xdut.xlo.{name})" for name in ("p0", "p90", "p180", "p270")]
+LOOP_COLUMNS = ["time"] + [f"v(xdut.xlo.{name})" for name in ("e0", "nor90", "lop_buffered", "lon_buffered")]
+LO_PERIOD = PERIOD / 2
+NOR_DELAY = 30e-12
 
 
 def trapezoid(t, start, width):
@@ -37,6 +40,26 @@ def phase_waves(t, order=(0, 1, 2, 3), tied=None):
     if tied is not None:
         waves[tied[1]] = waves[tied[0]].copy()
     return waves
+
+
+def loop_waves(t, delays, missing=None):
+    """Enable loop: nor90 rises NOR_DELAY after every second lop_buffered fall and e0
+    the given delay after that, so the slack at half supply of loop i is
+    LO_PERIOD / 2 - NOR_DELAY - delays[i]."""
+    lop = np.zeros_like(t)
+    lon = np.zeros_like(t)
+    nor = np.zeros_like(t)
+    e0 = np.zeros_like(t)
+    for k in range(-1, 2 * len(delays) + 3):
+        fall = 20e-12 + k * LO_PERIOD
+        lop += trapezoid(t, fall - LO_PERIOD / 2, LO_PERIOD / 2)
+        lon += trapezoid(t, fall, LO_PERIOD / 2)
+    for index, delay in enumerate(delays):
+        start = 20e-12 + (2 * index + 1) * LO_PERIOD + NOR_DELAY
+        if index != missing:
+            nor += trapezoid(t, start, 40e-12)
+        e0 += trapezoid(t, start + delay, LO_PERIOD)
+    return [e0, nor, lop, lon]
 
 
 def write(name, columns, waves, mangle=None):
@@ -60,6 +83,11 @@ def main():
 
     write("phases_garbled.dat", PHASE_COLUMNS, [t, *phase_waves(t)], mangle=garble)
     write("phases_short_row.dat", PHASE_COLUMNS, [t, *phase_waves(t)], mangle=lambda lines: lines[:50] + [lines[50][:40]] + lines[51:])
+
+    write("loop_good.dat", LOOP_COLUMNS, [t, *loop_waves(t, [40e-12, 40e-12, 40e-12])])
+    write("loop_worst_first.dat", LOOP_COLUMNS, [t, *loop_waves(t, [130e-12, 40e-12, 60e-12])])
+    write("loop_worst_last.dat", LOOP_COLUMNS, [t, *loop_waves(t, [40e-12, 60e-12, 130e-12])])
+    write("loop_missing.dat", LOOP_COLUMNS, [t, *loop_waves(t, [40e-12, 40e-12, 40e-12], missing=1)])
 
     # baseband: 1 MHz tone, I amplitude 30 mV, Q 28 mV leading by 90 degrees, plus offset and drift
     tb = np.arange(0, 1.25e-6, 2.5e-9)
