@@ -58,7 +58,7 @@ foreach device m.xdut.xlnta.xmnmos.msky130_fd_pr__nfet_01v8 m.xdut.xlnta.xmpmos.
     set worst = $device
   end
 end
-let switch_overdrive = v(xdut.xlo.p0) - v(xdut.rfmix) - @m.xreplica.msky130_fd_pr__nfet_01v8_lvt[vth]
+let switch_overdrive = @m.xreplica.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xreplica.msky130_fd_pr__nfet_01v8_lvt[vth]
 if switch_overdrive lt least
   let least = switch_overdrive
   set worst = p0_switch

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who saw only the specification, the architecture and the locked limits. Each finding below was shown with a failing case. The figures in the failing cases are first-order estimates, since the review ran no simulation. A second review of the architecture added findings S1 and S2.
+The architecture was reviewed before design work by reviewers who saw only the specification, the architecture and the locked limits. Each finding below was shown with a failing case. The figures in the failing cases are first-order estimates, since the review ran no simulation. A second review of the architecture added findings S1 and S2. A review of the first cut, which read its netlists, benches, sign-off run and waveforms, added T1 to T8, and a review of the revised plan added V1 to V5.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +67,71 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - serious
      - The noise model scales the OTA input noise by the gain that the commutated rfmix impedance sets, taken from block .ac at the LO frequency, includes the other TIA's share, and stays marked as an estimate.
      - the noise model (not built yet, on the pending list).
+   * - T1
+     - The divider does not divide at 1.62 V on ss silicon: ss_hot and ss_cold at 4.80 and 4.97 GHz give no phase pulses, so duty, overlap, function and ripple fail there. The enable loop's two series-PFET rises take 170 to 210 ps against 100.6 ps at 4.97 GHz.
+     - serious
+     - None by sizing. The NOR form stays, the rows stay pending with their best figures, and the divider's envelope is measured and published. The input stage and sizes change in the work on the slow corners.
+     - ``make envelope`` (table in the design notes); the pending reasons name the best figure.
+   * - T2
+     - ss_hot at 1.98 V gives 25.9 % duty and a gap of -3.8 ps at 4.80 GHz, because the slew-limited phases widen with their height and their height with the supply.
+     - serious
+     - Crossed corners are run for every block, and a failing case is kept as a row of the project's own configuration or listed. The gap at ff_cold is checked over mismatch.
+     - crossed-corner runs and a 20-sample duty run at ff_cold, in the design notes.
+   * - T3
+     - The gain equation reads 1 to 2 dB under the transistors at tt (36.2 dB against 38.1 dB).
+     - serious
+     - The model finds the missing term before it is compared (the running mixer's load on the LNTA is the first suspect).
+     - the agreement row, pending until the model and the agree bench exist.
+   * - T4
+     - The noise figure had never been estimated, and a commutated OTA noise gain near 6 could carry a 7 dB figure past the 8 dB limit.
+     - serious
+     - A first estimate from .noise at tt and ss_hot, with the commutated noise gain, before the switches are drawn.
+     - ``python3 -m dunlin.noise`` at tt and ss_hot, in the design notes.
+   * - T5
+     - The LNTA search modelled a 70 ohm, 80 fF switch where the mixer has 36 um switches.
+     - minor
+     - The search takes the switch's measured resistance and capacitance and is rerun.
+     - the search's prediction beside the s11 bench in the design notes.
+   * - T6
+     - The duty bench's loop-slack measure ran ``meas`` inside a loop, and a failed ``meas`` keeps the last pass's value, so a missing edge could report a stale figure.
+     - minor
+     - Loop slack and the phase peak are taken from the written waveforms in Python, and a loop with a missing edge is refused.
+     - tests of ``loop_slack`` with a missing edge and with the worst loop first and last.
+   * - T7
+     - With an externally managed python3 first on PATH, ``pip install`` is refused and set-up stops.
+     - minor
+     - ``make deps`` falls back to a virtual environment under build/, which the Makefile then puts first on PATH for the benches.
+     - ``make deps`` and ``make pytest`` with /usr/bin first on PATH, in the design notes.
+   * - T8
+     - Every leaf schematic joins every device pin by a net label, with no wire, so a pair, a mirror or a latch cannot be seen on the sheet.
+     - minor
+     - Devices placed by function with wires for local connections and labels only for nets that leave the sheet, netlists unchanged. Not done yet.
+     - a comparison of the netlists before and after, with the model work.
+   * - V1
+     - Once lo_core is extracted, probes and .ic on nets inside the divider (xdut.xlo.xdivider.e0) name nets that the flat extraction calls otherwise, so the held phase and the order checks are lost.
+     - serious
+     - The enables, the NOR outputs and the buffered LO lines are ports of the divider and so nets of lo_core, labelled in its layout, and every .ic, nodeset and probe names them (xdut.xlo.e0).
+     - the whole sign-off run on the extracted lo_core, with every held-phase and order check passing at tt and ff_cold.
+   * - V2
+     - tran read the switch threshold from a mixer device by name, and ripple found its switch in the mixer subcircuit; both vanish in the extraction.
+     - serious
+     - A replica of one switch of the drawn size (benches/switch_replica.spice), on nodes of its own with its gate at p0 and its channel at rfmix, gives the threshold; no bench reads a lo_core device.
+     - tran and ripple on the extracted lo_core in the whole sign-off run.
+   * - V3
+     - A fault patched into the divider schematic reaches only LVS once the layout is simulated.
+     - serious
+     - The circuit fault is planted in the TIA, which stays schematic, and the layout fault in the Magic script alone.
+     - the faults check: the Miller capacitors at a tenth fail the stability row, and two phase wires exchanged at the switches fail LVS.
+   * - V4
+     - DRC, LVS, extraction, the lo_core duty runs and the faults stage push the whole CI run past 25 minutes.
+     - serious
+     - The two configurations run side by side.
+     - the CI wall time and each stage's time in the design notes.
+   * - V5
+     - A Gm taken from .ac sees one held switch, not the commutated load of the running mixer, whose impedance also follows the TIA input at the baseband offset.
+     - serious
+     - The model loads the LNTA with the running mixer's equivalent impedance at each offset, or takes Gm from a short transient.
+     - the agreement row at tt and ff_cold, pending until the model exists.
 
 Checked and left unchanged
 --------------------------
