@@ -29,10 +29,11 @@ NMOS_BIAS_RESISTANCE = 22e3
 PMOS_FEEDBACK_RESISTANCE = 44e3
 MIRROR_OUTPUT_RESISTANCE = 2e3
 RFMIX_WIRE = 20e-15
-SWITCH_CAPACITANCE = 80e-15
 
-# mixer input, held phase, worst corner
-SWITCH_RESISTANCE = 70.0
+# mixer input, held phase, worst corner: four 36 um nfet_01v8_lvt switches, one on
+# (gate at 1.62 V, channel at vcm 0.52 V), from the switch deck of dunlin.noise at ss_hot
+SWITCH_CAPACITANCE = 92e-15
+SWITCH_RESISTANCE = 60.7
 TIA_CAPACITANCE = 20e-12
 TIA_FEEDBACK = 5e3
 
