@@ -39,16 +39,27 @@ build/netlist/%.spice: circuits/%.sch circuits/%.sym
 search: deps
 	$(PYTHON) -m dunlin.search
 
+# first noise figure estimate from block .noise, make noise CORNER=ss_hot
+.PHONY: noise
+noise: deps $(filter-out %/divider.spice,$(NETLISTS))
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m dunlin.noise --corner $(or $(CORNER),tt)
+
 sim: deps netlist
 	signoff sim signoff/dunlin_quad.toml $(BENCH) --corner $(or $(CORNER),tt)
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlist
-	@status=0; for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
-	done; exit $$status
+# the configurations run side by side, each into its own log, printed whole
+# once all are done
+signoff: deps netlist build/gds/lo_core.gds build/netlist/lo_core.spice
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
@@ -58,3 +69,33 @@ test: deps
 
 clean:
 	rm -rf build
+
+# outside ci: duty bench over supply and lo at every corner
+.PHONY: envelope
+envelope: deps netlist
+	$(PYTHON) -m dunlin.envelope
+
+.PHONY: gds layout-plot
+
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+gds: build/gds/lo_core.gds
+
+# magic exits 0 after a script error, so only a written gds counts
+build/gds/lo_core.gds: layout/lo_core.tcl build/netlist/divider.spice build/netlist/mixer.spice
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lo_core.tcl < /dev/null > build/gds/lo_core.log 2>&1 || \
+		{ tail -20 build/gds/lo_core.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; grep -i -B2 -A5 error build/gds/lo_core.log | tail -20; exit 1; }
+
+# lvs schematic of the drawn core: the leaf netlists under lo_core
+build/netlist/lo_core.spice: build/netlist/divider.spice build/netlist/mixer.spice circuits/lo_core.spice
+	cat $^ | grep -v '^\.end$$' > $@
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-plot: doc/lo_core_layout.png
+
+doc/lo_core_layout.png: build/gds/lo_core.gds doc/lo_core_layout.py
+	$(KLAYOUT_PYTHON) doc/lo_core_layout.py
