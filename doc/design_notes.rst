@@ -140,7 +140,35 @@ The search predicts a worst S11 of -12.15 dB at tt and 46.8 mS of RF current thr
      - -12.75
      - 56.8
 
-The predicted and measured Gm at tt differ by 0.15 dB. S11 at tt is 0.2 dB above the -14 dB budget and every corner meets the -10 dB limit. An earlier whole-circuit run with the first-cut divider and mixer read -15.46 dB at tt. The search still models the mixer input with a 70 ohm switch of 80 fF and has not been rerun since the switches grew to 36 um. The LNTA draws 0.93 mA at tt. The NMOS runs at 11.7 uA/um where its 4 um diode runs at 10 uA/um, because its drain sits higher (DIBL).
+The predicted and measured Gm at tt differ by 0.15 dB. S11 at tt is 0.2 dB above the -14 dB budget and every corner meets the -10 dB limit. An earlier whole-circuit run with the first-cut divider and mixer read -15.46 dB at tt. The LNTA draws 0.93 mA at tt. The NMOS runs at 11.7 uA/um where its 4 um diode runs at 10 uA/um, because its drain sits higher (DIBL).
+
+**Search with the drawn switch.** The search first modelled the mixer input as a 70 ohm switch of 80 fF. A block deck of one 36 um switch (gate at 1.62 V, channel at vcm) gives 60.7 ohm and 92 fF at ss_hot with one switch on and three off, and 35.9 ohm and 84 fF at tt (``dunlin.noise``, schematic). With those constants the search's model of the present LNTA no longer passes its own -12 dB screen over Cgs spread and layout capacitance, and ``make search`` at tt picks a slightly larger LNTA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt
+     - Worst S11, search screen
+     - S11 at the bench's conditions
+     - Gm through Cc
+   * - s11 bench, present LNTA (``signoff sim`` s11, schematic)
+     -
+     - -13.80 dB
+     - 46.0 mS
+   * - search model, present LNTA, 70 ohm switch
+     - -12.15 dB
+     - -15.25 dB
+     - 46.8 mS
+   * - search model, present LNTA, 36 um switch
+     - -11.67 dB
+     - -14.61 dB
+     - 47.8 mS
+   * - search pick with the 36 um switch
+     - -12.08 dB
+     - -15.90 dB
+     - 52.0 mS
+
+The new pick is an NMOS of 88 um (22 fingers), the same 400 um PMOS, Lg 9.00 nH, Lsn 1.00 nH and Lsp 2.25 nH at 1.03 mA. It is not adopted: the present LNTA meets the S11 limit at every corner on the bench (worst -12.75 dB at ff_cold), and the search screens the match only at the worst-corner switch resistance, where ff_cold, with 24 ohm switches, has the poorest match on the bench.
 
 TIA
 ---
@@ -181,6 +209,41 @@ Each TIA is a fully differential two-stage Miller OTA with RF and CF feedback an
 The reference half of the CMFB pair feeds its current into the two first-stage outputs. In the latched state (outputs at vdd, input pair and loads off) that current alone lifts the first-stage outputs and turns the second stage on, so the outputs settle in about 120 ns. The startup bench starts one run in exactly that state.
 
 The 0 V sources vprobe_p and vprobe_n between the second-stage drains and the outputs are loop-gain probes for the stability bench (Tian's method, run once in antiphase for the differential loop and once in phase for the common-mode loop). They are plain wires in normal operation.
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from block .noise runs (``make noise CORNER=...``, ``dunlin.noise``, on the schematic). The LNTA with its external network and 50 ohm source is loaded at rfmix by the running mixer's equivalent impedance. One TIA sees the mixer's baseband source impedance, and one switch gives its resistance. The OTA's input noise is scaled by the noise gain that the commutated rfmix capacitance sets at the TIA input, the other TIA's share is added through its coupling gain, and the source's share is taken at 290 K whatever the bench temperature. The effective duty is taken as 0.20, the first cut's figure at tt, because the divider does not divide at ss. It moves the estimate by about 0.03 dB between 0.17 and 0.20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share of the noise factor
+     - tt
+     - ss_hot
+   * - LNTA (LNTA alone)
+     - 0.724 (2.37 dB)
+     - 0.944 (2.89 dB)
+   * - LNTA noise folded from 3 and 5 times the LO
+     - 0.064
+     - 0.078
+   * - Switches (35.9 and 60.7 ohm)
+     - 0.094
+     - 0.196
+   * - OTA (noise gain 5.58 and 6.19)
+     - 0.900
+     - 1.649
+   * - Feedback resistors
+     - 0.034
+     - 0.051
+   * - Other TIA (coupling gain 3.32 and 3.56)
+     - 0.319
+     - 0.546
+   * - DSB noise figure, estimate
+     - 4.96 dB
+     - 6.50 dB
+
+ss_cold reads 5.53 dB and ff_cold 3.59 dB. Both corners are under 7 dB, so the switches were drawn at 36 um and no current moved. The OTA dominates, chiefly its first-stage loads and then its input pair. A scratch transient of the LNTA and four switches driven by 30 ps pulses agreed with the commutated resistance at the TIA input (1932 against 2161 ohm at tt) but gave a stronger coupling from the other TIA. With the transient's admittances the estimate reads 5.66 dB at tt and 6.95 dB at ss_hot, so the model bench will take them from a transient of lo_core. Larger switches do not help, because a lower switch resistance raises the OTA noise gain (28 um gives 6.40 dB, 48 um 6.71 dB at ss_hot). Scaling the TIA first stage and its CMFB by 1.5 gives 5.74 dB at ss_hot for about 0.5 mW. These trials ran on copies of the netlist and no schematic changed.
 
 Bias
 ----
@@ -387,3 +450,63 @@ Each entry gives what failed, its cause and the fix.
      - Timed out after 30 minutes.
      - A 2 us window, chosen so that a pilot at +1.5 MHz held whole periods.
      - Pilot at +2 MHz and a 1 us window: 15.6 minutes. The pilot's extra droop makes iip3 read about 0.35 dB low.
+   * - lo_core layout
+     - lop_buffered shorted to lon_buffered at the centre of the cell, and one NMOS and one PMOS went missing in LVS.
+     - The two mirrored halves met with no gap, so the gate columns of the two centre deskew inverters fell on the same x and shorted on metal2.
+     - Two empty slots in the middle of the row.
+   * - lo_core layout
+     - ``magic::gencell`` failed in batch mode.
+     - It fails when it names the instance under ``-dnull``.
+     - ``magic::gencell_makecell``, then ``getcell`` at the measured origin.
+   * - lo_core layout
+     - Gate contacts of multi-finger devices came out on alternate sides.
+     - For nf above 1 the generator alternates the gate contacts whatever topc and botc say.
+     - Every device is drawn as nf=1 units in parallel, which LVS sums. Each switch then has 10.44 um2 of drain and of source, against 5.22 and 6.53 um2 in the nf=8 schematic.
+   * - lo_core layout
+     - A 9.33 um device split in two became 2 x 4.67 um.
+     - The generator keeps W on a 10 nm grid.
+     - Units of 4.67 and 4.66 um.
+   * - lo_core layout
+     - LVS failed on the switch width.
+     - The width read from the netlist as 36 was divided as an integer, giving 4 um units.
+     - ``double()``.
+   * - lo_core layout
+     - The phase wires spread from 20.8 to 24.9 fF; vss shields between them raised it to 24.1 to 28.8 fF.
+     - Track order, and the shields' coupling.
+     - No shields; tracks in the order p270 p0 p180 p90 at 1.2 to 1.4 um pitch, which balance the I and Q pairs within 0.2 fF.
+   * - lo_core layout
+     - nor nets of 16.3 to 18.6 fF.
+     - Each latch sat away from the slices whose NOR outputs it takes.
+     - Each latch between those two slices: 11.7 to 12.7 fF.
+   * - noise estimate
+     - The noise spectrum was not found.
+     - ngspice numbers plots across all analyses, and a one-point noise run makes no integrated plot.
+     - Two-point noise runs, ``setplot previous`` and a check of the file header.
+   * - noise estimate
+     - Device contributions did not add up to the total.
+     - Transistor parts are named onoise.m...id and resistor parts onoise_r..._thermal.
+     - The reader takes both forms and checks that the devices sum to the total.
+   * - noise estimate
+     - The other TIA's coupling read four times too weak against a transient.
+     - rfmix was taken as tied to ground in the gaps between switch windows.
+     - rfmix floats in the gaps, so its capacitance carries charge from one phase to the next.
+   * - noise estimate
+     - Harmonic sums 4 to 7 % short.
+     - The sums stopped at the 9th harmonic.
+     - Sums to the 40th harmonic.
+   * - noise estimate
+     - TIA current trials put the outputs at 0.41 V.
+     - Only the tail was scaled.
+     - The first stage and its CMFB are scaled together.
+   * - LNTA search
+     - The present LNTA misses the search's own -12 dB screen with the drawn switch (-11.67 dB).
+     - The screen now sees 60.7 ohm and 92 fF where it saw 70 ohm and 80 fF.
+     - Not adopted: the bench meets the S11 limit at every corner (see LNTA).
+   * - benches
+     - tran gave no headroom after the switch moved to a replica.
+     - The deck saves few vectors, and the operating point keeps only those, so v(xdut.rfmix) was missing.
+     - The overdrive is the replica's own vgs less its vth.
+   * - benches
+     - Probes, .ic and nodesets named nets inside the divider, which the extraction renames.
+     - signoff renames probes only for a cell that the deck instantiates itself.
+     - Enables, NOR outputs and buffered LO lines are divider ports; benches name lo_core nets.

@@ -57,11 +57,8 @@ def phase_pulses(t, phases, vdd, period):
         raise MeasurementError("vdd and period must be positive")
     level = vdd / 2
     events = []
-    per_phase = []
     for number, wave in enumerate(phases):
-        found = pulses(t, wave, level)
-        per_phase.append(found)
-        events += [(rise, fall, number) for rise, fall in found]
+        events += [(rise, fall, number) for rise, fall in pulses(t, wave, level)]
     if not events:
         raise MeasurementError("no phase crosses half supply")
     events.sort()
@@ -86,7 +83,8 @@ def phase_pulses(t, phases, vdd, period):
         widths = table[:, number, 1] - table[:, number, 0]
         if np.any(widths <= 0) or np.any(widths >= period):
             raise MeasurementError(f"{PHASE_NAMES[number]} pulse width out of range")
-        if per_phase[number].shape[0] > cycles + 1:
+        # pulses before the first p0 belong to a partial period and are not counted
+        if sequence.count(number) > cycles + 1:
             raise MeasurementError(f"{PHASE_NAMES[number]} has more than one pulse per output period")
     return table
 

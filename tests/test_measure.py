@@ -50,6 +50,13 @@ def test_iq_error_sign_and_size():
     assert expected == pytest.approx(-0.85, abs=0.005)
 
 
+def test_partial_periods_at_both_ends_are_accepted():
+    time, waves = _load("phases_partial.dat")
+    duty, gap = measure.duty_and_gap(time, waves, VDD, PERIOD)
+    assert duty == pytest.approx([22.0, 23.0, 24.0, 21.5], abs=0.05)
+    assert measure.phase_pulses(time, waves, VDD, PERIOD).shape == (3, 4, 2)
+
+
 @pytest.mark.parametrize("name", ["phases_reversed.dat", "phases_symmetric.dat"])
 def test_phase_order_refused(name):
     time, waves = _load(name)

@@ -81,6 +81,10 @@ def main():
         lines[40] = lines[40].replace("e", "x", 1)
         return lines
 
+    # a record that starts after the first p0 pulse and ends inside a period, so p90
+    # has a pulse before the first p0 and one after the last whole period
+    partial = np.arange(0.3 * PERIOD, (CYCLES + 0.6) * PERIOD, STEP)
+    write("phases_partial.dat", PHASE_COLUMNS, [partial, *phase_waves(partial)])
     write("phases_garbled.dat", PHASE_COLUMNS, [t, *phase_waves(t)], mangle=garble)
     write("phases_short_row.dat", PHASE_COLUMNS, [t, *phase_waves(t)], mangle=lambda lines: lines[:50] + [lines[50][:40]] + lines[51:])
 

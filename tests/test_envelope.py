@@ -1,0 +1,71 @@
+from pathlib import Path
+
+import pytest
+
+from dunlin import envelope
+
+RUNS = Path(__file__).parent / "cases" / "envelope"
+FOLDER = "flo_4880000000.0"
+
+
+def test_dividing_run():
+    run = envelope.judge(RUNS / f"tt_{FOLDER}", "tt")
+    assert run.divides
+    assert (run.vdd, run.flo, run.temp) == (1.8, 4.88e9, 27)
+    assert run.duty_pct == pytest.approx((22.0, 23.0, 24.0, 21.5))
+    assert run.gap_ps == pytest.approx(4.09836)
+
+
+def test_refused_run_is_no_division():
+    run = envelope.judge(RUNS / f"ss_hot_{FOLDER}", "ss_hot")
+    assert not run.divides
+    assert run.reason.startswith("phase order is not")
+
+
+@pytest.mark.parametrize(
+    "name, corner, says",
+    [
+        (f"ss_cold_{FOLDER}", "ss_cold", "held phase"),
+        (f"ff_cold_{FOLDER}", "ff_cold", "refused phases that divide"),
+        (f"tt_{FOLDER}_short", "tt", "record ends"),
+        (f"tt_{FOLDER}_error", "tt", "ngspice error"),
+        (f"tt_{FOLDER}", "ss_hot", "not a run at ss_hot"),
+    ],
+)
+def test_failed_run_raises(name, corner, says):
+    with pytest.raises(envelope.RunFailed, match=says):
+        envelope.judge(RUNS / name, corner)
+
+
+def runs(pairs):
+    return [envelope.Run("tt", 27, 1.8, flo, divides) for flo, divides in pairs]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_highest_dividing_lo(reverse):
+    pairs = [(3.5e9, True), (4.0e9, True), (4.25e9, False), (4.5e9, True), (4.75e9, False), (5.0e9, False)]
+    top, refused = envelope.highest_dividing(runs(pairs[::-1] if reverse else pairs))
+    assert top == 4.5e9
+    assert refused == [4.25e9]
+
+
+def test_nothing_divides():
+    assert envelope.highest_dividing(runs([(3.5e9, False), (4.0e9, False)])) == (None, [])
+
+
+def test_tables_say_where_they_come_from(tmp_path):
+    found = [
+        envelope.Run("tt", 27, 1.8, flo, divides, (22.0, 22.5, 22.0, 22.5) if divides else (), 5.0 if divides else float("nan"))
+        for flo, divides in [(4.5e9, True), (4.8e9, True), (4.97e9, False)]
+    ]
+    rows = envelope.table(found)
+    assert rows == [{
+        "corner": "tt", "temp_c": "27", "vdd_v": "1.80", "highest_dividing_lo_ghz": "4.80", "refused_below_ghz": "",
+        "duty_min_pct_4g80": "22.00", "duty_max_pct_4g80": "22.50", "gap_ps_4g80": "5.00",
+        "duty_min_pct_4g97": "no division", "duty_max_pct_4g97": "no division", "gap_ps_4g97": "no division",
+    }]
+    envelope.write_csv(tmp_path / "envelope.csv", rows, "Schematic of divider")
+    envelope.write_rst(tmp_path / "envelope.rst", rows, "Schematic of divider")
+    for name in ("envelope.csv", "envelope.rst"):
+        first = (tmp_path / name).read_text().splitlines()[0]
+        assert "make envelope" in first and "dunlin/envelope.py" in first and "Schematic of divider" in first
