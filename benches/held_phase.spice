@@ -1,7 +1,9 @@
 * nodesets for the held phase: lop high, lon low, e0 and e90 low, e180 and e270 high
 * the first newton solve must converge, because gmin stepping pulls the enable
 * latches to their symmetric point and drops every nodeset; from a cold start the
-* tia does not converge, hence the nodesets inside it
+* tia does not converge, hence the nodesets inside it and more newton
+* iterations than the default before gmin stepping
+.options itl1=1000
 .nodeset v(xdut.xlo.e0)=0 v(xdut.xlo.e90)=0
 .nodeset v(xdut.xlo.e180)={vdd} v(xdut.xlo.e270)={vdd}
 .nodeset v(xdut.xbias.gate_n)=0.7 v(xdut.xbias.kick)=0 v(xdut.vbp)={vdd - 0.7}

@@ -26,18 +26,12 @@ cbbqp bbqp 0 1p
 cbbqn bbqn 0 1p
 
 * held phase: p0 alone high
-.nodeset v(xdut.xlo.e0)=0 v(xdut.xlo.e90)=0
-+ v(xdut.xlo.e180)={vdd} v(xdut.xlo.e270)={vdd}
-+ v(xdut.xlo.p0)={vdd} v(xdut.xlo.p90)=0 v(xdut.xlo.p180)=0 v(xdut.xlo.p270)=0
 .ic v(xdut.xlo.e0)=0 v(xdut.xlo.e90)=0
 + v(xdut.xlo.e180)={vdd} v(xdut.xlo.e270)={vdd}
 
-* the whole-circuit op does not converge from zero at ss_cold (tia), and the
-* transient op that ngspice falls back on drops the .ic, so the baseband and
-* bias lines get starting values
-.nodeset v(bbip)=0.58 v(bbin)=0.58 v(bbqp)=0.58 v(bbqn)=0.58
-+ v(xdut.bip)=0.58 v(xdut.bin)=0.58 v(xdut.bqp)=0.58 v(xdut.bqn)=0.58
-+ v(xdut.vcm)=0.58 v(xdut.vbn)=0.8 v(xdut.vbp)=0.85
+* the first newton solve must hold the latches, hence the shared held-phase
+* nodesets
+.include $ROOT/benches/held_phase.spice
 
 .control
 set num_threads=1
