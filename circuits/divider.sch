@@ -22,10 +22,10 @@ C {opin.sym} -300 -180 0 0 {name=p17 lab=lop_buffered}
 C {opin.sym} -300 -150 0 0 {name=p18 lab=lon_buffered}
 C {iopin.sym} -300 -120 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 -90 0 0 {name=p8 lab=vss}
-T {lo buffers} -40 -80 0 0 0.2 0.2 {}
+T {lo input stages} -40 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN_lop_input
 L=0.15
-W=1.49
+W=13
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -37,14 +37,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=lop_inverted}
+C {lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=lop_buffered}
 C {lab_pin.sym} 20 30 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=lop}
+C {lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=lon}
 C {lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {first lo stage, light on the 50 ohm source} 90 -10 0 0 0.2 0.2 {}
+T {one inverting stage per line from the other pin, so lop_buffered follows lop; pfet width balances duty between tt and ff_cold} 90 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 110 0 0 {name=MP_lop_input
 L=0.15
-W=3.73
+W=23.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -56,50 +56,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 140 0 1 {name=l13 sig_type=std_logic lab=lop_inverted}
+C {lab_pin.sym} 20 140 0 1 {name=l13 sig_type=std_logic lab=lop_buffered}
 C {lab_pin.sym} 20 80 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 110 0 0 {name=l15 sig_type=std_logic lab=lop}
+C {lab_pin.sym} -20 110 0 0 {name=l15 sig_type=std_logic lab=lon}
 C {lab_pin.sym} 20 110 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 220 0 0 {name=MN_lop_output
-L=0.15
-W=3.73
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 20 190 0 1 {name=l17 sig_type=std_logic lab=lop_buffered}
-C {lab_pin.sym} 20 250 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 220 0 0 {name=l19 sig_type=std_logic lab=lop_inverted}
-C {lab_pin.sym} 20 220 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {drives a 19.7 um shared pfet and two nor nmos} 90 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 330 0 0 {name=MP_lop_output
-L=0.15
-W=9.33
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 360 0 1 {name=l21 sig_type=std_logic lab=lop_buffered}
-C {lab_pin.sym} 20 300 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 330 0 0 {name=l23 sig_type=std_logic lab=lop_inverted}
-C {lab_pin.sym} 20 330 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 440 0 0 {name=MN_lon_input
 L=0.15
-W=1.49
+W=13
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -111,13 +74,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 410 0 1 {name=l25 sig_type=std_logic lab=lon_inverted}
+C {lab_pin.sym} 20 410 0 1 {name=l25 sig_type=std_logic lab=lon_buffered}
 C {lab_pin.sym} 20 470 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 440 0 0 {name=l27 sig_type=std_logic lab=lon}
+C {lab_pin.sym} -20 440 0 0 {name=l27 sig_type=std_logic lab=lop}
 C {lab_pin.sym} 20 440 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 550 0 0 {name=MP_lon_input
 L=0.15
-W=3.73
+W=23.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -129,120 +92,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 580 0 1 {name=l29 sig_type=std_logic lab=lon_inverted}
+C {lab_pin.sym} 20 580 0 1 {name=l29 sig_type=std_logic lab=lon_buffered}
 C {lab_pin.sym} 20 520 0 1 {name=l30 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 550 0 0 {name=l31 sig_type=std_logic lab=lon}
+C {lab_pin.sym} -20 550 0 0 {name=l31 sig_type=std_logic lab=lop}
 C {lab_pin.sym} 20 550 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 660 0 0 {name=MN_lon_output
-L=0.15
-W=3.73
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 20 630 0 1 {name=l33 sig_type=std_logic lab=lon_buffered}
-C {lab_pin.sym} 20 690 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 660 0 0 {name=l35 sig_type=std_logic lab=lon_inverted}
-C {lab_pin.sym} 20 660 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 770 0 0 {name=MP_lon_output
-L=0.15
-W=9.33
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 800 0 1 {name=l37 sig_type=std_logic lab=lon_buffered}
-C {lab_pin.sym} 20 740 0 1 {name=l38 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 770 0 0 {name=l39 sig_type=std_logic lab=lon_inverted}
-C {lab_pin.sym} 20 770 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {cross-coupled deskew inverters} 380 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 0 0 0 {name=MN_skew_inverted_p
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 440 -30 0 1 {name=l41 sig_type=std_logic lab=lon_inverted}
-C {lab_pin.sym} 440 30 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 400 0 0 0 {name=l43 sig_type=std_logic lab=lop_inverted}
-C {lab_pin.sym} 440 0 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {weak cross-coupled pair, pulls lop and lon edges together} 510 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 110 0 0 {name=MP_skew_inverted_p
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 440 140 0 1 {name=l45 sig_type=std_logic lab=lon_inverted}
-C {lab_pin.sym} 440 80 0 1 {name=l46 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 400 110 0 0 {name=l47 sig_type=std_logic lab=lop_inverted}
-C {lab_pin.sym} 440 110 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 220 0 0 {name=MN_skew_inverted_n
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 440 190 0 1 {name=l49 sig_type=std_logic lab=lop_inverted}
-C {lab_pin.sym} 440 250 0 1 {name=l50 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 400 220 0 0 {name=l51 sig_type=std_logic lab=lon_inverted}
-C {lab_pin.sym} 440 220 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 420 330 0 0 {name=MP_skew_inverted_n
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 440 360 0 1 {name=l53 sig_type=std_logic lab=lop_inverted}
-C {lab_pin.sym} 440 300 0 1 {name=l54 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 400 330 0 0 {name=l55 sig_type=std_logic lab=lon_inverted}
-C {lab_pin.sym} 440 330 0 1 {name=l56 sig_type=std_logic lab=vdd}
+T {weak cross-coupled pair, pulls lop and lon edges together} 510 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 440 0 0 {name=MN_skew_buffered_p
 L=0.15
 W=0.42
@@ -318,7 +173,7 @@ C {lab_pin.sym} 440 770 0 1 {name=l72 sig_type=std_logic lab=vdd}
 T {output nor gates, top pfet shared by opposite phases} 800 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 0 0 0 {name=MN_nor0_lo
 L=0.15
-W=2.0
+W=7.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -334,10 +189,10 @@ C {lab_pin.sym} 860 -30 0 1 {name=l73 sig_type=std_logic lab=nor0}
 C {lab_pin.sym} 860 30 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l75 sig_type=std_logic lab=lon_buffered}
 C {lab_pin.sym} 860 0 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {lo nmos ends each pulse} 930 -10 0 0 0.2 0.2 {}
+T {lo nmos ends each pulse against the nor wire; wider narrows tt more than ff_cold} 930 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 110 0 0 {name=MN_nor0_enable
 L=0.15
-W=1.1
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -353,10 +208,10 @@ C {lab_pin.sym} 860 80 0 1 {name=l77 sig_type=std_logic lab=nor0}
 C {lab_pin.sym} 860 140 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 110 0 0 {name=l79 sig_type=std_logic lab=e0}
 C {lab_pin.sym} 860 110 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {enable nmos ends a late pulse against the pfet stack} 930 100 0 0 0.2 0.2 {}
+T {enable nmos holds the late wrong pulse down, so the latches keep count at tt} 930 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 220 0 0 {name=MP_nor0_enable
 L=0.15
-W=6.0
+W=14.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -372,10 +227,10 @@ C {lab_pin.sym} 860 250 0 1 {name=l81 sig_type=std_logic lab=nor0}
 C {lab_pin.sym} 860 190 0 1 {name=l82 sig_type=std_logic lab=shared_lon}
 C {lab_pin.sym} 820 220 0 0 {name=l83 sig_type=std_logic lab=e0}
 C {lab_pin.sym} 860 220 0 1 {name=l84 sig_type=std_logic lab=vdd}
-T {small enable pfet keeps the enable load light} 930 210 0 0 0.2 0.2 {}
+T {enable pfet wide for the nor rise against its wire, at the cost of enable load} 930 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 330 0 0 {name=MN_nor180_lo
 L=0.15
-W=2.0
+W=7.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -393,7 +248,7 @@ C {lab_pin.sym} 820 330 0 0 {name=l87 sig_type=std_logic lab=lon_buffered}
 C {lab_pin.sym} 860 330 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 440 0 0 {name=MN_nor180_enable
 L=0.15
-W=1.1
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -411,7 +266,7 @@ C {lab_pin.sym} 820 440 0 0 {name=l91 sig_type=std_logic lab=e180}
 C {lab_pin.sym} 860 440 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 840 550 0 0 {name=MP_nor180_enable
 L=0.15
-W=6.0
+W=14.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -429,7 +284,7 @@ C {lab_pin.sym} 820 550 0 0 {name=l95 sig_type=std_logic lab=e180}
 C {lab_pin.sym} 860 550 0 1 {name=l96 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 660 0 0 {name=MN_nor90_lo
 L=0.15
-W=2.0
+W=7.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -447,7 +302,7 @@ C {lab_pin.sym} 820 660 0 0 {name=l99 sig_type=std_logic lab=lop_buffered}
 C {lab_pin.sym} 860 660 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 770 0 0 {name=MN_nor90_enable
 L=0.15
-W=1.1
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -465,7 +320,7 @@ C {lab_pin.sym} 820 770 0 0 {name=l103 sig_type=std_logic lab=e90}
 C {lab_pin.sym} 860 770 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 840 880 0 0 {name=MP_nor90_enable
 L=0.15
-W=6.0
+W=14.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -483,7 +338,7 @@ C {lab_pin.sym} 820 880 0 0 {name=l107 sig_type=std_logic lab=e90}
 C {lab_pin.sym} 860 880 0 1 {name=l108 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 990 0 0 {name=MN_nor270_lo
 L=0.15
-W=2.0
+W=7.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -501,7 +356,7 @@ C {lab_pin.sym} 820 990 0 0 {name=l111 sig_type=std_logic lab=lop_buffered}
 C {lab_pin.sym} 860 990 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1100 0 0 {name=MN_nor270_enable
 L=0.15
-W=1.1
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -519,7 +374,7 @@ C {lab_pin.sym} 820 1100 0 0 {name=l115 sig_type=std_logic lab=e270}
 C {lab_pin.sym} 860 1100 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1210 0 0 {name=MP_nor270_enable
 L=0.15
-W=6.0
+W=14.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -537,7 +392,7 @@ C {lab_pin.sym} 820 1210 0 0 {name=l119 sig_type=std_logic lab=e270}
 C {lab_pin.sym} 860 1210 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MP_shared_lon
 L=0.15
-W=19.68
+W=67
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -553,10 +408,10 @@ C {lab_pin.sym} 1280 30 0 1 {name=l121 sig_type=std_logic lab=shared_lon}
 C {lab_pin.sym} 1280 -30 0 1 {name=l122 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 0 0 0 {name=l123 sig_type=std_logic lab=lon_buffered}
 C {lab_pin.sym} 1280 0 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {one pfet makes two rising edges, wide since it carries the loop} 1350 -10 0 0 0.2 0.2 {}
+T {one pfet makes two rising edges, wide so the shared node sags little while a late enable lets the other gate draw} 1350 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 110 0 0 {name=MP_shared_lop
 L=0.15
-W=19.68
+W=67
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -575,7 +430,7 @@ C {lab_pin.sym} 1280 110 0 1 {name=l128 sig_type=std_logic lab=vdd}
 T {enable latches} 1640 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 0 0 0 {name=MN_e180_a
 L=0.15
-W=3.65
+W=7.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -613,7 +468,7 @@ C {lab_pin.sym} 1700 110 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {regular vt and minimum, holds only and lets the output rise early in the loop} 1770 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 220 0 0 {name=MP_e180_a
 L=0.15
-W=4.44
+W=9.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -629,10 +484,10 @@ C {lab_pin.sym} 1700 250 0 1 {name=l137 sig_type=std_logic lab=e180_stack}
 C {lab_pin.sym} 1700 190 0 1 {name=l138 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1660 220 0 0 {name=l139 sig_type=std_logic lab=nor90}
 C {lab_pin.sym} 1700 220 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {phase input at the top, stack node stays charged} 1770 210 0 0 0.2 0.2 {}
+T {phase input at the top, stack node stays charged; wide against the enable wire} 1770 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 330 0 0 {name=MP_e180_b
 L=0.15
-W=3
+W=13.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -650,7 +505,7 @@ C {lab_pin.sym} 1660 330 0 0 {name=l143 sig_type=std_logic lab=e0}
 C {lab_pin.sym} 1700 330 0 1 {name=l144 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 440 0 0 {name=MN_e0_a
 L=0.15
-W=3.65
+W=7.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -686,7 +541,7 @@ C {lab_pin.sym} 1660 550 0 0 {name=l151 sig_type=std_logic lab=e180}
 C {lab_pin.sym} 1700 550 0 1 {name=l152 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 660 0 0 {name=MP_e0_a
 L=0.15
-W=4.44
+W=9.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -704,7 +559,7 @@ C {lab_pin.sym} 1660 660 0 0 {name=l155 sig_type=std_logic lab=nor270}
 C {lab_pin.sym} 1700 660 0 1 {name=l156 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 770 0 0 {name=MP_e0_b
 L=0.15
-W=3
+W=13.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -722,7 +577,7 @@ C {lab_pin.sym} 1660 770 0 0 {name=l159 sig_type=std_logic lab=e180}
 C {lab_pin.sym} 1700 770 0 1 {name=l160 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 880 0 0 {name=MN_e90_a
 L=0.15
-W=3.65
+W=7.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -759,7 +614,7 @@ C {lab_pin.sym} 1660 990 0 0 {name=l167 sig_type=std_logic lab=e270}
 C {lab_pin.sym} 1700 990 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 1100 0 0 {name=MP_e90_a
 L=0.15
-W=4.44
+W=9.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -777,7 +632,7 @@ C {lab_pin.sym} 1660 1100 0 0 {name=l171 sig_type=std_logic lab=nor0}
 C {lab_pin.sym} 1700 1100 0 1 {name=l172 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 1210 0 0 {name=MP_e90_b
 L=0.15
-W=3
+W=13.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -795,7 +650,7 @@ C {lab_pin.sym} 1660 1210 0 0 {name=l175 sig_type=std_logic lab=e270}
 C {lab_pin.sym} 1700 1210 0 1 {name=l176 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MN_e270_a
 L=0.15
-W=3.65
+W=7.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -831,7 +686,7 @@ C {lab_pin.sym} 2080 110 0 0 {name=l183 sig_type=std_logic lab=e90}
 C {lab_pin.sym} 2120 110 0 1 {name=l184 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 220 0 0 {name=MP_e270_a
 L=0.15
-W=4.44
+W=9.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -849,7 +704,7 @@ C {lab_pin.sym} 2080 220 0 0 {name=l187 sig_type=std_logic lab=nor180}
 C {lab_pin.sym} 2120 220 0 1 {name=l188 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 330 0 0 {name=MP_e270_b
 L=0.15
-W=3
+W=13.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -868,7 +723,7 @@ C {lab_pin.sym} 2120 330 0 1 {name=l192 sig_type=std_logic lab=vdd}
 T {switch drivers} 2480 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 0 0 0 {name=MN_drive0
 L=0.15
-W=2.0
+W=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -884,10 +739,10 @@ C {lab_pin.sym} 2540 -30 0 1 {name=l193 sig_type=std_logic lab=drive0}
 C {lab_pin.sym} 2540 30 0 1 {name=l194 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2500 0 0 0 {name=l195 sig_type=std_logic lab=nor0}
 C {lab_pin.sym} 2540 0 0 1 {name=l196 sig_type=std_logic lab=vss}
-T {first driver, light load on the nor and latch} 2610 -10 0 0 0.2 0.2 {}
+T {first driver, strong pfet so each phase falls on time at tt} 2610 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 110 0 0 {name=MP_drive0
 L=0.15
-W=4.0
+W=11
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -905,7 +760,7 @@ C {lab_pin.sym} 2500 110 0 0 {name=l199 sig_type=std_logic lab=nor0}
 C {lab_pin.sym} 2540 110 0 1 {name=l200 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 220 0 0 {name=MN_phase0
 L=0.15
-W=7.5
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -921,10 +776,10 @@ C {lab_pin.sym} 2540 190 0 1 {name=l201 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 2540 250 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2500 220 0 0 {name=l203 sig_type=std_logic lab=drive0}
 C {lab_pin.sym} 2540 220 0 1 {name=l204 sig_type=std_logic lab=vss}
-T {drives the 36 um switch, regular vt nmos tracks the pfet over corners, weak pfet delays each rise so phases never overlap} 2610 210 0 0 0.2 0.2 {}
+T {drives the 36 um switch and its wire; regular vt nmos slows the fall at tt more than at ff_cold, pfet sets the gap} 2610 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 330 0 0 {name=MP_phase0
 L=0.15
-W=9.5
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -942,7 +797,7 @@ C {lab_pin.sym} 2500 330 0 0 {name=l207 sig_type=std_logic lab=drive0}
 C {lab_pin.sym} 2540 330 0 1 {name=l208 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 440 0 0 {name=MN_drive90
 L=0.15
-W=2.0
+W=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -960,7 +815,7 @@ C {lab_pin.sym} 2500 440 0 0 {name=l211 sig_type=std_logic lab=nor90}
 C {lab_pin.sym} 2540 440 0 1 {name=l212 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 550 0 0 {name=MP_drive90
 L=0.15
-W=4.0
+W=11
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -978,7 +833,7 @@ C {lab_pin.sym} 2500 550 0 0 {name=l215 sig_type=std_logic lab=nor90}
 C {lab_pin.sym} 2540 550 0 1 {name=l216 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 660 0 0 {name=MN_phase90
 L=0.15
-W=7.5
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -996,7 +851,7 @@ C {lab_pin.sym} 2500 660 0 0 {name=l219 sig_type=std_logic lab=drive90}
 C {lab_pin.sym} 2540 660 0 1 {name=l220 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 770 0 0 {name=MP_phase90
 L=0.15
-W=9.5
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1014,7 +869,7 @@ C {lab_pin.sym} 2500 770 0 0 {name=l223 sig_type=std_logic lab=drive90}
 C {lab_pin.sym} 2540 770 0 1 {name=l224 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 880 0 0 {name=MN_drive180
 L=0.15
-W=2.0
+W=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1032,7 +887,7 @@ C {lab_pin.sym} 2500 880 0 0 {name=l227 sig_type=std_logic lab=nor180}
 C {lab_pin.sym} 2540 880 0 1 {name=l228 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 990 0 0 {name=MP_drive180
 L=0.15
-W=4.0
+W=11
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1050,7 +905,7 @@ C {lab_pin.sym} 2500 990 0 0 {name=l231 sig_type=std_logic lab=nor180}
 C {lab_pin.sym} 2540 990 0 1 {name=l232 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 1100 0 0 {name=MN_phase180
 L=0.15
-W=7.5
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1068,7 +923,7 @@ C {lab_pin.sym} 2500 1100 0 0 {name=l235 sig_type=std_logic lab=drive180}
 C {lab_pin.sym} 2540 1100 0 1 {name=l236 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 1210 0 0 {name=MP_phase180
 L=0.15
-W=9.5
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1086,7 +941,7 @@ C {lab_pin.sym} 2500 1210 0 0 {name=l239 sig_type=std_logic lab=drive180}
 C {lab_pin.sym} 2540 1210 0 1 {name=l240 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 0 0 0 {name=MN_drive270
 L=0.15
-W=2.0
+W=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1104,7 +959,7 @@ C {lab_pin.sym} 2920 0 0 0 {name=l243 sig_type=std_logic lab=nor270}
 C {lab_pin.sym} 2960 0 0 1 {name=l244 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2940 110 0 0 {name=MP_drive270
 L=0.15
-W=4.0
+W=11
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1122,7 +977,7 @@ C {lab_pin.sym} 2920 110 0 0 {name=l247 sig_type=std_logic lab=nor270}
 C {lab_pin.sym} 2960 110 0 1 {name=l248 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 220 0 0 {name=MN_phase270
 L=0.15
-W=7.5
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1140,7 +995,7 @@ C {lab_pin.sym} 2920 220 0 0 {name=l251 sig_type=std_logic lab=drive270}
 C {lab_pin.sym} 2960 220 0 1 {name=l252 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2940 330 0 0 {name=MP_phase270
 L=0.15
-W=9.5
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

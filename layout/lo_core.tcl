@@ -126,16 +126,15 @@ proc slot {s dir} {
     return [expr {($slots - 1 - $s) * $pitch}]
 }
 
-proc buffer {s dir line} {
-    device p [slot $s $dir] $dir MP_${line}_input 1 vdd ${line}_inverted $line
-    device n [slot $s $dir] $dir MN_${line}_input 1 vss ${line}_inverted $line
-    incr s
-    device p [slot $s $dir] $dir MP_${line}_output 2 vdd ${line}_buffered ${line}_inverted
-    device n [slot $s $dir] $dir MN_${line}_output 1 vss ${line}_buffered ${line}_inverted
+# one inverting stage per line, driven from the other pin, so line_buffered
+# follows line
+proc buffer {s dir line other} {
+    device p [slot $s $dir] $dir MP_${line}_input 3 vdd ${line}_buffered $other
+    device n [slot $s $dir] $dir MN_${line}_input 2 vss ${line}_buffered $other
 }
 
 proc shared {s dir line} {
-    device p [slot $s $dir] $dir MP_shared_$line 4 vdd shared_$line ${line}_buffered
+    device p [slot $s $dir] $dir MP_shared_$line 5 vdd shared_$line ${line}_buffered
 }
 
 # nor gate and its two drivers, from slot s in steps of step (-1 mirrors it
@@ -164,9 +163,6 @@ proc latch_half {s dir enable nor other} {
 # weak inverters from this line to the other; lop's names end in p, lon's in n
 proc skew {s dir line other} {
     set end [string index $line end]
-    device p [slot $s $dir] $dir MP_skew_inverted_$end 1 vdd ${other}_inverted ${line}_inverted
-    device n [slot $s $dir] $dir MN_skew_inverted_$end 1 vss ${other}_inverted ${line}_inverted
-    incr s
     device p [slot $s $dir] $dir MP_skew_buffered_$end 1 vdd ${other}_buffered ${line}_buffered
     device n [slot $s $dir] $dir MN_skew_buffered_$end 1 vss ${other}_buffered ${line}_buffered
 }
@@ -177,13 +173,13 @@ foreach {dir line other outer inner latch} {
     1 lop lon 270 90 {e0 nor270 e180 e180 nor90 e0}
     -1 lon lop 0 180 {e90 nor0 e270 e270 nor180 e90}
 } {
-    buffer 0 $dir $line
+    buffer 0 $dir $line $other
     shared 3 $dir $line
-    phase_slice 11 -1 $dir $outer $line
-    latch_half 12 $dir {*}[lrange $latch 0 2]
-    latch_half 14 $dir {*}[lrange $latch 3 5]
-    phase_slice 16 1 $dir $inner $line
-    skew 21 $dir $line $other
+    phase_slice 12 -1 $dir $outer $line
+    latch_half 13 $dir {*}[lrange $latch 0 2]
+    latch_half 15 $dir {*}[lrange $latch 3 5]
+    phase_slice 17 1 $dir $inner $line
+    skew 22 $dir $line $other
 }
 
 # switch row, offset so that its gate columns fall between the phase columns;

@@ -47,9 +47,18 @@ Every figure below comes from one whole `signoff run signoff/dunlin_quad.toml` i
 
 ## Use
 
-`make` installs the Python packages it needs when they are missing, builds the netlists from the schematics and runs the conversion-gain transient at the typical corner. `make test` is the whole of CI: the measurement tests, `signoff run` on every configuration in signoff/, and the list of what is still open.
+`make` installs the Python packages it needs when they are missing (in a virtual environment under build/ where the system Python refuses pip), builds the netlists from the schematics and runs the conversion-gain transient at the typical corner. `make test` is the whole of CI: the measurement tests, `signoff run` on every configuration in signoff/ side by side, and the list of what is still open.
 
-`make search` reruns the LNTA sizing search. `make sim BENCH=duty CORNER=ss_hot` runs one bench at one corner.
+| Target | Does |
+|---|---|
+| `make sim BENCH=duty CORNER=ss_hot` | one bench at one corner |
+| `make gds` | lo_core's layout from layout/lo_core.tcl into build/gds/ |
+| `make layout-plot` | doc/lo_core_layout.png from that layout |
+| `make search` | the LNTA sizing search |
+| `make noise CORNER=tt` | the noise figure estimate from block .noise runs |
+| `make envelope` | the divider's envelope over supply, LO and corner, into doc/envelope.csv and doc/envelope.rst (about 6 minutes on 4 cores, outside CI) |
+
+`signoff sim benches/crossed.toml BENCH --corner sf` runs a bench at the crossed corners that no locked corner covers (ss transistors with low passives, ff with high passives, sf and fs).
 
 ## Tools
 
@@ -58,16 +67,19 @@ Every figure below comes from one whole `signoff run signoff/dunlin_quad.toml` i
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice | every simulation |
 | xschem | netlists of the leaf schematics |
-| SKY130 kit under PDK_ROOT | device models and xschem symbols |
-| Python 3 with numpy and pytest | measurement, the LNTA search, the gain equation and tests |
+| Magic | lo_core's layout, with the kit's device generators |
+| KLayout (Python module) | the layout plot |
+| SKY130 kit under PDK_ROOT | device models, xschem symbols, Magic technology |
+| Python 3 with numpy and pytest | measurement, the LNTA search, the noise estimate, the gain equation and tests |
 
 ## Layout of the project
 
 | Path | Content |
 |---|---|
 | circuits/ | leaf schematics and symbols (bias, lnta, divider, mixer, tia), lo_core.spice and dunlin_quad.spice |
-| benches/ | ngspice testbenches, one per bench of the sign-off configuration, and the held-phase nodesets they share |
-| dunlin/ | measurement code, the ripple bench, the LNTA search |
-| tests/ | tests of the measurement code and the LNTA search; tests/cases holds the synthetic waveforms and their generator |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| layout/ | lo_core.tcl, the Magic script that draws lo_core |
+| benches/ | ngspice testbenches, one per bench of the sign-off configuration, the held-phase nodesets and the switch replica they share, and crossed.toml for the crossed corners |
+| dunlin/ | measurement code, the ripple bench, the LNTA search, the noise estimate, the envelope generator |
+| tests/ | tests of the measurement code, the search, the noise estimate and the envelope; tests/cases holds synthetic inputs and their generators, tests/faults the planted faults |
+| signoff/ | sign-off configurations (dunlin_quad of kind models, lo_core of kind analog), the locked limits and the pending list |
+| doc/ | design review, design notes, the envelope table and the layout plot with its generator |
