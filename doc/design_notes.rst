@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes record how each block was sized, which runs decided it, and every design failure met on the way with its cause and fix. Unless a line says otherwise, a figure comes from the schematic (xschem netlists of the leaf cells, estimated wire loads, kit models) through ``signoff sim`` of the named bench at the named corner.
+These notes record how each block was sized, which runs decided it, and every design failure met on the way with its cause and fix. Each figure names its bench and corner, run through ``signoff sim`` unless a line says otherwise, and says whether it comes from the schematic (xschem netlists of the leaf cells, kit models) or from the C-only extraction of the drawn lo_core. The first-cut figures of the Divider section below were taken on the schematic with estimated wire loads of 10 fF on the phases and LO lines, which lo_core lost once it was drawn.
 
 Divider
 -------
@@ -91,6 +91,91 @@ The divider draws 3.4 mA at tt and 4.88 GHz, half of its 7 mA budget. The I/Q ph
 #. A search over ss_hot, tt and ff_cold together with hand trials on tolerance to the wrong-half-period pulse (enable NMOS 2.5 um, regular-Vt latch phase NMOS, stronger or rebalanced drivers): the best half-supply slack at ss_hot and 4.97 GHz was -82 ps, and none divided.
 
 Closing the loop needs a change of form, not of sizes. One candidate is the NAND form of the Windmill on the inverted LO, which puts the series stacks on the lvt NMOS side, about three times stronger, and drives the switches through one or three inverters. A change of form changes the architecture, so it goes through a design review first.
+
+Drawn core
+----------
+
+lo_core is drawn by layout/lo_core.tcl (``make gds``), which reads every device's model, W and L from the divider and mixer netlists by instance name, so a resize redraws itself. PFETs sit in a row over the NFETs. The lop half is on the left and the lon half is its mirror on the right, and each phase slice (NOR gate, first and second driver) is identical. Each latch sits between the two slices whose NOR outputs it takes, and the shared PFETs and LO stages are mirror pairs. Every device is drawn as nf=1 units in parallel. The switches are 32 units of 4.5 um in common centroid under the divider, with a shorted dummy and a substrate tap at each end, their sources on a common rfmix strip. The four phase tracks have equal length, in the order p270 p0 p180 p90, which balances the I and Q pairs within 0.2 fF. The nine ports and the nets that benches probe or set (e0 to e270, nor0 to nor270, p0 to p270, lop_buffered, lon_buffered) are labelled on metal.
+
+DRC (KLayout deck and Magic's full rules) and LVS pass in ``signoff run signoff/lo_core.toml``. The first drawing, with the first-cut sizes, was 2184 um2 with 374 fF of extracted wiring, 12 to 13 fF on each NOR output, 15 to 18 fF on each enable, 21 fF on each buffered LO line and phase. On that extraction the divider did not divide at tt at 4.80, 4.88 or 4.97 GHz (no phase crossed half supply), where the schematic gave 23.3 to 24 %. Without its capacitors the same extraction divided and drew 3.40 mA. On the schematic, 5 fF on the four NOR outputs alone cut the duty at tt from 23.8 to 20.8 %, and 10 fF to 13.9 %. The first-cut sizes had no margin for wiring, so the divider was sized again with the extracted loads in the loop.
+
+**Sizing on the extraction.** Scaling every divider width by 1.5 to 3 made tt worse (loop slack -107 to -119 ps, no division or 6 to 18 % duty) and overlapped at ff_cold, so the sizes were found group by group on the redrawn and re-extracted cell (``signoff sim`` of the duty bench with lo_core extracted). Two stages of LO buffering gave 60 to 90 ps edges at tt with the extracted wiring whatever their size, so each LO line now has one inverting stage whose gate is on the other pin (lop_buffered follows lop), as the architecture's section on the slow corners proposes. The form is otherwise unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices (L 0.15 um)
+     - First cut, W um
+     - Drawn core, W um
+     - Reason
+   * - LO input stage, NMOS lvt / PMOS
+     - 1.49 / 3.73, then 3.73 / 9.33
+     - 13 / 23.5, one stage
+     - 20 to 25 ps edges into the NOR gates; the PMOS sets the duty balance between tt and ff_cold
+   * - Deskew pair on the buffered lines
+     - 0.42 / 0.84
+     - 0.42 / 0.84
+     - the pair on the inner lines went with the first stage
+   * - Shared PFET
+     - 19.68
+     - 67
+     - the shared node sags less while a late enable lets the other gate draw
+   * - NOR enable PFET, LO NMOS, enable NMOS
+     - 6, 2, 1.1
+     - 14.3, 7.5, 8
+     - NOR edges against their wiring; the enable NMOS holds the wrong pulse down
+   * - Latch phase NMOS, phase-gated PFET, enable-gated PFET
+     - 3.65, 4.44, 3
+     - 7.8, 9.9, 13.5
+     - enable edges against 19 fF of wiring
+   * - First driver, NMOS lvt / PMOS
+     - 2 / 4
+     - 3.5 / 11
+     - phases fall on time at tt
+   * - Second driver, NMOS / PMOS
+     - 7.5 / 9.5
+     - 12 / 20
+     - regular-Vt NMOS slows the fall more at tt than at ff_cold; the PMOS sets the gap
+
+From ``signoff sim`` of the duty bench on the extracted lo_core (area 2969 um2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, LO
+     - Duty %
+     - Gap ps
+     - Loop slack ps, PFET threshold / half supply
+     - Peak mV
+     - Divider mA
+   * - tt 4.80 GHz
+     - 22.03 to 22.18
+     - 10.3
+     - -116.6 / -80.7
+     - 1757
+     - 9.12
+   * - tt 4.97 GHz
+     - 21.52 to 21.86
+     - 11.3
+     - -118.0 / -82.9
+     - 1717
+     - 9.33
+   * - ff_cold 4.80 GHz
+     - 23.79 to 23.99
+     - 3.85
+     - -67.9 / -33.1
+     - 2034
+     - 10.39
+   * - ff_cold 4.97 GHz
+     - 23.65 to 23.86
+     - 4.20
+     - -70.8 / -36.2
+     - 2028
+     - 10.72
+
+The iq bench over 25 samples at tt gives 0.705 deg of sigma on the extraction. Over 20 fixed-seed samples at ff_cold the least gap is 2.90 ps at 4.80 GHz and 3.27 ps at 4.97 GHz (duty 23.3 to 24.4 %), so no sample overlaps. The enable loop is still 82 ps late at half supply at tt, where division rests on the 8 um enable NMOS holding the disabled NOR's wrong pulse at 0.82 to 0.88 V, under half supply. The enables swing from -0.27 to 1.60 V at tt. Both are the work of the slow corners. The ss corners still do not divide. The schematic with no wiring gives only 0.7 ps of gap at ff_cold with these sizes, which are meant for the extraction.
+
+The divider draws 9.2 mA at tt and 4.88 GHz (LO stages 2.66, shared PFETs, NOR outputs and the crowbar of the wrong pulse 2.62, second drivers 1.55, latches 1.34, first drivers 1.15 mA, from a plain ngspice run of the bench's deck with the PMOS supplies split by group), over its 8.0 mA budget, and the whole front end drew 21.38 mW at tt in the tran bench. Each LO pin now drives 36.5 um of gate where it drove 5.2 um, and its capacitance and drive power are not measured yet.
 
 LNTA
 ----
@@ -185,7 +270,7 @@ Each TIA is a fully differential two-stage Miller OTA with RF and CF feedback an
      - pfet_01v8_lvt, W 60 um, L 0.5 um, 6 fingers, bulk at its tail
      - weak inversion for gm; L 0.5 um keeps 167 mV of margin at ss_hot
    * - PMOS sources
-     - pfet_01v8_lvt units of W 20 um, L 1 um from vbp; tail 10 units (200 uA), second stage 11 units each, CMFB tail 4 units
+     - pfet_01v8_lvt units of W 20 um, L 1 um from vbp; tail 10 units (200 uA), second stage 4 units each (11 in the first cut, cut for power once the divider was sized on its extraction; phase margin 76 deg or more at every corner), CMFB tail 4 units
      - one unit matches the vbp diode
    * - First-stage loads
      - nfet_01v8, W 12 um, L 4 um
@@ -277,6 +362,310 @@ From the tran bench in the sign-off run of ``make test``:
      - TIA input pair (xtia_i.xm1)
 
 Every signal-path device keeps more than the required 50 mV of margin at both ss corners. The LNTA is not the tightest stack: its NMOS keeps 648 mV at ss_cold and 799 mV at ss_hot (an earlier whole-circuit run with the same transistors). The CMFB tail, outside the signal path, sits at 55 mV at ss_cold.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: startup (bias and TIA start-up, both ramps), s11 (LNTA match), stability (TIA loops) and duty (divider, both LO ends). The locked corners were run with ``--at vdd`` and ``--at temp``, and benches/crossed.toml adds corners with ss transistors and low passives, ff transistors and high passives, sf and fs. The runs used the schematic at the commit that made the enables ports and dropped the estimated wire loads of lo_core, before the held-phase benches took more Newton iterations (``signoff sim``, 276 runs, 6 minutes on 4 cores). A figure marked fails misses the specification's limit. "No held phase" means the bench's operating point did not reach the held phase, so it measured nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - startup: ratio, worst TIA output mV
+     - s11 dB
+     - pm / pm_cm deg
+     - duty % and gap ps, 4.80 GHz
+     - duty % and gap ps, 4.97 GHz
+   * - tt
+     - 1.000, 10.8
+     - -13.80
+     - 84.6 / 73.0
+     - 23.98, 4.24
+     - 23.33, 6.71
+   * - ss_cold
+     - 1.000, 14.0
+     - -15.82
+     - 83.0 / 71.9
+     - no division
+     - no division
+   * - ss_hot
+     - 1.000, 15.5
+     - -14.71
+     - 85.0 / 71.5
+     - no division
+     - no division
+   * - ff_cold
+     - 1.000, 10.9
+     - -12.75
+     - 85.2 / 74.6
+     - 25.07, -0.28 (fails)
+     - 24.86, 0.56
+   * - ss, -20 C, 1.98 V
+     - 1.000, 6.0
+     - -13.90
+     - 82.6 / 69.3
+     - 23.91, 4.55
+     - 23.38, 6.52
+   * - ss, 85 C, 1.98 V
+     - 1.000, 12.6
+     - -13.42
+     - 84.8 / 70.5
+     - 27.21, -9.20 (fails)
+     - 26.99, -8.02 (fails)
+   * - ff, 85 C, 1.62 V
+     - 1.000, 72.6
+     - -14.06
+     - 112.3 / 85.1
+     - 24.18, 3.40
+     - 23.34, 6.66
+   * - ff, -20 C, 1.62 V
+     - 1.000, 14.7
+     - no held phase
+     - no held phase
+     - 19.98, 20.89 (fails)
+     - 18.90, 24.54 (fails)
+   * - ff, 85 C, 1.98 V
+     - 1.000, 74.9
+     - -12.64
+     - 112.5 / 84.8
+     - 27.36, -9.86 (fails)
+     - 27.23, -8.99 (fails)
+   * - tt, 1.62 V
+     - 1.000, 14.0
+     - -14.69
+     - 84.8 / 73.8
+     - 13.53, 47.79 (fails)
+     - no division
+   * - tt, 1.98 V
+     - 1.000, 10.4
+     - -13.14
+     - 84.5 / 72.6
+     - 26.16, -4.82 (fails)
+     - 25.89, -3.57 (fails)
+   * - ss, res and cap low, -20 C, 1.62 V
+     - 1.000, 34.6
+     - no held phase
+     - no held phase
+     - no division
+     - no division
+   * - ss, res and cap low, -20 C, 1.80 V
+     - 1.000, 11.1
+     - -12.11
+     - 81.9 / 71.2
+     - 17.92, 29.48 (fails)
+     - 14.52, 42.18 (fails)
+   * - ss, res and cap low, -20 C, 1.98 V
+     - 1.000, 8.0
+     - no held phase
+     - no held phase
+     - no held phase
+     - no held phase
+   * - ss, res and cap low, 27 C, 1.62 V
+     - 1.000, 31.9
+     - -12.74
+     - 82.6 / 73.1
+     - no division
+     - no division
+   * - ss, res and cap low, 27 C, 1.80 V
+     - 1.000, 13.6
+     - -11.84
+     - 82.3 / 71.0
+     - 20.03, 20.71
+     - 17.05, 31.98 (fails)
+   * - ss, res and cap low, 27 C, 1.98 V
+     - 1.000, 10.9
+     - -11.23
+     - 82.2 / 70.4
+     - 25.20, -0.84 (fails)
+     - 24.71, 1.18
+   * - ss, res and cap low, 85 C, 1.62 V
+     - 1.000, 37.5
+     - -12.46
+     - 84.8 / 73.2
+     - no division
+     - no division
+   * - ss, res and cap low, 85 C, 1.80 V
+     - 1.000, 23.2
+     - -11.70
+     - 84.3 / 71.7
+     - 23.55, 6.04
+     - 21.53, 13.97
+   * - ss, res and cap low, 85 C, 1.98 V
+     - 1.000, 21.4
+     - -11.18
+     - 84.2 / 71.3
+     - 27.22, -9.27 (fails)
+     - 27.01, -8.10 (fails)
+   * - ff, res and cap high, -20 C, 1.62 V
+     - 1.000, 9.6
+     - no held phase
+     - no held phase
+     - 19.99, 20.87 (fails)
+     - 18.90, 24.53 (fails)
+   * - ff, res and cap high, -20 C, 1.80 V
+     - 1.000, 8.6
+     - no held phase
+     - no held phase
+     - 23.51, 6.21
+     - 23.15, 7.44
+   * - ff, res and cap high, -20 C, 1.98 V
+     - 1.000, 8.6
+     - -15.47
+     - 85.7 / 73.1
+     - 25.06, -0.26 (fails)
+     - 24.86, 0.58
+   * - ff, res and cap high, 27 C, 1.62 V
+     - 1.000, 13.3
+     - -16.50
+     - 88.5 / 76.7
+     - 22.03, 12.37
+     - 21.10, 15.69
+   * - ff, res and cap high, 27 C, 1.80 V
+     - 1.000, 12.7
+     - -15.92
+     - 88.4 / 76.3
+     - 24.91, 0.36
+     - 24.58, 1.67
+   * - ff, res and cap high, 27 C, 1.98 V
+     - 1.000, 12.8
+     - -15.24
+     - 88.3 / 76.0
+     - 26.17, -4.87 (fails)
+     - 26.00, -4.02 (fails)
+   * - ff, res and cap high, 85 C, 1.62 V
+     - 1.000, 39.6
+     - -16.20
+     - 107.5 / 82.5
+     - 24.20, 3.33
+     - 23.36, 6.58
+   * - ff, res and cap high, 85 C, 1.80 V
+     - 1.000, 40.7
+     - -15.67
+     - 107.6 / 82.3
+     - 26.48, -6.18 (fails)
+     - 26.20, -4.85 (fails)
+   * - ff, res and cap high, 85 C, 1.98 V
+     - 1.000, 42.6
+     - -15.10
+     - 107.9 / 82.3
+     - 27.38, -9.94 (fails)
+     - 27.25, -9.07 (fails)
+   * - sf, -20 C, 1.62 V
+     - 1.000, 20.3
+     - no held phase
+     - no held phase
+     - no division
+     - no division
+   * - sf, -20 C, 1.80 V
+     - 1.000, 8.6
+     - no held phase
+     - no held phase
+     - 18.50, 27.10 (fails)
+     - 16.93, 32.46 (fails)
+   * - sf, -20 C, 1.98 V
+     - 1.000, 7.3
+     - no held phase
+     - no held phase
+     - 22.69, 9.61
+     - 22.20, 11.24
+   * - sf, 27 C, 1.62 V
+     - 1.000, 17.9
+     - -14.18
+     - 83.8 / 74.0
+     - no division
+     - no division
+   * - sf, 27 C, 1.80 V
+     - 1.000, 10.3
+     - -13.62
+     - 83.7 / 72.7
+     - 20.38, 19.23
+     - 19.08, 23.83 (fails)
+   * - sf, 27 C, 1.98 V
+     - 1.000, 9.2
+     - -13.09
+     - 83.6 / 72.2
+     - 23.78, 5.07
+     - 23.32, 6.75
+   * - sf, 85 C, 1.62 V
+     - 1.000, 19.3
+     - -13.91
+     - 84.7 / 73.9
+     - no division
+     - no division
+   * - sf, 85 C, 1.80 V
+     - 1.000, 14.4
+     - -13.37
+     - 84.6 / 73.1
+     - 22.32, 11.15
+     - 21.20, 15.29
+   * - sf, 85 C, 1.98 V
+     - 1.000, 13.8
+     - -12.92
+     - 84.5 / 72.7
+     - 25.11, -0.47 (fails)
+     - 24.68, 1.27
+   * - fs, -20 C, 1.62 V
+     - 1.000, 11.0
+     - -16.01
+     - 85.4 / 73.9
+     - 19.54, 22.75 (fails)
+     - 16.11, 35.77 (fails)
+   * - fs, -20 C, 1.80 V
+     - 1.000, 9.1
+     - -14.32
+     - 85.3 / 73.3
+     - 25.21, -0.88 (fails)
+     - 24.85, 0.60
+   * - fs, -20 C, 1.98 V
+     - 1.000, 8.9
+     - -13.34
+     - 85.2 / 72.8
+     - 26.94, -8.10 (fails)
+     - 26.77, -7.14 (fails)
+   * - fs, 27 C, 1.62 V
+     - 1.000, 19.9
+     - -15.33
+     - 91.8 / 75.6
+     - 22.38, 10.92
+     - 19.70, 21.33 (fails)
+   * - fs, 27 C, 1.80 V
+     - 1.000, 18.8
+     - -14.03
+     - 91.6 / 75.1
+     - 26.80, -7.52 (fails)
+     - 26.56, -6.28 (fails)
+   * - fs, 27 C, 1.98 V
+     - 1.000, 19.3
+     - -13.22
+     - 91.5 / 74.8
+     - 28.05, -12.70 (fails)
+     - 27.94, -11.85 (fails)
+   * - fs, 85 C, 1.62 V
+     - 1.000, 83.5
+     - -14.67
+     - 138.2 / 82.5
+     - 28.80, -15.85 (fails)
+     - 28.65, -14.68 (fails)
+   * - fs, 85 C, 1.80 V
+     - 1.000, 85.2
+     - -13.80
+     - 137.6 / 82.4
+     - 29.14, -17.27 (fails)
+     - 29.44, -17.86 (fails)
+   * - fs, 85 C, 1.98 V
+     - 1.000, 89.0
+     - -13.19
+     - 138.0 / 82.5
+     - 29.41, -18.38 (fails)
+     - 29.46, -17.95 (fails)
+
+The bias, the LNTA and the TIAs meet their limits at every crossing where the bench reached its operating point. The worst S11 is -11.18 dB (ss transistors, low passives, 85 C, 1.98 V). The TIA outputs come within 89 mV of vcm after start-up at fs and 85 C, against a limit of 100 mV, and the TIA phase margin rises to 107 to 138 deg at hot corners with fast NMOS, where the crossover moves. Every failure is the divider's. Its duty grows with supply, temperature and fast NMOS against slow PFET, from 13.5 % at tt and 1.62 V to 29.5 % with 18.4 ps of overlap at fs and 85 C, because a phase rises through the NOR's series PFETs and falls through NMOS. The buffered LO lines stay within 49.8 to 51.2 % low time in the nine cases that were probed, so the spread is in the NOR gates and drivers. These cases are not mended here. They are listed as crossed_divider in signoff/pending, and the case of T2, slow silicon at 1.98 V, is kept as the project's row overlap_high_supply. The held-phase operating point was later made to hold over the whole envelope grid for the duty bench with the shared nodesets and more Newton iterations. The .ac benches still miss it at ff, -20 C and 1.62 V, at ss with low passives at -20 C and at sf and -20 C. Bench-side hold resistors on the enables or the divider's inner nodesets reach it there (s11 -14.72 dB and pm 85.4 deg at ff, -20 C, 1.62 V in a private copy), but neither is adopted, because the first loads the IP and the second names nets that the extraction renames. These cases stay listed.
+
+Set-up
+------
+
+Where python3 refuses ``pip install`` because it is externally managed, ``make deps`` makes a virtual environment under build/venv, and the Makefile then puts its bin folder first on PATH, so the benches' ``python3`` is the same one. This was tried with /usr/bin first on PATH (Python 3.13, externally managed) in a copy of the project: ``make deps`` printed that pip was refused and made the environment, and ``make pytest`` then passed all tests from it.
 
 Verification cost
 -----------------
@@ -510,3 +899,39 @@ Each entry gives what failed, its cause and the fix.
      - Probes, .ic and nodesets named nets inside the divider, which the extraction renames.
      - signoff renames probes only for a cell that the deck instantiates itself.
      - Enables, NOR outputs and buffered LO lines are divider ports; benches name lo_core nets.
+   * - divider, extracted
+     - No division at tt on the first extraction.
+     - The 1.49 / 3.73 um LO stage with 15 fF of wire swung the buffered LO only from 0.36 to 1.67 V, and the NOR outputs peaked at 1.16 V; the first-cut sizes had no margin for wiring.
+     - Sizing on the extraction (see Drawn core).
+   * - divider, extracted
+     - Two-stage LO buffers of 6 / 15 and 8 / 20 um swung rail to rail, but the phases peaked at 0.9 to 1.4 V and the order broke.
+     - The 6 um enable PFET of each NOR was too slow against its wiring.
+     - Larger NOR gates.
+   * - divider, extracted
+     - All four NORs stayed enabled and the phases stuck high with a 10 um enable PFET and a 30 um shared PFET.
+     - The 2 um NOR NMOS left a NOR output at 1.1 V, and e0 rose 87 to 116 ps after e180 fell.
+     - NOR NMOS 7.5 um, with the enable NMOS sized to hold the wrong pulse.
+   * - divider, extracted
+     - With shared PFETs of 48 to 60 um every NOR pulsed every half period at ff_cold (30 to 35 % duty, -24 to -44 ps gap), and tt did not divide.
+     - The loop fell further behind the larger NOR gates.
+     - Latch sized with the NOR gates; no candidate with two LO stages divided at tt in a random search.
+   * - divider, extracted
+     - A single LO stage of 20 / 48 um divided everywhere at 27 to 33 % duty, and its 48 um PFET in three units failed LU.3.
+     - Phases too wide, and P diffusion too far from the N tap.
+     - Stage PMOS 23.5 um; units of 13.5 um or less.
+   * - divider, extracted
+     - tt duty 4 to 10 % below ff_cold.
+     - The shared node sagged to 0.8 V at tt while the late enable let the other gate draw, and the tt phases were slew-limited.
+     - Shared PFET 67 um, the stage PMOS balanced, and a strong second-driver PMOS with a regular-Vt NMOS.
+   * - divider, extracted
+     - The latches lost count within about ten output periods with a 2.77 um enable NMOS.
+     - The wrong pulse reached about 1 V at tt.
+     - Enable NMOS 8 um.
+   * - divider, extracted
+     - Cutting the shared PFET, enable PFET, stage NMOS or first-driver NMOS by 20 to 30 % dropped tt duty to 8 to 13 % or lost division.
+     - The phase path at tt has no margin left.
+     - Kept; the current is over budget (see Drawn core).
+   * - power
+     - 21.38 mW at tt with the extracted lo_core, over the 20 mW limit.
+     - The resized divider draws 9.2 mA.
+     - TIA second-stage sources from 11 to 4 units (20.24 mW in a trial).
