@@ -192,7 +192,7 @@ C {lab_pin.sym} 860 0 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {lo nmos ends each pulse against the nor wire; wider narrows tt more than ff_cold} 930 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 110 0 0 {name=MN_nor0_enable
 L=0.15
-W=8
+W=7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -208,7 +208,7 @@ C {lab_pin.sym} 860 80 0 1 {name=l77 sig_type=std_logic lab=nor0}
 C {lab_pin.sym} 860 140 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 110 0 0 {name=l79 sig_type=std_logic lab=e0}
 C {lab_pin.sym} 860 110 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {enable nmos holds the late wrong pulse down, so the latches keep count at tt} 930 100 0 0 0.2 0.2 {}
+T {enable nmos holds the late wrong pulse down, so the latches keep count at tt; 7 um still holds it under mismatch} 930 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 220 0 0 {name=MP_nor0_enable
 L=0.15
 W=14.3
@@ -248,7 +248,7 @@ C {lab_pin.sym} 820 330 0 0 {name=l87 sig_type=std_logic lab=lon_buffered}
 C {lab_pin.sym} 860 330 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 440 0 0 {name=MN_nor180_enable
 L=0.15
-W=8
+W=7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -302,7 +302,7 @@ C {lab_pin.sym} 820 660 0 0 {name=l99 sig_type=std_logic lab=lop_buffered}
 C {lab_pin.sym} 860 660 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 770 0 0 {name=MN_nor90_enable
 L=0.15
-W=8
+W=7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -356,7 +356,7 @@ C {lab_pin.sym} 820 990 0 0 {name=l111 sig_type=std_logic lab=lop_buffered}
 C {lab_pin.sym} 860 990 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1100 0 0 {name=MN_nor270_enable
 L=0.15
-W=8
+W=7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -485,9 +485,10 @@ C {lab_pin.sym} 1700 190 0 1 {name=l138 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1660 220 0 0 {name=l139 sig_type=std_logic lab=nor90}
 C {lab_pin.sym} 1700 220 0 1 {name=l140 sig_type=std_logic lab=vdd}
 T {phase input at the top, stack node stays charged; wide against the enable wire} 1770 210 0 0 0.2 0.2 {}
+T {enable-gated pfet, 11 um enough for the loop, less enable load} 1770 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 330 0 0 {name=MP_e180_b
 L=0.15
-W=13.5
+W=11
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -559,7 +560,7 @@ C {lab_pin.sym} 1660 660 0 0 {name=l155 sig_type=std_logic lab=nor270}
 C {lab_pin.sym} 1700 660 0 1 {name=l156 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 770 0 0 {name=MP_e0_b
 L=0.15
-W=13.5
+W=11
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -632,7 +633,7 @@ C {lab_pin.sym} 1660 1100 0 0 {name=l171 sig_type=std_logic lab=nor0}
 C {lab_pin.sym} 1700 1100 0 1 {name=l172 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 1210 0 0 {name=MP_e90_b
 L=0.15
-W=13.5
+W=11
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -704,7 +705,7 @@ C {lab_pin.sym} 2080 220 0 0 {name=l187 sig_type=std_logic lab=nor180}
 C {lab_pin.sym} 2120 220 0 1 {name=l188 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 330 0 0 {name=MP_e270_b
 L=0.15
-W=13.5
+W=11
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -723,7 +724,7 @@ C {lab_pin.sym} 2120 330 0 1 {name=l192 sig_type=std_logic lab=vdd}
 T {switch drivers} 2480 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 0 0 0 {name=MN_drive0
 L=0.15
-W=3.5
+W=2.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -739,10 +740,10 @@ C {lab_pin.sym} 2540 -30 0 1 {name=l193 sig_type=std_logic lab=drive0}
 C {lab_pin.sym} 2540 30 0 1 {name=l194 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2500 0 0 0 {name=l195 sig_type=std_logic lab=nor0}
 C {lab_pin.sym} 2540 0 0 1 {name=l196 sig_type=std_logic lab=vss}
-T {first driver, strong pfet so each phase falls on time at tt} 2610 -10 0 0 0.2 0.2 {}
+T {first driver, scaled with the second; strong pfet so each phase falls on time at tt} 2610 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 110 0 0 {name=MP_drive0
 L=0.15
-W=11
+W=9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -760,7 +761,7 @@ C {lab_pin.sym} 2500 110 0 0 {name=l199 sig_type=std_logic lab=nor0}
 C {lab_pin.sym} 2540 110 0 1 {name=l200 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 220 0 0 {name=MN_phase0
 L=0.15
-W=12
+W=9.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -776,10 +777,10 @@ C {lab_pin.sym} 2540 190 0 1 {name=l201 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 2540 250 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2500 220 0 0 {name=l203 sig_type=std_logic lab=drive0}
 C {lab_pin.sym} 2540 220 0 1 {name=l204 sig_type=std_logic lab=vss}
-T {drives the 36 um switch and its wire; regular vt nmos slows the fall at tt more than at ff_cold, pfet sets the gap} 2610 210 0 0 0.2 0.2 {}
+T {drives the 28 um switch and its wire, narrow for current; regular vt nmos slows the fall at tt more than at ff_cold, pfet sets the gap} 2610 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 330 0 0 {name=MP_phase0
 L=0.15
-W=20
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -797,7 +798,7 @@ C {lab_pin.sym} 2500 330 0 0 {name=l207 sig_type=std_logic lab=drive0}
 C {lab_pin.sym} 2540 330 0 1 {name=l208 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 440 0 0 {name=MN_drive90
 L=0.15
-W=3.5
+W=2.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -815,7 +816,7 @@ C {lab_pin.sym} 2500 440 0 0 {name=l211 sig_type=std_logic lab=nor90}
 C {lab_pin.sym} 2540 440 0 1 {name=l212 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 550 0 0 {name=MP_drive90
 L=0.15
-W=11
+W=9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -833,7 +834,7 @@ C {lab_pin.sym} 2500 550 0 0 {name=l215 sig_type=std_logic lab=nor90}
 C {lab_pin.sym} 2540 550 0 1 {name=l216 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 660 0 0 {name=MN_phase90
 L=0.15
-W=12
+W=9.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -851,7 +852,7 @@ C {lab_pin.sym} 2500 660 0 0 {name=l219 sig_type=std_logic lab=drive90}
 C {lab_pin.sym} 2540 660 0 1 {name=l220 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 770 0 0 {name=MP_phase90
 L=0.15
-W=20
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -869,7 +870,7 @@ C {lab_pin.sym} 2500 770 0 0 {name=l223 sig_type=std_logic lab=drive90}
 C {lab_pin.sym} 2540 770 0 1 {name=l224 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 880 0 0 {name=MN_drive180
 L=0.15
-W=3.5
+W=2.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -887,7 +888,7 @@ C {lab_pin.sym} 2500 880 0 0 {name=l227 sig_type=std_logic lab=nor180}
 C {lab_pin.sym} 2540 880 0 1 {name=l228 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 990 0 0 {name=MP_drive180
 L=0.15
-W=11
+W=9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -905,7 +906,7 @@ C {lab_pin.sym} 2500 990 0 0 {name=l231 sig_type=std_logic lab=nor180}
 C {lab_pin.sym} 2540 990 0 1 {name=l232 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 1100 0 0 {name=MN_phase180
 L=0.15
-W=12
+W=9.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -923,7 +924,7 @@ C {lab_pin.sym} 2500 1100 0 0 {name=l235 sig_type=std_logic lab=drive180}
 C {lab_pin.sym} 2540 1100 0 1 {name=l236 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 1210 0 0 {name=MP_phase180
 L=0.15
-W=20
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -941,7 +942,7 @@ C {lab_pin.sym} 2500 1210 0 0 {name=l239 sig_type=std_logic lab=drive180}
 C {lab_pin.sym} 2540 1210 0 1 {name=l240 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 0 0 0 {name=MN_drive270
 L=0.15
-W=3.5
+W=2.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -959,7 +960,7 @@ C {lab_pin.sym} 2920 0 0 0 {name=l243 sig_type=std_logic lab=nor270}
 C {lab_pin.sym} 2960 0 0 1 {name=l244 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2940 110 0 0 {name=MP_drive270
 L=0.15
-W=11
+W=9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -977,7 +978,7 @@ C {lab_pin.sym} 2920 110 0 0 {name=l247 sig_type=std_logic lab=nor270}
 C {lab_pin.sym} 2960 110 0 1 {name=l248 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 220 0 0 {name=MN_phase270
 L=0.15
-W=12
+W=9.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -995,7 +996,7 @@ C {lab_pin.sym} 2920 220 0 0 {name=l251 sig_type=std_logic lab=drive270}
 C {lab_pin.sym} 2960 220 0 1 {name=l252 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2940 330 0 0 {name=MP_phase270
 L=0.15
-W=20
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

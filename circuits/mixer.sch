@@ -16,7 +16,7 @@ C {iopin.sym} -300 -160 0 0 {name=p9 lab=bqn}
 C {iopin.sym} -300 -130 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M0
 L=0.15
-W=36
+W=28
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -32,10 +32,10 @@ C {lab_pin.sym} 20 -30 0 1 {name=l11 sig_type=std_logic lab=bip}
 C {lab_pin.sym} 20 30 0 1 {name=l12 sig_type=std_logic lab=rfmix}
 C {lab_pin.sym} -20 0 0 0 {name=l13 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 20 0 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {36 um for 62 ohm at ss_hot with the channel at 0.5 V} 90 -10 0 0 0.2 0.2 {}
+T {28 um, about 80 ohm at ss_hot with the channel at 0.5 V; noise figure no worse, lighter phase driver load} 90 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 110 0 0 {name=M90
 L=0.15
-W=36
+W=28
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -53,7 +53,7 @@ C {lab_pin.sym} -20 110 0 0 {name=l17 sig_type=std_logic lab=p90}
 C {lab_pin.sym} 20 110 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 220 0 0 {name=M180
 L=0.15
-W=36
+W=28
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -71,7 +71,7 @@ C {lab_pin.sym} -20 220 0 0 {name=l21 sig_type=std_logic lab=p180}
 C {lab_pin.sym} 20 220 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 330 0 0 {name=M270
 L=0.15
-W=36
+W=28
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
