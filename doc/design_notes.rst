@@ -10,7 +10,7 @@ The divider was built and simulated first, because its enable loop is the block 
 
 **First run and choice of form.** The reference form (each mixer switch driven straight from its NOR) was simulated at ss_hot, 1.62 V, 85 C and 4.97 GHz, before the TIA existed, under a stand-in load of four 20 um switches with their channels at an ideal 0.5 V and 30 ohm on each baseband node. With a 6 um lvt NMOS and 40 um series PFETs in each NOR, 2 um and 8 um latches and 20 um and 50 um buffers, the phase order broke: the pulses were 5 to 24 % wide, peaked at 1.46 V and the divider drew 5.25 mA. No valid loop slack could be measured, so the form cannot close the loop with 10 ps of slack and the inverter form was chosen: each NOR drives its switch through two inverters, and the latches take their inputs from the NOR outputs.
 
-**Sizing.** In SKY130 at ss_hot a pfet_01v8 gives about 100 uA/um at full gate drive against 310 uA/um for an nfet_01v8_lvt, and a pfet_01v8_lvt at its 0.35 um minimum length is worse per unit of gate capacitance (a device run at ss_hot, plain ngspice). The loop holds two series-PFET rises and one NMOS fall, so the sizes keep the load on e0 light. The enable NMOS of each NOR is sized to end a late pulse against the PFET stack, and the second driver uses a regular-Vt NMOS so that the rise and fall paths track over corners.
+**Sizing of the first cut.** In SKY130 at ss_hot a pfet_01v8 gives about 100 uA/um at full gate drive against 310 uA/um for an nfet_01v8_lvt, and a pfet_01v8_lvt at its 0.35 um minimum length is worse per unit of gate capacitance (a device run at ss_hot, plain ngspice). The loop holds two series-PFET rises and one NMOS fall, so the sizes keep the load on e0 light. The enable NMOS of each NOR is sized to end a late pulse against the PFET stack, and the second driver uses a regular-Vt NMOS so that the rise and fall paths track over corners.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ The divider was built and simulated first, because its enable loop is the block 
      - nfet_01v8_lvt 36 um, 8 fingers
      - 62 ohm at ss_hot with the channel at 0.5 V; 20 um gave 119 ohm
 
-**Results.** From ``signoff sim`` of the duty bench (schematic, whole circuit):
+**Results of the first cut.** From ``signoff sim`` of the duty bench (schematic with estimated wire loads, whole circuit):
 
 .. list-table::
    :header-rows: 1
@@ -122,22 +122,28 @@ DRC (KLayout deck and Magic's full rules) and LVS pass in ``signoff run signoff/
      - the shared node sags less while a late enable lets the other gate draw
    * - NOR enable PFET, LO NMOS, enable NMOS
      - 6, 2, 1.1
-     - 14.3, 7.5, 8
+     - 14.3, 7.5, 7
      - NOR edges against their wiring; the enable NMOS holds the wrong pulse down
    * - Latch phase NMOS, phase-gated PFET, enable-gated PFET
      - 3.65, 4.44, 3
-     - 7.8, 9.9, 13.5
+     - 7.8, 9.9, 11
      - enable edges against 19 fF of wiring
    * - First driver, NMOS lvt / PMOS
      - 2 / 4
-     - 3.5 / 11
+     - 2.8 / 9
      - phases fall on time at tt
    * - Second driver, NMOS / PMOS
      - 7.5 / 9.5
-     - 12 / 20
+     - 9.5 / 16
      - regular-Vt NMOS slows the fall more at tt than at ff_cold; the PMOS sets the gap
+   * - Mixer switches, nfet_01v8_lvt, 8 fingers
+     - 36
+     - 28
+     - lighter load on the drivers; 79.7 ohm at ss_hot, above the plan's 70 ohm, with a lower noise estimate
 
-From ``signoff sim`` of the duty bench on the extracted lo_core (area 2969 um2):
+The first resize (shared PFET 67 um, enable NMOS 8 um, latch enable-gated PFET 13.5 um, drivers 3.5 / 11 and 12 / 20 um, 36 um switches) divided at tt and ff_cold on the extraction, but drew 9.22 mA at tt and 4.88 GHz, and the whole front end 21.38 mW in the tran bench at tt. The drivers, the latch's enable-gated PFET and the enable NMOS were then trimmed and the switches cut to 28 um, and the TIA second stages went from 11 to 4 units (see TIA).
+
+From ``signoff sim`` of the duty bench on the extracted lo_core (area 2884 um2):
 
 .. list-table::
    :header-rows: 1
@@ -145,37 +151,37 @@ From ``signoff sim`` of the duty bench on the extracted lo_core (area 2969 um2):
    * - Corner, LO
      - Duty %
      - Gap ps
-     - Loop slack ps, PFET threshold / half supply
      - Peak mV
      - Divider mA
    * - tt 4.80 GHz
-     - 22.03 to 22.18
-     - 10.3
-     - -116.6 / -80.7
-     - 1757
-     - 9.12
+     - 22.87 to 22.97
+     - 6.95
+     - 1766
+     - 8.47
+   * - tt 4.88 GHz
+     - 22.76 to 22.91
+     - 6.93
+     - 1752
+     - 8.57
    * - tt 4.97 GHz
-     - 21.52 to 21.86
-     - 11.3
-     - -118.0 / -82.9
-     - 1717
-     - 9.33
+     - 22.65 to 22.93
+     - 6.75
+     - 1735
+     - 8.67
    * - ff_cold 4.80 GHz
-     - 23.79 to 23.99
-     - 3.85
-     - -67.9 / -33.1
+     - 23.74 to 24.02
+     - 3.89
      - 2034
-     - 10.39
+     - 9.66
    * - ff_cold 4.97 GHz
-     - 23.65 to 23.86
-     - 4.20
-     - -70.8 / -36.2
+     - 23.62 to 23.91
+     - 4.19
      - 2028
-     - 10.72
+     - 9.96
 
-The iq bench over 25 samples at tt gives 0.705 deg of sigma on the extraction. Over 20 fixed-seed samples at ff_cold the least gap is 2.90 ps at 4.80 GHz and 3.27 ps at 4.97 GHz (duty 23.3 to 24.4 %), so no sample overlaps. The enable loop is still 82 ps late at half supply at tt, where division rests on the 8 um enable NMOS holding the disabled NOR's wrong pulse at 0.82 to 0.88 V, under half supply. The enables swing from -0.27 to 1.60 V at tt. Both are the work of the slow corners. The ss corners still do not divide. The schematic with no wiring gives only 0.7 ps of gap at ff_cold with these sizes, which are meant for the extraction.
+Every run gave one pulse of each phase per period, in order. Over 20 fixed-seed samples at ff_cold the least gap is 3.24 ps (duty 23.33 to 24.24 %), so no sample overlaps. The same run on the first-cut schematic overlapped in 19 of 20 samples at 4.80 GHz and 14 of 20 at 4.97 GHz once the estimated wire loads were gone (least gap -3.22 ps), and in none with them (least gap 0.73 ps); over 20 at tt and 4.97 GHz every sample divides with 21.47 to 23.62 % and a least gap of 4.90 ps. The iq bench over 25 samples at tt gives 0.60 deg of sigma. The s11 bench gives -14.06 dB at tt and -12.83 dB at ff_cold. With the first resize the enable loop was 82 ps late at half supply at tt, where division rests on the enable NMOS holding the disabled NOR's wrong pulse at 0.82 to 0.88 V, under half supply, and the enables swung from -0.27 to 1.60 V. Both are the work of the slow corners. The ss corners at 1.62 V still do not divide (see the envelope).
 
-The divider draws 9.2 mA at tt and 4.88 GHz (LO stages 2.66, shared PFETs, NOR outputs and the crowbar of the wrong pulse 2.62, second drivers 1.55, latches 1.34, first drivers 1.15 mA, from a plain ngspice run of the bench's deck with the PMOS supplies split by group), over its 8.0 mA budget, and the whole front end drew 21.38 mW at tt in the tran bench. Each LO pin now drives 36.5 um of gate where it drove 5.2 um, and its capacitance and drive power are not measured yet.
+The divider draws 8.57 mA at tt and 4.88 GHz, over its 8.0 mA budget. Of the first resize's 9.2 mA, the LO stages drew 2.66 mA, within their 3 mA budget, the shared PFETs with the NOR outputs and the crowbar of the wrong pulse 2.62 mA, the second drivers 1.55, the latches 1.34 and the first drivers 1.15 mA (a plain ngspice run of the bench's deck with the PMOS supplies split by group). The whole front end draws 19.06 mW at tt in the tran bench. Each LO pin drives 36.5 um of gate where it drove 5.2 um, and its capacitance and drive power are not measured yet.
 
 LNTA
 ----
@@ -328,7 +334,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
      - 4.96 dB
      - 6.50 dB
 
-ss_cold reads 5.53 dB and ff_cold 3.59 dB. Both corners are under 7 dB, so the switches were drawn at 36 um and no current moved. The OTA dominates, chiefly its first-stage loads and then its input pair. A scratch transient of the LNTA and four switches driven by 30 ps pulses agreed with the commutated resistance at the TIA input (1932 against 2161 ohm at tt) but gave a stronger coupling from the other TIA. With the transient's admittances the estimate reads 5.66 dB at tt and 6.95 dB at ss_hot, so the model bench will take them from a transient of lo_core. Larger switches do not help, because a lower switch resistance raises the OTA noise gain (28 um gives 6.40 dB, 48 um 6.71 dB at ss_hot). Scaling the TIA first stage and its CMFB by 1.5 gives 5.74 dB at ss_hot for about 0.5 mW. These trials ran on copies of the netlist and no schematic changed.
+ss_cold reads 5.53 dB and ff_cold 3.59 dB. Both corners are under 7 dB, so no current moved before drawing. With the drawn core's 28 um switches and the TIA second stages at 4 units the estimate reads 4.85 dB at tt and 6.37 dB at ss_hot (``make noise``). The OTA dominates, chiefly its first-stage loads and then its input pair. A scratch transient of the LNTA and four switches driven by 30 ps pulses agreed with the commutated resistance at the TIA input (1932 against 2161 ohm at tt) but gave a stronger coupling from the other TIA. With the transient's admittances the estimate reads 5.66 dB at tt and 6.95 dB at ss_hot, so the model bench will take them from a transient of lo_core. Larger switches do not help, because a lower switch resistance raises the OTA noise gain (28 um gives 6.40 dB, 48 um 6.71 dB at ss_hot). Scaling the TIA first stage and its CMFB by 1.5 gives 5.74 dB at ss_hot for about 0.5 mW. These trials ran on copies of the netlist and no schematic changed.
 
 Bias
 ----
@@ -660,7 +666,56 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
      - 29.41, -18.38 (fails)
      - 29.46, -17.95 (fails)
 
-The bias, the LNTA and the TIAs meet their limits at every crossing where the bench reached its operating point. The worst S11 is -11.18 dB (ss transistors, low passives, 85 C, 1.98 V). The TIA outputs come within 89 mV of vcm after start-up at fs and 85 C, against a limit of 100 mV, and the TIA phase margin rises to 107 to 138 deg at hot corners with fast NMOS, where the crossover moves. Every failure is the divider's. Its duty grows with supply, temperature and fast NMOS against slow PFET, from 13.5 % at tt and 1.62 V to 29.5 % with 18.4 ps of overlap at fs and 85 C, because a phase rises through the NOR's series PFETs and falls through NMOS. The buffered LO lines stay within 49.8 to 51.2 % low time in the nine cases that were probed, so the spread is in the NOR gates and drivers. These cases are not mended here. They are listed as crossed_divider in signoff/pending, and the case of T2, slow silicon at 1.98 V, is kept as the project's row overlap_high_supply. The held-phase operating point was later made to hold over the whole envelope grid for the duty bench with the shared nodesets and more Newton iterations. The .ac benches still miss it at ff, -20 C and 1.62 V, at ss with low passives at -20 C and at sf and -20 C. Bench-side hold resistors on the enables or the divider's inner nodesets reach it there (s11 -14.72 dB and pm 85.4 deg at ff, -20 C, 1.62 V in a private copy), but neither is adopted, because the first loads the IP and the second names nets that the extraction renames. These cases stay listed.
+The bias, the LNTA and the TIAs meet their limits at every crossing where the bench reached its operating point. The worst S11 is -11.18 dB (ss transistors, low passives, 85 C, 1.98 V). The TIA outputs come within 89 mV of vcm after start-up at fs and 85 C, against a limit of 100 mV, and the TIA phase margin rises to 107 to 138 deg at hot corners with fast NMOS, where the crossover moves. Every failure is the divider's. Its duty grows with supply, temperature and fast NMOS against slow PFET, from 13.5 % at tt and 1.62 V to 29.5 % with 18.4 ps of overlap at fs and 85 C, because a phase rises through the NOR's series PFETs and falls through NMOS. The buffered LO lines stay within 49.8 to 51.2 % low time in the nine cases that were probed, so the spread is in the NOR gates and drivers. These were the first cut's sizes on the schematic. The held-phase operating point was later made to hold over the whole envelope grid for the duty bench with the shared nodesets and more Newton iterations. The .ac benches still miss it at ff, -20 C and 1.62 V, at ss with low passives at -20 C and at sf and -20 C. Bench-side hold resistors on the enables or the divider's inner nodesets reach it there (s11 -14.72 dB and pm 85.4 deg at ff, -20 C, 1.62 V in a private copy), but neither is adopted, because the first loads the IP and the second names nets that the extraction renames. These cases stay listed.
+
+The divider was run again at every crossing once it was drawn and sized on its extraction (``signoff sim`` of the duty bench, lo_core extracted: the envelope for the locked corners over supply, benches/crossed.toml for the rest at 1.62, 1.80 and 1.98 V and -20, 27 and 85 C, and ff_cold at 85 C, 76 runs). The phase path is now balanced over corners, so its duty stays within 20.8 to 24.5 % wherever it divides, except at the fast and hot end at the top of the supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, extracted lo_core
+     - 4.80 GHz: duty %, gap ps
+     - 4.97 GHz: duty %, gap ps
+   * - ss, 85 C, 1.98 V (T2)
+     - 21.94 to 22.10, 10.41
+     - 21.33 to 21.78, 11.40
+   * - ff, 85 C, 1.98 V
+     - 24.77 to 25.03, -0.24 (fails)
+     - 24.57 to 24.83, 0.51
+   * - ff, high passives, 85 C, 1.98 V
+     - 24.78 to 25.04, -0.30 (fails)
+     - 24.59 to 24.84, 0.46
+   * - ff, 85 C, 1.62 V
+     - 22.64 to 22.96, 7.19
+     - 22.04 to 22.69, 8.11
+   * - fs, -20 to 85 C, 1.80 and 1.98 V
+     - 21.81 to 24.34, 2.41 or more
+     - 20.75 to 24.07, 3.38 or more
+   * - sf, -20 to 85 C, 1.80 and 1.98 V
+     - 22.80 to 23.96, 4.01 or more
+     - 22.72 to 24.09, 2.24 or more
+   * - fs, 1.62 V, every temperature
+     - order lost (fails)
+     - order lost (fails)
+   * - sf, 1.62 V, every temperature
+     - no division (fails)
+     - no division (fails)
+   * - ss, low passives, 1.62 and 1.80 V, every temperature
+     - no division or order lost (fails)
+     - no division or order lost (fails)
+   * - ss, low passives, 1.98 V, every temperature
+     - 21.95 to 23.22, 6.49 or more
+     - 21.34 to 23.07, 5.97 or more
+   * - tt, 1.62 and 1.71 V
+     - no division (fails)
+     - no division (fails)
+
+The case of T2 now meets its limits, and the project's row overlap_high_supply (the gap at 1.98 V on ss silicon at 85 C) keeps it. The failures are the low-supply limit of the slow corners, which reaches typical and skewed silicon, and 0.24 to 0.30 ps of overlap with 25.0 % duty at the fast, hot, high-supply end. They are listed as crossed_divider in signoff/pending and belong to the work on the slow corners.
+
+Envelope
+--------
+
+``make envelope`` runs the duty bench on the extracted lo_core over supply and LO at the process and temperature of each locked corner (180 runs, about 4 minutes on 6 cores) and writes doc/envelope.csv and doc/envelope.rst. Every grid point reached its held phase. At 1.80 V the divider divides up to 5.00 GHz at tt and ff_cold, but only to 4.50 GHz at ss_cold and 4.25 GHz at ss_hot. At 1.62 V it divides to 4.25 GHz at tt, 5.00 GHz at ff_cold and only 3.50 GHz, the bottom of the sweep, at both ss corners. Both LO ends are reached on ss silicon from 1.98 V, and 4.80 GHz from 1.89 V. A first run of the generator on the first-cut schematic stopped at ss_cold and 1.89 V, where the duty bench did not reach its held phase, and it also found the phase-order check refusing records that began with a partial period. Both were mended before this run (see the design failures).
 
 Set-up
 ------
@@ -934,4 +989,20 @@ Each entry gives what failed, its cause and the fix.
    * - power
      - 21.38 mW at tt with the extracted lo_core, over the 20 mW limit.
      - The resized divider draws 9.2 mA.
-     - TIA second-stage sources from 11 to 4 units (20.24 mW in a trial).
+     - TIA second-stage sources from 11 to 4 units (20.24 mW in a trial), then the divider trims and 28 um switches: 19.06 mW.
+   * - divider, extracted
+     - Shared PFET 62 um: tt duty 20.5 to 21.3 %; enable PFET 13 um: 19.9 % at 4.97 GHz.
+     - The NOR rise at tt has no margin.
+     - Both kept (67 and 14.3 um).
+   * - divider, extracted
+     - Drivers of 2.5 / 8 and 8.5 / 14 um, or the 36 um switch with trimmed drivers: the tt peak fell to 1.67 V.
+     - Less gate drive on the switches.
+     - 28 um switches with drivers of 2.8 / 9 and 9.5 / 16 um: 8.57 mA.
+   * - duty bench
+     - The held phase was not reached at ss_cold and 1.89 V, so the envelope could not be written.
+     - The first Newton solve failed, and gmin and source stepping left the latches in the other state, dropping the .ic.
+     - The duty and iq benches take the shared held-phase nodesets, and the held-phase file raises the Newton iterations before gmin stepping (itl1 1000).
+   * - measurement
+     - The phase-order check refused records that start after a p0 pulse and end inside a period, as more than one pulse per output period.
+     - Pulses before the first p0 were counted against the whole periods.
+     - Only pulses from the first p0 on are counted; a synthetic case with partial periods at both ends is in the tests.

@@ -31,7 +31,8 @@ MIRROR_OUTPUT_RESISTANCE = 2e3
 RFMIX_WIRE = 20e-15
 
 # mixer input, held phase, worst corner: four 36 um nfet_01v8_lvt switches, one on
-# (gate at 1.62 V, channel at vcm 0.52 V), from the switch deck of dunlin.noise at ss_hot
+# (gate at 1.62 V, channel at vcm 0.52 V), from the switch deck of dunlin.noise at ss_hot;
+# the drawn 28 um switch gives 79.7 ohm there, and the search has not been rerun with it
 SWITCH_CAPACITANCE = 92e-15
 SWITCH_RESISTANCE = 60.7
 TIA_CAPACITANCE = 20e-12
