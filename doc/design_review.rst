@@ -70,13 +70,13 @@ The architecture was reviewed before design work by reviewers who saw only the s
    * - T1
      - The divider does not divide at 1.62 V on ss silicon: ss_hot and ss_cold at 4.80 and 4.97 GHz give no phase pulses, so duty, overlap, function and ripple fail there. The enable loop's two series-PFET rises take 170 to 210 ps against 100.6 ps at 4.97 GHz.
      - serious
-     - None by sizing. The NOR form stays, the rows stay pending with their best figures, and the divider's envelope is measured and published. The input stage and sizes change in the work on the slow corners.
+     - None by sizing here. The NOR form stays, the rows stay pending with their best figures, and the divider's envelope is measured and published. The drawn core already has one LO input stage per line, which its extraction needed at tt; the slow corners are later work.
      - ``make envelope`` (table in the design notes); the pending reasons name the best figure.
    * - T2
      - ss_hot at 1.98 V gives 25.9 % duty and a gap of -3.8 ps at 4.80 GHz, because the slew-limited phases widen with their height and their height with the supply.
      - serious
      - Crossed corners are run for every block, and a failing case is kept as a row of the project's own configuration or listed. The gap at ff_cold is checked over mismatch.
-     - crossed-corner runs and a 20-sample duty run at ff_cold, in the design notes.
+     - crossed-corner runs and a 20-sample duty run at ff_cold, in the design notes; the project's row overlap_high_supply (gap at 1.98 V on ss silicon at 85 C) in every sign-off run.
    * - T3
      - The gain equation reads 1 to 2 dB under the transistors at tt (36.2 dB against 38.1 dB).
      - serious
