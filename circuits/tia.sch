@@ -139,7 +139,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 250 0 0 {name=M8
 W=20
 L=1
 nf=1
-mult=4
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -152,12 +152,12 @@ C {lab_pin.sym} 320 280 0 0 {name=l29 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} 280 250 0 1 {name=l30 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 220 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 250 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {second-stage sources, 4 units, 83 uA} 340 180 0 0 0.2 0.2 {}
+T {second-stage sources, 6 units, 125 uA, for out-of-band iip3 within the power row} 340 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 250 0 0 {name=M9
 W=20
 L=1
 nf=1
-mult=4
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -141,9 +141,9 @@ DRC (KLayout deck and Magic's full rules) and LVS pass in ``signoff run signoff/
      - 28
      - lighter load on the drivers; 79.7 ohm at ss_hot, above the plan's 70 ohm, with a lower noise estimate
 
-The first resize (shared PFET 67 um, enable NMOS 8 um, latch enable-gated PFET 13.5 um, drivers 3.5 / 11 and 12 / 20 um, 36 um switches) divided at tt and ff_cold on the extraction, but drew 9.22 mA at tt and 4.88 GHz, and the whole front end 21.38 mW in the tran bench at tt. The drivers, the latch's enable-gated PFET and the enable NMOS were then trimmed and the switches cut to 28 um, and the TIA second stages went from 11 to 4 units (see TIA).
+The first resize (shared PFET 67 um, enable NMOS 8 um, latch enable-gated PFET 13.5 um, drivers 3.5 / 11 and 12 / 20 um, 36 um switches) divided at tt and ff_cold on the extraction, but drew 9.22 mA at tt and 4.88 GHz, and the whole front end 21.38 mW in the tran bench at tt. The drivers, the latch's enable-gated PFET and the enable NMOS were then trimmed and the switches cut to 28 um, and the TIA second stages went from 11 to 6 units (see TIA).
 
-From ``signoff sim`` of the duty bench on the extracted lo_core (area 2884 um2):
+The drawn core covers 2884 um2 with 508 fF of extracted wiring (``signoff run signoff/lo_core.toml`` in the clean-clone CI run). From ``signoff sim`` of the duty bench on the extracted lo_core:
 
 .. list-table::
    :header-rows: 1
@@ -276,7 +276,7 @@ Each TIA is a fully differential two-stage Miller OTA with RF and CF feedback an
      - pfet_01v8_lvt, W 60 um, L 0.5 um, 6 fingers, bulk at its tail
      - weak inversion for gm; L 0.5 um keeps 167 mV of margin at ss_hot
    * - PMOS sources
-     - pfet_01v8_lvt units of W 20 um, L 1 um from vbp; tail 10 units (200 uA), second stage 4 units each (11 in the first cut, cut for power once the divider was sized on its extraction; phase margin 76 deg or more at every corner), CMFB tail 4 units
+     - pfet_01v8_lvt units of W 20 um, L 1 um from vbp; tail 10 units (200 uA), second stage 6 units each (11 in the first cut, cut for power once the divider was sized on its extraction), CMFB tail 4 units
      - one unit matches the vbp diode
    * - First-stage loads
      - nfet_01v8, W 12 um, L 4 um
@@ -296,6 +296,26 @@ Each TIA is a fully differential two-stage Miller OTA with RF and CF feedback an
    * - CMFB
      - res_high_po sense of 45 kohm per side with a bypass capacitor, pfet_01v8_lvt pair W 8 um, L 1 um
      - continuous time; pair size balances offset against common-mode phase margin
+
+The second-stage sources were cut from 11 units for the power row once the divider was sized on its extraction. The out-of-band IIP3 falls with them, because the blockers' current through CF and RF takes a larger share of a smaller output stage (``signoff sim`` of tran and iip3 at tt, extracted lo_core, trimmed divider):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Second-stage units
+     - Supply power
+     - IIP3
+   * - 4 (clean-clone CI run)
+     - 19.06 mW
+     - -13.5 dBm
+   * - 6 (chosen)
+     - 19.39 mW
+     - -10.1 dBm
+   * - 8
+     - 19.72 mW
+     - -7.0 dBm
+
+Six units keep 0.6 mW of margin on the power row and meet the stretch IIP3 row. The differential phase margin at 4 and 6 units stays at 76 deg or more at every corner.
 
 The reference half of the CMFB pair feeds its current into the two first-stage outputs. In the latched state (outputs at vdd, input pair and loads off) that current alone lifts the first-stage outputs and turns the second stage on, so the outputs settle in about 120 ns. The startup bench starts one run in exactly that state.
 
@@ -334,7 +354,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
      - 4.96 dB
      - 6.50 dB
 
-ss_cold reads 5.53 dB and ff_cold 3.59 dB. Both corners are under 7 dB, so no current moved before drawing. With the drawn core's 28 um switches and the TIA second stages at 4 units the estimate reads 4.85 dB at tt and 6.37 dB at ss_hot (``make noise``). The OTA dominates, chiefly its first-stage loads and then its input pair. A scratch transient of the LNTA and four switches driven by 30 ps pulses agreed with the commutated resistance at the TIA input (1932 against 2161 ohm at tt) but gave a stronger coupling from the other TIA. With the transient's admittances the estimate reads 5.66 dB at tt and 6.95 dB at ss_hot, so the model bench will take them from a transient of lo_core. Larger switches do not help, because a lower switch resistance raises the OTA noise gain (28 um gives 6.40 dB, 48 um 6.71 dB at ss_hot). Scaling the TIA first stage and its CMFB by 1.5 gives 5.74 dB at ss_hot for about 0.5 mW. These trials ran on copies of the netlist and no schematic changed.
+ss_cold reads 5.53 dB and ff_cold 3.59 dB. Both corners are under 7 dB, so no current moved before drawing. With the drawn core's 28 um switches and the TIA second stages at 6 units the estimate reads 4.85 dB at tt and 6.38 dB at ss_hot (``make noise``). The OTA dominates, chiefly its first-stage loads and then its input pair. A scratch transient of the LNTA and four switches driven by 30 ps pulses agreed with the commutated resistance at the TIA input (1932 against 2161 ohm at tt) but gave a stronger coupling from the other TIA. With the transient's admittances the estimate reads 5.66 dB at tt and 6.95 dB at ss_hot, so the model bench will take them from a transient of lo_core. Larger switches do not help, because a lower switch resistance raises the OTA noise gain (28 um gives 6.40 dB, 48 um 6.71 dB at ss_hot). Scaling the TIA first stage and its CMFB by 1.5 gives 5.74 dB at ss_hot for about 0.5 mW. These trials ran on copies of the netlist and no schematic changed.
 
 Bias
 ----
@@ -725,7 +745,7 @@ Where python3 refuses ``pip install`` because it is externally managed, ``make d
 Verification cost
 -----------------
 
-Wall time of each run in the sign-off run of ``make test`` on 8 cores, from the run folders' file times. Every ngspice run is single-threaded, so a run's wall time is close to its CPU time, lengthened a little by the runs that share the machine.
+Wall time of each run in the clean-clone CI run (``bash .ci/run`` with an empty HOME, 8 cores), from the run folders' file times. The two configurations run side by side. Every ngspice run is single-threaded, so a run's wall time is close to its CPU time, lengthened a little by the runs that share the machine. The whole run took 9.6 minutes of wall time and 41 CPU minutes. The spec check of dunlin_quad took 9.5 minutes, its faults check 3 s. lo_core took 38 s in all (DRC 10 s, LVS 2 s, extraction 2 s, its eight duty runs 24 s, the layout fault 3 s).
 
 .. list-table::
    :header-rows: 1
@@ -736,34 +756,36 @@ Wall time of each run in the sign-off run of ``make test`` on 8 cores, from the 
      - Sum
    * - tran
      - 4 corners
-     - 11.3 min (ff_cold)
-     - 34.6 min
+     - 6.2 min
+     - 21.4 min
    * - iip3
      - 1 (tt)
-     - 15.6 min
-     - 15.6 min
+     - 8.3 min
+     - 8.3 min
    * - ripple
      - 20 samples at 4 corners
-     - 17 s
-     - 7.9 min
+     - 12 s
+     - 3.8 min
    * - iq
      - 25 samples at tt
-     - 20 s
-     - 7.4 min
+     - 12 s
+     - 3.4 min
    * - duty
-     - 8
-     - 19 s
-     - 2.3 min
+     - 10
+     - 18 s
+     - 2.6 min
    * - startup
      - 8
-     - 16 s
-     - 2.1 min
+     - 12 s
+     - 1.1 min
    * - s11, stability
      - 4 each
+     - under 3 s
      - under 10 s
-     - under 1 min
 
-A first sign-off run, with the tran window at one whole baseband period (1.25 us of simulated time), took 13.6 to 20.3 minutes a tran run (tt 16.0, ff_cold 20.3), over the 15 CPU minutes budgeted for it, and the whole ``make test`` took 22.7 minutes of wall time (96 CPU minutes). The tran window was therefore cut to half a baseband period after 250 ns of settling, with I and Q fitted together as one rotating phasor I + jQ (the wanted sense and its image, a complex constant and a complex drift), which keeps the quadrature-sense refusal. At tt the half-period phasor fit reads 38.07 dB against 38.06 dB from the whole period. The table above is from the run after that change, in which ``make test`` took 17.3 minutes of wall time (64 CPU minutes), and iip3 at 15.6 minutes is the longest run.
+Earlier landings took 13 to 17 minutes on the same machine under heavier load, with the first-cut tran and iip3 at 7 to 16 minutes a run.
+
+A first sign-off run, with the tran window at one whole baseband period (1.25 us of simulated time), took 13.6 to 20.3 minutes a tran run (tt 16.0, ff_cold 20.3), over the 15 CPU minutes budgeted for it, and the whole ``make test`` took 22.7 minutes of wall time (96 CPU minutes). The tran window was therefore cut to half a baseband period after 250 ns of settling, with I and Q fitted together as one rotating phasor I + jQ (the wanted sense and its image, a complex constant and a complex drift), which keeps the quadrature-sense refusal. At tt the half-period phasor fit reads 38.07 dB against 38.06 dB from the whole period. After that change ``make test`` took 17.3 minutes of wall time (64 CPU minutes) in the first landing.
 
 Design failures
 ---------------
@@ -990,6 +1012,10 @@ Each entry gives what failed, its cause and the fix.
      - 21.38 mW at tt with the extracted lo_core, over the 20 mW limit.
      - The resized divider draws 9.2 mA.
      - TIA second-stage sources from 11 to 4 units (20.24 mW in a trial), then the divider trims and 28 um switches: 19.06 mW.
+   * - TIA
+     - IIP3 -13.5 dBm at tt with the second stages at 4 units, against the -12 dBm stretch row.
+     - The blocker current through the feedback takes a larger share of the smaller output stage.
+     - 6 units: -10.1 dBm at 19.39 mW.
    * - divider, extracted
      - Shared PFET 62 um: tt duty 20.5 to 21.3 %; enable PFET 13 um: 19.9 % at 4.97 GHz.
      - The NOR rise at tt has no margin.

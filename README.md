@@ -13,27 +13,32 @@ rfin -+- Lg -- rfg -- [lnta] -- Cc -- rfmix -- [mixer] - bip,bin - [tia I] - bbi
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/dunlin_quad.toml` inside `make test`, on the schematic (xschem netlists of the leaf cells with estimated wire loads) unless the source column says model. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C). The verdict of that run is SIGNOFF OPEN: every unmet row is on the pending list.
+Every figure below comes from one whole `make test` on a clean clone (`bash .ci/run`, 9.6 minutes of wall time on 8 cores), whose two `signoff run`s both ended SIGNOFF OPEN: every unmet row is on the pending list. The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics (signoff prints these rows as "met on the schematic" because of the cells that stay schematic). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|---|
-| Conversion gain on transistors, 1 MHz | 28 dB min | 38.1 | no division | no division | 40.2 | tran, schematic |
-| Conversion gain from the gain equation, worst of 20 samples | 28 dB min | 36.2 | no division | no division | 39.0 | ripple, model equation on same-run .ac and transient |
-| S11, worst over 2.400 to 2.4835 GHz | -10 dB max | -13.8 | -15.8 | -14.7 | -12.7 | s11, schematic |
-| DSB noise figure | 8 dB max | not built | | | | |
-| Duty at half supply, 4.80 and 4.97 GHz | 20 to 25 % | 21.7 to 22.5 | no division | no division | 23.9 to 24.1 | duty, schematic |
-| Least gap between phases | 0 ps min | 10.5 | no division | no division | 3.7 | duty, schematic |
-| I/Q phase error sigma, 25 samples | 1.5 deg max | 0.68 | | | | iq, schematic |
-| Ripple ratio, worst of 20 samples | 45 dB min | 59.5 | no division | no division | 65.0 | ripple, schematic and model equation |
-| Supply power | 20 mW max | 10.9 | | | | tran, schematic |
-| Out-of-band IIP3 (stretch) | -12 dBm min | -4.2 | | | | iip3, schematic |
-| TIA phase margin, differential | 60 deg min | 84.6 | 83.0 | 85.0 | 85.2 | stability, schematic |
-| TIA phase margin, common mode | 45 deg min | 73.0 | 71.9 | 71.5 | 74.6 | stability, schematic |
-| Reference current after a 100 ns and a 100 us ramp | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | startup, schematic |
-| TIA outputs from vcm after start-up, also from outputs at vdd | 100 mV max | 10.8 | 14.0 | 15.5 | 10.8 | startup, schematic |
+| Conversion gain on transistors, 1 MHz | 28 dB min | 38.6 | no division | no division | 40.2 | tran, extracted lo_core |
+| Conversion gain from the gain equation, worst of 20 samples | 28 dB min | 37.2 | no division | no division | 39.1 | ripple, model equation on same-run .ac and transient |
+| S11, worst over 2.400 to 2.4835 GHz | -10 dB max | -14.0 | -16.4 | -15.2 | -12.7 | s11, extracted lo_core held in one phase |
+| DSB noise figure | 8 dB max | 4.85 (estimate) | | 6.37 (estimate) | | `make noise`, block .noise on the schematic; the model row is not built |
+| Duty at half supply, 4.80 and 4.97 GHz | 20 to 25 % | 22.7 to 23.0 | no division | no division | 23.6 to 24.0 | duty, extracted lo_core (also the lo_core row) |
+| Least gap between phases | 0 ps min | 6.7 | no division | no division | 3.9 | duty, extracted lo_core |
+| Least gap at 1.98 V on ss silicon at 85 C (project row) | 0 ps min | | | 10.4 | | duty, extracted lo_core |
+| I/Q phase error sigma, 25 samples | 1.5 deg max | 0.60 | | | | iq, extracted lo_core |
+| Ripple ratio, worst of 20 samples | 45 dB min | 60.7 | no division | no division | 65.4 | ripple, extracted lo_core and model equation |
+| Supply power | 20 mW max | 19.1 | | | | tran, extracted lo_core |
+| Out-of-band IIP3 (stretch) | -12 dBm min | -13.5 | | | | iip3, extracted lo_core |
+| TIA phase margin, differential | 60 deg min | 78.8 | 76.3 | 78.8 | 79.7 | stability, schematic TIA |
+| TIA phase margin, common mode | 45 deg min | 80.8 | 80.1 | 80.1 | 81.5 | stability, schematic TIA |
+| Reference current after a 100 ns and a 100 us ramp | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | startup, schematic bias |
+| TIA outputs from vcm after start-up, also from outputs at vdd | 100 mV max | 12.6 | 15.1 | 17.8 | 12.3 | startup, schematic TIA |
 | Model against transistors | 1.5 dB max | not built | | | | |
 
-"No division" marks the ss corners, where the Windmill divider does not divide at 4.80 or 4.97 GHz (see the design notes). The model rows (cg, nf, agreement), the drawn lo_core, the planted faults and the datasheet are not built yet. signoff/pending lists each of them with its reason.
+"No division" marks the ss corners, where the Windmill divider does not divide at 4.80 or 4.97 GHz at 1.62 V (see the envelope in doc/envelope.rst and the design notes). The model rows (cg, nf, agreement), the model's fault and the datasheet are not built yet, and signoff/pending lists each of them with its reason.
+
+The drawn lo_core (layout/lo_core.tcl) is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 2884 um2. Its configuration, signoff/lo_core.toml, holds the duty row on lo_core alone. Two planted faults are caught: the TIA Miller capacitors at a tenth of their area fail the stability row, and two phase wires exchanged at the switches in the layout script fail LVS.
+
+![lo_core layout](doc/lo_core_layout.png)
 
 ## Ports
 
