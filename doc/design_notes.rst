@@ -181,7 +181,7 @@ The drawn core covers 2884 um2 with 508 fF of extracted wiring (``signoff run si
 
 Every run gave one pulse of each phase per period, in order. Over 20 fixed-seed samples at ff_cold the least gap is 3.24 ps (duty 23.33 to 24.24 %), so no sample overlaps. The same run on the first-cut schematic overlapped in 19 of 20 samples at 4.80 GHz and 14 of 20 at 4.97 GHz once the estimated wire loads were gone (least gap -3.22 ps), and in none with them (least gap 0.73 ps); over 20 at tt and 4.97 GHz every sample divides with 21.47 to 23.62 % and a least gap of 4.90 ps. The iq bench over 25 samples at tt gives 0.60 deg of sigma. The s11 bench gives -14.06 dB at tt and -12.83 dB at ff_cold. With the first resize the enable loop was 82 ps late at half supply at tt, where division rests on the enable NMOS holding the disabled NOR's wrong pulse at 0.82 to 0.88 V, under half supply, and the enables swung from -0.27 to 1.60 V. Both are the work of the slow corners. The ss corners at 1.62 V still do not divide (see the envelope).
 
-The divider draws 8.57 mA at tt and 4.88 GHz, over its 8.0 mA budget. Of the first resize's 9.2 mA, the LO stages drew 2.66 mA, within their 3 mA budget, the shared PFETs with the NOR outputs and the crowbar of the wrong pulse 2.62 mA, the second drivers 1.55, the latches 1.34 and the first drivers 1.15 mA (a plain ngspice run of the bench's deck with the PMOS supplies split by group). The whole front end draws 19.06 mW at tt in the tran bench. Each LO pin drives 36.5 um of gate where it drove 5.2 um, and its capacitance and drive power are not measured yet.
+The divider draws 8.57 mA at tt and 4.88 GHz, over its 8.0 mA budget. Of the first resize's 9.2 mA, the LO stages drew 2.66 mA, within their 3 mA budget, the shared PFETs with the NOR outputs and the crowbar of the wrong pulse 2.62 mA, the second drivers 1.55, the latches 1.34 and the first drivers 1.15 mA (a plain ngspice run of the bench's deck with the PMOS supplies split by group). The whole front end draws 19.39 mW at tt in the tran bench with the TIA second stages at 6 units (clean-clone CI run). Each LO pin drives 36.5 um of gate where it drove 5.2 um, and its capacitance and drive power are not measured yet.
 
 LNTA
 ----
@@ -315,7 +315,7 @@ The second-stage sources were cut from 11 units for the power row once the divid
      - 19.72 mW
      - -7.0 dBm
 
-Six units keep 0.6 mW of margin on the power row and meet the stretch IIP3 row. The differential phase margin at 4 and 6 units stays at 76 deg or more at every corner.
+Six units keep 0.6 mW of margin on the power row and meet the stretch IIP3 row. At 6 units the phase margin is 80.0 deg or more differential and 77.4 deg or more common mode at every corner (clean-clone CI run).
 
 The reference half of the CMFB pair feeds its current into the two first-stage outputs. In the latched state (outputs at vdd, input pair and loads off) that current alone lifts the first-stage outputs and turns the second stage on, so the outputs settle in about 120 ns. The startup bench starts one run in exactly that state.
 
@@ -745,7 +745,7 @@ Where python3 refuses ``pip install`` because it is externally managed, ``make d
 Verification cost
 -----------------
 
-Wall time of each run in the clean-clone CI run (``bash .ci/run`` with an empty HOME, 8 cores), from the run folders' file times. The two configurations run side by side. Every ngspice run is single-threaded, so a run's wall time is close to its CPU time, lengthened a little by the runs that share the machine. The whole run took 9.6 minutes of wall time and 41 CPU minutes. The spec check of dunlin_quad took 9.5 minutes, its faults check 3 s. lo_core took 38 s in all (DRC 10 s, LVS 2 s, extraction 2 s, its eight duty runs 24 s, the layout fault 3 s).
+Wall time of each run in the last clean-clone CI run (``bash .ci/run`` with an empty HOME, 8 cores), from the run folders' file times. The two configurations run side by side. Every ngspice run is single-threaded, so a run's wall time is close to its CPU time, lengthened a little by the runs that share the machine. The whole run took 10.6 minutes of wall time and 43 CPU minutes. The spec check of dunlin_quad took 10.5 minutes, its faults check 4 s. lo_core took 38 s in all (DRC 10 s, LVS 2 s, extraction 2 s, its eight duty runs 24 s, the layout fault 3 s).
 
 .. list-table::
    :header-rows: 1
@@ -756,12 +756,12 @@ Wall time of each run in the clean-clone CI run (``bash .ci/run`` with an empty 
      - Sum
    * - tran
      - 4 corners
-     - 6.2 min
-     - 21.4 min
+     - 6.8 min
+     - 22.9 min
    * - iip3
      - 1 (tt)
-     - 8.3 min
-     - 8.3 min
+     - 9.2 min
+     - 9.2 min
    * - ripple
      - 20 samples at 4 corners
      - 12 s

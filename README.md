@@ -13,25 +13,25 @@ rfin -+- Lg -- rfg -- [lnta] -- Cc -- rfmix -- [mixer] - bip,bin - [tia I] - bbi
 
 ## Results
 
-Every figure below comes from one whole `make test` on a clean clone (`bash .ci/run`, 9.6 minutes of wall time on 8 cores), whose two `signoff run`s both ended SIGNOFF OPEN: every unmet row is on the pending list. The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics (signoff prints these rows as "met on the schematic" because of the cells that stay schematic). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
+Every figure below comes from one whole `make test` on a clean clone (`bash .ci/run`, 10.6 minutes of wall time on 8 cores), whose two `signoff run`s both ended SIGNOFF OPEN: every unmet row is on the pending list. The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics (signoff prints these rows as "met on the schematic" because of the cells that stay schematic). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|---|
-| Conversion gain on transistors, 1 MHz | 28 dB min | 38.6 | no division | no division | 40.2 | tran, extracted lo_core |
+| Conversion gain on transistors, 1 MHz | 28 dB min | 38.7 | no division | no division | 40.2 | tran, extracted lo_core |
 | Conversion gain from the gain equation, worst of 20 samples | 28 dB min | 37.2 | no division | no division | 39.1 | ripple, model equation on same-run .ac and transient |
-| S11, worst over 2.400 to 2.4835 GHz | -10 dB max | -14.0 | -16.4 | -15.2 | -12.7 | s11, extracted lo_core held in one phase |
-| DSB noise figure | 8 dB max | 4.85 (estimate) | | 6.37 (estimate) | | `make noise`, block .noise on the schematic; the model row is not built |
+| S11, worst over 2.400 to 2.4835 GHz | -10 dB max | -14.0 | -16.4 | -15.2 | -12.8 | s11, extracted lo_core held in one phase |
+| DSB noise figure | 8 dB max | 4.85 (estimate) | | 6.38 (estimate) | | `make noise`, block .noise on the schematic; the model row is not built |
 | Duty at half supply, 4.80 and 4.97 GHz | 20 to 25 % | 22.7 to 23.0 | no division | no division | 23.6 to 24.0 | duty, extracted lo_core (also the lo_core row) |
 | Least gap between phases | 0 ps min | 6.7 | no division | no division | 3.9 | duty, extracted lo_core |
 | Least gap at 1.98 V on ss silicon at 85 C (project row) | 0 ps min | | | 10.4 | | duty, extracted lo_core |
 | I/Q phase error sigma, 25 samples | 1.5 deg max | 0.60 | | | | iq, extracted lo_core |
 | Ripple ratio, worst of 20 samples | 45 dB min | 60.7 | no division | no division | 65.4 | ripple, extracted lo_core and model equation |
-| Supply power | 20 mW max | 19.1 | | | | tran, extracted lo_core |
-| Out-of-band IIP3 (stretch) | -12 dBm min | -13.5 | | | | iip3, extracted lo_core |
-| TIA phase margin, differential | 60 deg min | 78.8 | 76.3 | 78.8 | 79.7 | stability, schematic TIA |
-| TIA phase margin, common mode | 45 deg min | 80.8 | 80.1 | 80.1 | 81.5 | stability, schematic TIA |
+| Supply power | 20 mW max | 19.4 | | | | tran, extracted lo_core |
+| Out-of-band IIP3 (stretch) | -12 dBm min | -10.1 | | | | iip3, extracted lo_core |
+| TIA phase margin, differential | 60 deg min | 82.0 | 80.0 | 82.2 | 82.7 | stability, schematic TIA |
+| TIA phase margin, common mode | 45 deg min | 78.3 | 77.7 | 77.4 | 79.1 | stability, schematic TIA |
 | Reference current after a 100 ns and a 100 us ramp | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | startup, schematic bias |
-| TIA outputs from vcm after start-up, also from outputs at vdd | 100 mV max | 12.6 | 15.1 | 17.8 | 12.3 | startup, schematic TIA |
+| TIA outputs from vcm after start-up, also from outputs at vdd | 100 mV max | 12.0 | 14.7 | 16.9 | 11.8 | startup, schematic TIA |
 | Model against transistors | 1.5 dB max | not built | | | | |
 
 "No division" marks the ss corners, where the Windmill divider does not divide at 4.80 or 4.97 GHz at 1.62 V (see the envelope in doc/envelope.rst and the design notes). The model rows (cg, nf, agreement), the model's fault and the datasheet are not built yet, and signoff/pending lists each of them with its reason.
