@@ -366,26 +366,33 @@ Headroom
 
 The tran bench prints headroom_mv, the least VDS minus VDSsat over the LNTA and TIA signal-path devices and the overdrive of the on mixer switch, from the held-phase operating point, and names the device in its log.
 
-From the tran bench in the sign-off run of ``make test``:
+From the tran bench in the last clean-clone CI run (extracted lo_core, the switch overdrive from the replica switch), with the first landing's figures beside them:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - headroom_mv
+     - First landing
      - Device
    * - tt
+     - 244
      - 208
      - TIA input pair (xtia_i.xm1)
    * - ss_cold
+     - 200
      - 198
      - TIA tail (xtia_q.xm3)
    * - ss_hot
+     - 182
      - 144
      - TIA input pair (xtia_i.xm1)
    * - ff_cold
+     - 307
      - 276
      - TIA input pair (xtia_i.xm1)
+
+The margins grew because the TIA second stages carry less current, which lowers the first-stage level and leaves the input pair more VDS.
 
 Every signal-path device keeps more than the required 50 mV of margin at both ss corners. The LNTA is not the tightest stack: its NMOS keeps 648 mV at ss_cold and 799 mV at ss_hot (an earlier whole-circuit run with the same transistors). The CMFB tail, outside the signal path, sits at 55 mV at ss_cold.
 
