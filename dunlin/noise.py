@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dunlin import devices
+from dunlin import devices, measure, post
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
@@ -463,22 +463,14 @@ def simulate(deck, folder, name):
 
 
 def read_values(path):
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseError(f"{path.name} is missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            if len(fields) != 2:
-                raise ValueError
-            values[fields[0]] = float(fields[1])
-        except ValueError:
-            raise NoiseError(f"{path.name}: cannot read '{line}'") from None
-        if not math.isfinite(values[fields[0]]):
-            raise NoiseError(f"{path.name}: {fields[0]} is not finite")
+    """Lines 'name value' that a block deck echoes, every value finite."""
+    try:
+        values = post.read_settings(path)
+    except measure.MeasurementError as error:
+        raise NoiseError(str(error)) from None
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise NoiseError(f"{Path(path).name}: {name} is not finite")
     return values
 
 
