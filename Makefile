@@ -19,11 +19,11 @@ all: deps
 	@$(MAKE) --no-print-directory sim BENCH=tran
 
 deps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest 2>/dev/null || \
 		{ echo "pip refused; virtual environment in $(VENV)"; \
 		$(PYTHON) -m venv $(VENV) && \
-		$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check numpy pytest; }
+		$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest; }
 
 netlist: $(NETLISTS)
 
@@ -39,16 +39,17 @@ build/netlist/%.spice: circuits/%.sch circuits/%.sym
 search: deps
 	$(PYTHON) -m dunlin.search
 
-# first noise figure estimate from block .noise, make noise CORNER=ss_hot
-.PHONY: noise
-noise: deps $(filter-out %/divider.spice,$(NETLISTS))
-	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m dunlin.noise --corner $(or $(CORNER),tt)
+# the model bench alone, make model CORNER=ss_hot
+.PHONY: model
+model: deps netlist build/gds/lo_core.gds
+	signoff sim signoff/dunlin_quad.toml model --corner $(or $(CORNER),tt) --out build/model/$(or $(CORNER),tt)
 
 sim: deps netlist
 	signoff sim signoff/dunlin_quad.toml $(BENCH) --corner $(or $(CORNER),tt)
 
+# one blas thread, as in the benches
 pytest: deps
-	$(PYTHON) -m pytest -q tests
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
 # the configurations run side by side, each into its own log, printed whole
 # once all are done

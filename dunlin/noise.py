@@ -1,5 +1,6 @@
 import argparse
 import cmath
+import copy
 import math
 import os
 import re
@@ -25,12 +26,6 @@ ORDER = 40
 SOURCE_SPAN = 4
 NOISE_HARMONICS = (1, 3, 5)
 
-# effective duty of the first cut at tt (ripple bench); the divider does not divide at ss
-DUTY = 0.20
-
-# mixer switch as drawn; checked against the mixer subcircuit when the netlist has one
-SWITCH = dict(width=36.0, fingers=8, length=0.15)
-
 # bench elements: ac ground for the channels, rfmix dc path while measuring Z_rf
 BYPASS = 1e-6
 OPEN_TERMINATION = 1e6
@@ -44,6 +39,13 @@ TIA_NODESETS = {
     "xtia.first_p": "0.73", "xtia.first_n": "0.73", "xtia.comp_p": "0.73", "xtia.comp_n": "0.73",
     "xtia.tail": "1.15", "xtia.cm_gate": "0.8", "xtia.cm_tail": "1.33", "xtia.sense": "0.55",
 }
+SWITCH_MODEL = "msky130_fd_pr__nfet_01v8_lvt"
+GATE_STEP = 0.005
+
+# tia baseband sweep, points a decade
+SWEEP_POINTS = 20
+SWEEP_START = 1e4
+SWEEP_STOP = 2e9
 OUTPUT_TOLERANCE = 0.1
 SOURCE_CHECK_TOLERANCE = 0.05
 FAILURE = re.compile(r"^\s*error|singular matrix|timestep too small|no such vector|"
@@ -55,50 +57,93 @@ class NoiseError(RuntimeError):
 
 
 # switching equations at the baseband offset f_bb, in harmonics n f_LO of the switch windows:
-# four ideal windows of the effective duty D, a quarter period apart (p0 bip, p90 bqp,
-# p180 bin, p270 bqn), R_sw while open, rfmix floating in the gaps between them
+# four windows a quarter period apart (p0 bip, p90 bqp, p180 bin, p270 bqn), each the switch
+# conductance over its on-value 1 / R_sw, rfmix floating where every switch is off
 
 def window(harmonic, duty):
-    """Complex Fourier coefficient a_n of a switch window of duty D starting at t = 0."""
+    """Complex Fourier coefficient a_n of a rectangular window of duty D starting at t = 0."""
     if harmonic == 0:
         return complex(duty)
     angle = 2 * math.pi * harmonic * duty
     return (1 - cmath.exp(-1j * angle)) / (2j * math.pi * harmonic)
 
 
+def shape_coefficients(shape):
+    """Coefficients a_n of s(t) = sum a_n exp(j 2 pi n t / T) from uniform samples over one
+    period, indexed n mod the sample count."""
+    shape = np.asarray(shape, dtype=float)
+    if shape.ndim != 1 or shape.size < 64:
+        raise NoiseError("a window needs at least 64 samples over one period")
+    if not np.all(np.isfinite(shape)) or np.any(shape < 0):
+        raise NoiseError("a window holds a negative or non-finite conductance")
+    return np.fft.fft(shape) / shape.size
+
+
+def conversion_factor(shape):
+    """Fundamental of one window, 2 |a_1|: (2/pi) sin(pi D) for a rectangle of duty D."""
+    return float(2 * abs(shape_coefficients(shape)[1]))
+
+
 class Commutator:
     """Harmonic transfer of the four switches between rfmix and the baseband nodes.
 
-    Switch k takes window s_k(t) (a_n exp(-j n k pi/2)); g(t) = sum_k s_k / R_sw.
+    Switch k conducts g_k(t) = s_k(t) / R_sw, with s_k the window (a^k_n):
       i = g (v_b - v_rf)        i: current from the baseband nodes into rfmix,
       v_rf = Z_rf * (i + J)     v_b = sum_k s_k (v_k + e_k), J: lnta current into rfmix
     so, in harmonics n of f_LO about f_bb, with G the Toeplitz matrix of g and Z = diag Z_rf(n):
       (1 + G Z) I = c - G Z J,  c_n = sum_k (s_k (v_k + e_k))_n / R_sw
     and each baseband node gives i_k = (s_k (v_k + e_k - v_rf))_0 / R_sw.
     The I TIA takes d = (i_0 - i_2) / 2 (bip less bin), the Q TIA (i_1 - i_3) / 2.
+
+    The windows are either four rectangles of duty D a quarter period apart, or four
+    measured shapes sampled over one period. A time-varying conductance makes thermal
+    current noise of density 4 k T g_k(t), which the windows sqrt(s_k) carry.
+    rf_impedance holds Z_rf at n f_LO + f_bb for n = 0 and up; negative n are taken from
+    the table where given (n f_LO - f_bb, conjugated) and else mirrored.
     """
 
-    def __init__(self, switch_resistance, rf_impedance, duty):
-        if not 0 < duty <= 0.25:
+    def __init__(self, switch_resistance, rf_impedance, duty=None, shapes=None):
+        if (duty is None) == (shapes is None):
+            raise NoiseError("give either a duty or four window shapes")
+        if duty is not None and not 0 < duty <= 0.25:
             raise NoiseError(f"effective duty {duty} outside (0, 0.25]")
         if not switch_resistance > 0:
             raise NoiseError("switch resistance must be positive")
         order = max(rf_impedance)
-        if sorted(rf_impedance) != list(range(order + 1)):
+        if sorted(n for n in rf_impedance if n >= 0) != list(range(order + 1)):
             raise NoiseError("Z_rf is needed at f_bb and at every harmonic up to the highest")
         self.order = order
         self.resistance = switch_resistance
         self.duty = duty
+        if shapes is not None:
+            if len(shapes) != 4:
+                raise NoiseError("four window shapes are needed")
+            self.coefficients = [shape_coefficients(shape) for shape in shapes]
+            self.noise_coefficients = [shape_coefficients(np.sqrt(shape)) for shape in shapes]
+            if self.coefficients[0].size < 8 * order:
+                raise NoiseError("the window shapes hold too few samples for the harmonic order")
         self.harmonics = np.arange(-order, order + 1)
-        self.impedance = np.array([rf_impedance[n] if n >= 0 else np.conj(rf_impedance[-n])
+        self.impedance = np.array([rf_impedance[n] if n >= 0 else
+                                   (rf_impedance[n] if n in rf_impedance else np.conj(rf_impedance[-n]))
                                    for n in self.harmonics], complex)
         self.windows = np.array([[self.switch_window(k, n) for n in self.harmonics] for k in range(4)])
         difference = self.harmonics[:, None] - self.harmonics[None, :]
-        conductance = np.vectorize(lambda n: sum(self.switch_window(k, n) for k in range(4)))(difference)
-        self.conductance = conductance / switch_resistance
+        total = np.vectorize(lambda n: sum(self.switch_window(k, n) for k in range(4)))
+        self.conductance = total(difference) / switch_resistance
         self.system = np.eye(self.harmonics.size) + self.conductance * self.impedance[None, :]
 
-    def switch_window(self, k, harmonic):
+    def at_baseband(self, impedance):
+        """The same switches with Z_rf at the baseband offset replaced."""
+        other = copy.copy(self)
+        other.impedance = self.impedance.copy()
+        other.impedance[self.index(0)] = impedance
+        other.system = np.eye(self.harmonics.size) + self.conductance * other.impedance[None, :]
+        return other
+
+    def switch_window(self, k, harmonic, noise=False):
+        if self.duty is None:
+            table = self.noise_coefficients[k] if noise else self.coefficients[k]
+            return complex(table[harmonic % table.size])
         return window(harmonic, self.duty) * (-1j) ** (k * harmonic % 4)
 
     def index(self, harmonic):
@@ -108,7 +153,8 @@ class Commutator:
 
     def solve(self, drive=None, injection=None):
         """Baseband currents i_k out of each node, over the leading axes, for drive[k] the
-        harmonics of s_k (v_k + e_k) and injection the lnta current J into rfmix."""
+        harmonics of s_k (v_k + e_k) and injection the lnta current J into rfmix.
+        Returns the node currents and the harmonics of I."""
         size = self.harmonics.size
         shape = drive.shape[1:-1] if drive is not None else injection.shape[:-1]
         c = drive.sum(axis=0) / self.resistance if drive is not None else np.zeros(shape + (size,), complex)
@@ -120,24 +166,41 @@ class Commutator:
         nodes = []
         for k in range(4):
             own = drive[k][..., centre] if drive is not None else 0
-            # (s_k x)_0 = sum_m conj(a^k_m) x_m; v_rf is smooth where rfmix is capacitive,
-            # so this converges faster than (s_k i)_0
+            # (s_k x)_0 = sum_m conj(a^k_m) x_m for real s_k; v_rf is smooth where rfmix is
+            # capacitive, so this converges faster than (s_k i)_0
             nodes.append((own - voltage @ np.conj(self.windows[k])) / self.resistance)
-        return nodes
+        return nodes, current
 
     def admittances(self):
         """Y_II and Y_QI: differential currents of both TIAs for 1 V across the I inputs."""
-        voltages = (0.5, 0.0, -0.5, 0.0)
-        drive = np.array([self.windows[k] * voltages[k] for k in range(4)])
-        i = self.solve(drive, None)
-        return complex((i[0] - i[2]) / 2), complex((i[1] - i[3]) / 2)
+        matrix = self.admittance_matrix()
+        return complex(matrix[0, 0]), complex(matrix[1, 0])
+
+    def admittance_matrix(self):
+        """Differential port admittances [[Y_II, Y_IQ], [Y_QI, Y_QQ]]: currents out of the
+        I and Q ports into the mixer per volt across each port."""
+        matrix = np.zeros((2, 2), complex)
+        for column, voltages in enumerate(((0.5, 0.0, -0.5, 0.0), (0.0, 0.5, 0.0, -0.5))):
+            drive = np.array([self.windows[k] * voltages[k] for k in range(4)])
+            i, _ = self.solve(drive, None)
+            matrix[:, column] = [(i[0] - i[2]) / 2, (i[1] - i[3]) / 2]
+        return matrix
+
+    def baseband_current(self, harmonic=1):
+        """Differential short-circuit currents out of the I and Q ports, and the switch
+        current I at that harmonic, per unit lnta current at n f_LO + f_bb."""
+        injection = np.zeros((1, self.harmonics.size), complex)
+        injection[0, self.index(harmonic)] = 1
+        i, current = self.solve(None, injection)
+        ports = np.array([(i[0] - i[2]) / 2, (i[1] - i[3]) / 2]).reshape(2)
+        return ports, complex(current[0, self.index(harmonic)])
 
     def conversion(self, harmonic):
         """|d|^2 per unit lnta current at n f_LO + f_bb and -n f_LO + f_bb (both sidebands)."""
         injection = np.zeros((2, self.harmonics.size), complex)
         injection[0, self.index(harmonic)] = 1
         injection[1, self.index(-harmonic)] = 1
-        i = self.solve(None, injection)
+        i, _ = self.solve(None, injection)
         return float(np.sum(np.abs((i[0] - i[2]) / 2) ** 2))
 
     def mixer_impedance(self):
@@ -150,16 +213,18 @@ class Commutator:
 
     def switch_noise(self, temperature):
         """Differential current noise (A^2/Hz one-sided) into the I TIA from the thermal
-        noise 4 k T R_sw of all four switches, each e_k white over every harmonic l."""
+        noise of all four switches, e_k of density 4 k T R_sw white over every harmonic l,
+        entering through the windows sqrt(s_k)."""
         density = 4 * BOLTZMANN * temperature * self.resistance
         total = 0.0
         # e_k beyond the table still folds in through the windows' tails
         sources = np.arange(-SOURCE_SPAN * self.order, SOURCE_SPAN * self.order + 1)
         for k in range(4):
             drive = np.zeros((4, sources.size, self.harmonics.size), complex)
-            # harmonic n of s_k e_l is a^k_(n-l)
-            drive[k] = np.array([[self.switch_window(k, n - l) for n in self.harmonics] for l in sources])
-            i = self.solve(drive, None)
+            # harmonic n of sqrt(s_k) e_l is b^k_(n-l)
+            drive[k] = np.array([[self.switch_window(k, n - l, noise=True) for n in self.harmonics]
+                                 for l in sources])
+            i, _ = self.solve(drive, None)
             total += float(np.sum(np.abs((i[0] - i[2]) / 2) ** 2))
         return density * total
 
@@ -255,10 +320,10 @@ def joined_lines(body):
 
 
 def switch_geometry(netlist_text):
-    """The mixer switch size from the netlist's mixer subcircuit, or the drawn size."""
+    """The mixer switch size from the mixer subcircuit."""
     body = subcircuit(netlist_text, "mixer")
     if body is None:
-        return dict(SWITCH)
+        raise NoiseError("no mixer subcircuit in the netlist")
     for line in joined_lines(body):
         fields = line.split()
         if fields[0][0] in "xX" and "nfet_01v8_lvt" in line:
@@ -344,8 +409,8 @@ def switch_deck(header, netlist, vdd, geometry, phase_high=None):
              "op",
              'echo "vcm $&v(vcm)" > switch.txt',
              'echo "rfmix_dc $&v(rfmix)" >> switch.txt',
-             'echo "threshold $&@m.xswitch0.msky130_fd_pr__nfet_01v8_lvt[vth]" >> switch.txt',
-             'echo "gds $&@m.xswitch0.msky130_fd_pr__nfet_01v8_lvt[gds]" >> switch.txt',
+             f'echo "threshold $&@m.xswitch0.{SWITCH_MODEL}[vth]" >> switch.txt',
+             f'echo "gds $&@m.xswitch0.{SWITCH_MODEL}[gds]" >> switch.txt',
              f"ac lin 1 {FREQUENCY_BASEBAND} {FREQUENCY_BASEBAND}",
              "let resistance = real(v(rfmix) - v(vcm))",
              'echo "resistance $&resistance" >> switch.txt',
@@ -355,16 +420,24 @@ def switch_deck(header, netlist, vdd, geometry, phase_high=None):
              f"let capacitance = imag(y) / (2 * pi * {FREQUENCY_LO})",
              'echo "conductance_lo $&conductance" >> switch.txt',
              'echo "capacitance $&capacitance" >> switch.txt',
+             "* channel conductance against gate voltage, for the window shapes",
+             "set wr_singlescale",
+             f"save all @m.xswitch0.{SWITCH_MODEL}[gds]",
+             f"dc vphase 0 {vdd * 1.1:.4f} {GATE_STEP}",
+             f"wrdata conductance.txt @m.xswitch0.{SWITCH_MODEL}[gds]",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def lnta_deck(header, netlist, top_text, vdd, geometry, termination, with_noise):
+def lnta_deck(header, netlist, top_text, vdd, geometry, termination, with_noise,
+              frequency_lo=FREQUENCY_LO, offset=FREQUENCY_BASEBAND):
     """LNTA with its external network and the 50 ohm source, rfmix loaded by the four
     switches held off and a noiseless resistor for the running mixer's equivalent impedance."""
     nets = {"rfin", "rfg", "rfsn", "rfsp", "rfmix", "vbn", "vbp", "vcm", "vdd", "vss"}
-    low = f"ac lin 1 {FREQUENCY_BASEBAND} {FREQUENCY_BASEBAND}"
-    high = f"ac lin {ORDER} {FREQUENCY_LO} {ORDER * FREQUENCY_LO}"
+    sweeps = {"_baseband": f"ac lin 1 {offset} {offset}",
+              "": f"ac lin {ORDER} {frequency_lo + offset} {ORDER * frequency_lo + offset}",
+              "_lower": f"ac lin {ORDER} {frequency_lo - offset} {ORDER * frequency_lo - offset}",
+              "_sweep": f"ac dec {SWEEP_POINTS} {SWEEP_START} {SWEEP_STOP}"}
     lines = [deck_head("lnta into the running mixer's equivalent impedance", header, netlist, vdd),
              "vrf rf_source 0 dc 0 ac 1",
              f"rrf rf_source rfin {SOURCE_RESISTANCE}",
@@ -384,27 +457,33 @@ def lnta_deck(header, netlist, top_text, vdd, geometry, termination, with_noise)
              'echo "drain $&v(xlnta.drain)" > lnta.txt',
              'echo "rfmix_dc $&v(rfmix)" >> lnta.txt',
              "let current = -i(vsupply)",
-             'echo "supply_current $&current" >> lnta.txt']
-    # current into the load per volt of emf, then Z_rf in parallel with the load, at f_bb
-    # and at every harmonic of f_LO
+             'echo "supply_current $&current" >> lnta.txt',
+             "let coupling = @c.xlnta.xcoutput.c1[capacitance]",
+             'echo "coupling $&coupling" >> lnta.txt',
+             "* a vector stays with the op plot, so the value goes on as a variable",
+             "set coupling = $&coupling"]
+    # current into the load per volt of emf and Z_rf in parallel with the load, at f_bb and
+    # on both sides of every harmonic of f_LO, with the current through Cc for each drive
     for drive, name, probe in (("vrf", "signal", f"(v(rfmix) - v(vcm)) / {termination:.6g}"),
                                ("itest", "impedance", "v(rfmix) - v(vcm)")):
         other = "itest" if drive == "vrf" else "vrf"
         lines += [f"alter {drive} acmag=1", f"alter {other} acmag=0"]
-        for analysis, suffix in ((low, "_baseband"), (high, "")):
-            lines += [analysis, f"let {name} = {probe}", f"wrdata {name}{suffix}.txt {name}"]
+        for suffix, analysis in sweeps.items():
+            lines += [analysis, f"let {name} = {probe}",
+                      f"let {name}_coupling = j(2 * pi * frequency) * $coupling * (v(xlnta.drain) - v(rfmix))",
+                      f"wrdata {name}{suffix}.txt {name} {name}_coupling"]
     if with_noise:
         last = max(NOISE_HARMONICS)
         lines += ["alter itest acmag=0",
                   "alter vrf acmag=1",
-                  f"noise v(rfmix,vcm) vrf lin {(last - 1) // 2 + 1} {FREQUENCY_LO} {last * FREQUENCY_LO} 1",
+                  f"noise v(rfmix,vcm) vrf lin {(last - 1) // 2 + 1} {frequency_lo} {last * frequency_lo} 1",
                   "setplot previous",
                   "wrdata noise.txt all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def tia_deck(header, netlist, top_text, vdd, source_resistance):
+def tia_deck(header, netlist, top_text, vdd, source_resistance, frequencies=(FREQUENCY_BASEBAND,)):
     """One TIA with its input capacitance, 1 pF loads, and the commutated rfmix impedance
     as a noiseless differential source resistance."""
     nets = {"bip", "bin", "bbip", "bbin", "vcm", "vbp", "vbn", "vdd", "vss"}
@@ -426,32 +505,35 @@ def tia_deck(header, netlist, top_text, vdd, source_resistance):
              'echo "output_p $&v(bbip)" >> tia.txt',
              'echo "output_n $&v(bbin)" >> tia.txt',
              "let capacitance = @c.xtia.xc5.c1[capacitance] + @c.xtia.xc6.c1[capacitance]",
-             'echo "input_capacitance $&capacitance" >> tia.txt',
-             f"ac lin 1 {FREQUENCY_BASEBAND} {FREQUENCY_BASEBAND}",
-             "let transimpedance = v(bbip) - v(bbin)",
-             "let input = v(bip) - v(bin)",
-             "wrdata tia_ac.txt transimpedance input",
-             "* two points, so that the spectrum is the plot before the integrated one",
-             f"noise v(bbip,bbin) itest lin 2 {FREQUENCY_BASEBAND} {2 * FREQUENCY_BASEBAND} 1",
-             "setplot previous",
-             "wrdata noise.txt all",
-             ".endc", ".end"]
+             'echo "input_capacitance $&capacitance" >> tia.txt']
+    for number, frequency in enumerate(frequencies):
+        lines += [f"ac lin 1 {frequency} {frequency}",
+                  "let transimpedance = v(bbip) - v(bbin)",
+                  "let input = v(bip) - v(bin)",
+                  f"wrdata tia_ac{number}.txt transimpedance input"]
+    lines += [f"ac dec {SWEEP_POINTS} {SWEEP_START} {SWEEP_STOP}",
+              "let transimpedance = v(bbip) - v(bbin)",
+              "let input = v(bip) - v(bin)",
+              "wrdata tia_sweep.txt transimpedance input",
+              "* two points, so that the spectrum is the plot before the integrated one",
+              f"noise v(bbip,bbin) itest lin 2 {FREQUENCY_BASEBAND} {2 * FREQUENCY_BASEBAND} 1",
+              "setplot previous",
+              "wrdata noise.txt all",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # running and reading
 
 def simulate(deck, folder, name):
-    """Run one deck under signoff's start-up file; fail on any ngspice error."""
+    """Run one deck in the environment signoff gives its command benches; fail on any
+    ngspice error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(devices.STARTUP)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     try:
-        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                             text=True, env=environment, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
         raise NoiseError(f"{name}: ngspice did not run: {error}") from None
     log = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(log)
@@ -498,14 +580,6 @@ def read_columns(path):
     return header, data
 
 
-def read_complex(path, name, count):
-    header, data = read_columns(path)
-    columns = [index for index, title in enumerate(header) if title == name]
-    if len(columns) != 2 or data.shape[0] != count:
-        raise NoiseError(f"{Path(path).name}: expected {count} complex values of {name}")
-    return data[:, 0], data[:, columns[0]] + 1j * data[:, columns[1]]
-
-
 def read_noise(path):
     """Per-device output noise powers (V^2/Hz) per frequency, and the total.
 
@@ -543,24 +617,40 @@ def bench_temperature(log):
     return float(match.group(1)) + 273.15
 
 
-def harmonic_table(frequencies, values, harmonics):
-    """Values by harmonic of f_LO; harmonic 0 stands for f_bb."""
+def harmonic_table(frequencies, values, harmonics, frequency_lo=FREQUENCY_LO, offset=FREQUENCY_BASEBAND):
+    """Values by harmonic n of f_LO at n f_LO + offset; harmonic 0 stands for the offset."""
     table = {}
     for harmonic in harmonics:
-        frequency = harmonic * FREQUENCY_LO if harmonic else FREQUENCY_BASEBAND
+        frequency = harmonic * frequency_lo + offset
         index = np.flatnonzero(np.isclose(frequencies, frequency, rtol=1e-6))
         if index.size != 1:
-            raise NoiseError(f"no result at {harmonic} f_LO")
+            raise NoiseError(f"no result at {harmonic} f_LO + {offset:g} Hz")
         table[harmonic] = values[index[0]]
     return table
 
 
+def read_sweep(path, columns):
+    """Frequencies and complex columns of an ac wrdata file."""
+    header, data = read_columns(path)
+    if header[0] != "frequency":
+        raise NoiseError(f"{Path(path).name} is not an ac result")
+    values = []
+    for name in columns:
+        found = [index for index, title in enumerate(header) if title == name]
+        if len(found) != 2:
+            raise NoiseError(f"{Path(path).name} has no complex column {name}")
+        values.append(data[:, found[0]] + 1j * data[:, found[1]])
+    return data[:, 0], values
+
+
 # block runs
 
-def measure_switch(header, netlist, folder, vdd, phase_high=None):
-    geometry = switch_geometry(Path(netlist).read_text())
+def measure_switch(header, netlist, folder, vdd, geometry, phase_high=None):
+    """Switch resistance and capacitance at rfmix, and its channel conductance against
+    gate voltage (channel at vcm)."""
+    folder = Path(folder)
     simulate(switch_deck(header, netlist, vdd, geometry, phase_high), folder, "switch")
-    values = read_values(Path(folder) / "switch.txt")
+    values = read_values(folder / "switch.txt")
     for name in ("vcm", "rfmix_dc", "threshold", "resistance", "capacitance"):
         if name not in values:
             raise NoiseError(f"switch result {name} is missing")
@@ -568,34 +658,57 @@ def measure_switch(header, netlist, folder, vdd, phase_high=None):
         raise NoiseError("switch channel is not at vcm")
     if not (0 < values["resistance"] < 1e4 and values["capacitance"] > 0):
         raise NoiseError(f"switch figures out of range: {values}")
-    return dict(values, geometry=geometry)
+    header_names, data = read_columns(folder / "conductance.txt")
+    if len(header_names) != 2 or data.shape[0] < 10:
+        raise NoiseError("conductance.txt is not a gate sweep of one conductance")
+    gate, conductance = data[:, 0], data[:, 1]
+    if np.any(np.diff(gate) <= 0) or np.any(conductance < 0) or not conductance[-1] > 100 * conductance[0]:
+        raise NoiseError("the switch conductance does not rise with its gate voltage")
+    return dict(values, geometry=geometry, gate=gate, conductance=conductance)
 
 
-def measure_lnta(header, netlist, top_text, folder, vdd, geometry, termination, with_noise):
+def measure_lnta(header, netlist, top_text, folder, vdd, geometry, termination, with_noise,
+                 frequency_lo=FREQUENCY_LO, offset=FREQUENCY_BASEBAND):
+    """Z_rf, the Norton current J into rfmix per volt of emf and the current through Cc for
+    each drive, on both sides of every harmonic, and with noise the lnta's current noise."""
     name = "lnta_noise" if with_noise else "lnta_impedance"
     folder = Path(folder) / name
-    log = simulate(lnta_deck(header, netlist, top_text, vdd, geometry, termination, with_noise),
-                   folder, name)
+    deck = lnta_deck(header, netlist, top_text, vdd, geometry, termination, with_noise, frequency_lo, offset)
+    log = simulate(deck, folder, name)
     operating = read_values(folder / "lnta.txt")
-    harmonics = range(ORDER + 1)
+    if not operating.get("coupling", 0) > 0:
+        raise NoiseError("the coupling capacitor's value is missing")
     tables = {}
     for name in ("signal", "impedance"):
-        low_frequency, low = read_complex(folder / f"{name}_baseband.txt", name, 1)
-        frequencies, values = read_complex(folder / f"{name}.txt", name, ORDER)
-        tables[name] = harmonic_table(np.concatenate([low_frequency, frequencies]),
-                                      np.concatenate([low, values]), harmonics)
-    # Z_rf: the loaded rfmix impedance less the load
+        for column in (name, f"{name}_coupling"):
+            table = {}
+            # n f_LO - f_bb is the mirror of harmonic -n about f_bb
+            for suffix, harmonics, shift, sign in (("_baseband", [0], offset, 1),
+                                                   ("", range(1, ORDER + 1), offset, 1),
+                                                   ("_lower", range(1, ORDER + 1), -offset, -1)):
+                frequencies, (values,) = read_sweep(folder / f"{name}{suffix}.txt", [column])
+                if frequencies.size != len(harmonics):
+                    raise NoiseError(f"{name}{suffix}.txt holds {frequencies.size} points, not {len(harmonics)}")
+                found = harmonic_table(frequencies, values, harmonics, frequency_lo, shift)
+                table.update({sign * n: (np.conj(value) if sign < 0 else value) for n, value in found.items()})
+            tables[column] = table
+    frequencies, (loaded,) = read_sweep(folder / "impedance_sweep.txt", ["impedance"])
+    baseband = dict(frequency=frequencies, impedance=1 / (1 / loaded - 1 / termination))
+    # Z_rf: the loaded rfmix impedance less the load; J from the open-circuit voltage
     rf_impedance = {n: 1 / (1 / value - 1 / termination) for n, value in tables["impedance"].items()}
+    norton = {n: tables["signal"][n] * termination / (rf_impedance[n] * termination / (rf_impedance[n] + termination))
+              for n in rf_impedance}
     result = dict(operating=operating, temperature=bench_temperature(log), signal=tables["signal"],
-                  rf_impedance=rf_impedance)
+                  rf_impedance=rf_impedance, norton=norton, baseband=baseband,
+                  coupling_signal=tables["signal_coupling"], coupling_injection=tables["impedance_coupling"])
     if with_noise:
         noise_frequencies, powers, total = read_noise(folder / "noise.txt")
         if "rrf" not in powers:
             raise NoiseError("no noise from the source resistor rrf")
         check_poly_noise(powers, "xlnta")
         source = powers["rrf"]
-        source_table = harmonic_table(noise_frequencies, source, NOISE_HARMONICS)
-        total_table = harmonic_table(noise_frequencies, total, NOISE_HARMONICS)
+        source_table = harmonic_table(noise_frequencies, source, NOISE_HARMONICS, frequency_lo, 0)
+        total_table = harmonic_table(noise_frequencies, total, NOISE_HARMONICS, frequency_lo, 0)
         # check: the source's share against 4 k T R |i / v|^2 R_term^2 from the .ac
         expected = (4 * BOLTZMANN * result["temperature"] * SOURCE_RESISTANCE
                     * abs(result["signal"][1]) ** 2 * termination ** 2)
@@ -603,157 +716,54 @@ def measure_lnta(header, netlist, top_text, folder, vdd, geometry, termination, 
             raise NoiseError(f"source noise {source_table[1]:.3g} disagrees with the .ac gain {expected:.3g}")
         # noise voltage across the load as the lnta's Norton current into rfmix:
         # J = v / R_load (Z_rf + R_load) / Z_rf
-        norton = {n: abs((rf_impedance[n] + termination) / rf_impedance[n] / termination) ** 2
-                  for n in NOISE_HARMONICS}
-        result["noise"] = {n: (total_table[n] * norton[n], source_table[n] * norton[n])
+        scale = {n: abs((rf_impedance[n] + termination) / rf_impedance[n] / termination) ** 2
+                 for n in NOISE_HARMONICS}
+        result["noise"] = {n: (total_table[n] * scale[n], source_table[n] * scale[n])
                            for n in NOISE_HARMONICS}
         order = sorted(powers, key=lambda device: -powers[device][0])
-        result["devices"] = {device: powers[device][0] * norton[1] for device in order}
+        result["devices"] = {device: powers[device][0] * scale[1] for device in order}
     return result
 
 
-def measure_tia(header, netlist, top_text, folder, vdd, source_resistance):
+def measure_tia(header, netlist, top_text, folder, vdd, source_resistance, frequencies=(FREQUENCY_BASEBAND,)):
+    """Transimpedance with the source resistance, the TIA's own differential input
+    impedance and its transimpedance for current into its inputs, at the given
+    frequencies and over a sweep; output noise at f_bb."""
     folder = Path(folder) / "tia"
-    simulate(tia_deck(header, netlist, top_text, vdd, source_resistance), folder, "tia")
+    simulate(tia_deck(header, netlist, top_text, vdd, source_resistance, frequencies), folder, "tia")
     operating = read_values(folder / "tia.txt")
     for side in ("output_p", "output_n"):
         if abs(operating[side] - operating["vcm"]) > OUTPUT_TOLERANCE:
             raise NoiseError(f"tia {side} at {operating[side]:.3f} V, not near vcm {operating['vcm']:.3f} V")
-    _, transimpedance = read_complex(folder / "tia_ac.txt", "transimpedance", 1)
-    _, input_voltage = read_complex(folder / "tia_ac.txt", "input", 1)
+
+    def split(transimpedance, input_voltage):
+        # 1 A into the pair less what the source resistance takes
+        own = 1 - input_voltage / source_resistance
+        return input_voltage / own, transimpedance / own
+
+    points = {}
+    for number, frequency in enumerate(frequencies):
+        found, (transimpedance, input_voltage) = read_sweep(folder / f"tia_ac{number}.txt",
+                                                            ["transimpedance", "input"])
+        if found.size != 1 or not math.isclose(found[0], frequency, rel_tol=1e-6):
+            raise NoiseError(f"tia_ac{number}.txt is not at {frequency:g} Hz")
+        own_input, own_transimpedance = split(transimpedance[0], input_voltage[0])
+        points[frequency] = dict(transimpedance=complex(transimpedance[0]), input=complex(own_input),
+                                 own_transimpedance=complex(own_transimpedance))
+    sweep, (transimpedance, input_voltage) = read_sweep(folder / "tia_sweep.txt", ["transimpedance", "input"])
+    own_input, own_transimpedance = split(transimpedance, input_voltage)
     _, powers, total = read_noise(folder / "noise.txt")
     check_poly_noise(powers, "xtia")
-    feedback_names = feedback_resistors(Path(netlist).read_text())
     feedback = 0.0
-    for name in feedback_names:
+    for name in feedback_resistors(Path(netlist).read_text()):
         parts = [power for device, power in powers.items() if device.startswith(f"r.xtia.{name}.")]
         if not parts:
             raise NoiseError(f"feedback resistor {name} makes no noise in .noise")
         feedback += float(sum(part[0] for part in parts))
-    # TIA input impedance alone, per side: the measured input less the source resistance
-    own_input = 1 / (1 / input_voltage[0] - 1 / source_resistance)
+    first = points[frequencies[0]]
     order = sorted(powers, key=lambda device: -powers[device][0])
-    return dict(operating=operating, transimpedance=complex(transimpedance[0]),
-                baseband_impedance=own_input / 2, total=float(total[0]), feedback=feedback,
-                ota=float(total[0]) - feedback,
+    return dict(operating=operating, points=points, transimpedance=first["transimpedance"],
+                baseband_impedance=first["input"] / 2,
+                sweep=dict(frequency=sweep, input=own_input, own_transimpedance=own_transimpedance),
+                total=float(total[0]), feedback=feedback, ota=float(total[0]) - feedback,
                 devices={device: float(powers[device][0]) for device in order})
-
-
-def estimate(header, netlist, folder, vdd, duty=DUTY, top=ROOT / "circuits" / "dunlin_quad.spice"):
-    """DSB noise figure estimate: block .op, .ac and .noise runs combined by the switching
-    equations, since ngspice has no periodic noise analysis. Returns the figures and the
-    block results."""
-    folder = Path(folder)
-    top_text = Path(top).read_text()
-    header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
-    switch = measure_switch(header, netlist, folder / "switch", vdd)
-    resistance = switch["resistance"]
-    unloaded = measure_lnta(header, netlist, top_text, folder, vdd, switch["geometry"],
-                            OPEN_TERMINATION, with_noise=False)
-    commutator = Commutator(resistance, unloaded["rf_impedance"], duty)
-    own, cross = commutator.admittances()
-    if not own.real > 0:
-        raise NoiseError(f"commutated admittance {own:g} S has no positive real part")
-    tia = measure_tia(header, netlist, top_text, folder, vdd, 1 / own.real)
-    # running mixer's load at rfmix, with the TIA input per side seen through the windows
-    load = commutator.mixer_impedance() + 4 * abs(window(1, duty)) ** 2 * tia["baseband_impedance"]
-    if not load.real > 0:
-        raise NoiseError(f"mixer load {load:g} ohm has no positive real part")
-    lnta = measure_lnta(header, netlist, top_text, folder, vdd, switch["geometry"], load.real,
-                        with_noise=True)
-    gain = noise_gain(tia["transimpedance"], own.real, tia["operating"]["input_capacitance"])
-    blocks = dict(temperature=lnta["temperature"], lnta=lnta["noise"],
-                  conversion={n: commutator.conversion(n) for n in NOISE_HARMONICS},
-                  switch=commutator.switch_noise(lnta["temperature"]),
-                  transimpedance=tia["transimpedance"], feedback=tia["feedback"], ota=tia["ota"],
-                  ota_noise_gain=gain, cross_admittance=cross)
-    result = combine(blocks)
-    result.update(switch=switch, tia=tia, lnta=lnta, load=load, own_admittance=own.real,
-                  cross_admittance=cross, noise_gain=gain, duty=duty, blocks=blocks)
-    write_devices(folder / "devices.txt", result)
-    return result
-
-
-def write_devices(path, result):
-    """Each device's share of the noise factor, largest first, for the design notes."""
-    source_rf = refer_source(*result["lnta"]["noise"][1], result["lnta"]["temperature"])[1]
-    lines = ["* lnta block at f_LO, share of F (rrf at the bench temperature)"]
-    lines += [f"{device} {power / source_rf:.4g}" for device, power in result["lnta"]["devices"].items()]
-    lines += ["* tia block at f_bb with the commutated source resistance, share of F"]
-    lines += [f"{device} {power / result['source_output']:.4g}"
-              for device, power in result["tia"]["devices"].items()]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def figures(result):
-    shares = result["shares"]
-    lnta, tia, switch = result["lnta"], result["tia"], result["switch"]
-    transimpedance = abs(tia["transimpedance"])
-    rf = lnta["rf_impedance"][1]
-    lines = [
-        ("effective_duty", result["duty"]),
-        ("temperature_k", lnta["temperature"]),
-        ("switch_resistance_ohm", switch["resistance"]),
-        ("switch_capacitance_ff", switch["capacitance"] * 1e15),
-        ("switch_threshold_v", switch["threshold"]),
-        ("vcm_v", switch["vcm"]),
-        ("rf_impedance_real_ohm", rf.real),
-        ("rf_impedance_imag_ohm", rf.imag),
-        ("commutated_resistance_ohm", 1 / result["own_admittance"]),
-        ("mixer_load_ohm", result["load"].real),
-        ("mixer_load_imag_ohm", result["load"].imag),
-        ("gm_running_ms", abs(lnta["signal"][1]) / AVAILABLE * 1e3),
-        ("transimpedance_kohm", transimpedance / 1e3),
-        ("ota_noise_gain", result["noise_gain"]),
-        ("cross_gain", transimpedance * abs(result["cross_admittance"])),
-        ("ota_input_nv", math.sqrt(result["ota_input"]) * 1e9),
-        ("source_output_nv", math.sqrt(result["source_output"]) * 1e9),
-    ]
-    lines += [(f"share_{name}", value) for name, value in shares.items()]
-    lines += [("nf_lnta_db", 10 * math.log10(1 + shares["lnta"])), ("nf_db", result["nf_db"])]
-    return lines
-
-
-def cell_netlist(folder, cells=("bias", "lnta", "mixer", "tia")):
-    """The leaf netlists from make netlist in one file, without their .end lines."""
-    parts = []
-    for cell in cells:
-        path = ROOT / "build" / "netlist" / f"{cell}.spice"
-        if not path.is_file():
-            raise NoiseError(f"{path} is missing; run make netlist")
-        parts += [line for line in path.read_text().splitlines() if line.strip().lower() != ".end"]
-    path = Path(folder) / "cells.spice"
-    path.write_text("\n".join(parts) + "\n")
-    return path
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="first DSB noise figure estimate from block .noise")
-    parser.add_argument("--corner", default="tt", choices=sorted(devices.CORNERS))
-    parser.add_argument("--duty", type=float, default=DUTY, help="effective mixer duty")
-    parser.add_argument("--out", default=None, help="run folder (build/noise/CORNER)")
-    arguments = parser.parse_args(argv)
-    folder = Path(arguments.out or ROOT / "build" / "noise" / arguments.corner).resolve()
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(devices.corner_header(arguments.corner) + "\n")
-        netlist = cell_netlist(folder)
-        result = estimate(header, netlist, folder, devices.corner_supply(arguments.corner),
-                          arguments.duty)
-        lines = figures(result)
-        for name, value in lines:
-            if not math.isfinite(value):
-                raise NoiseError(f"{name} is not finite")
-    except (NoiseError, OSError, KeyError, ValueError, ZeroDivisionError, np.linalg.LinAlgError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    print("estimate = .noise of blocks on the schematic, not a periodic noise analysis")
-    print(f"corner = {arguments.corner}")
-    for name, value in lines:
-        print(f"{name} = {value:.4g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -78,14 +78,37 @@ echo "transimpedance_q $&transimpedance_q" >> ac.txt
 
 alter iinject_i acmag=0
 alter iinject_q acmag=0
-tran 2p 4.5n 0 5p
+tran 2p {stop} 0 5p
 wrdata phases.dat v(xdut.xlo.p0) v(xdut.xlo.p90) v(xdut.xlo.p180) v(xdut.xlo.p270)
 .endc
 .end
 """
 
 
-def figures(folder, vdd):
+def simulate(folder, header, netlist, frequency_lo=FREQUENCY_LO, stop=4.5e-9):
+    """Held-phase .op, .ac runs and a short transient of the whole circuit in one ngspice run."""
+    period = 1 / frequency_lo
+    deck = DECK.format(
+        header=header,
+        netlist=netlist,
+        root=ROOT,
+        half_period=f"{period / 2 - 25e-12:.6e}",
+        period=f"{period:.6e}",
+        baseband=FREQUENCY_BASEBAND,
+        rf=FREQUENCY_RF,
+        stop=f"{stop:.4e}",
+    )
+    (folder / "ripple.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "ripple.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "ripple.log").write_text(run.stdout + run.stderr)
+    failed = run.returncode != 0 or re.search(r"^\s*error|singular matrix|timestep too small", run.stdout + run.stderr, re.I | re.M)
+    if failed:
+        raise measure.MeasurementError(f"ngspice failed, see {folder / 'ripple.log'}")
+
+
+def results(folder, vdd, frequency_lo=FREQUENCY_LO):
+    """Operating point (held phase checked), .ac figures and the last five LO periods of
+    the phases, checked for order."""
     operating = {}
     for line in (folder / "operating.txt").read_text().splitlines():
         fields = line.split()
@@ -96,20 +119,25 @@ def figures(folder, vdd):
     if abs(phases[0] - vdd) > HOLD_TOLERANCE or any(abs(value) > HOLD_TOLERANCE for value in phases[1:]):
         raise measure.MeasurementError(f"held phase not reached: p0 p90 p180 p270 = {phases}")
     values = post.read_settings(folder / "ac.txt")
-    vcm = operating["vcm"][0]
-    threshold = operating["threshold"][0]
-    # 1 V of ac emf gives 0.5 V available from the 50 ohm source
-    transconductance = values["rf_current"] / 0.5
     table = post.read_table(folder / "phases.dat", post.PHASE_COLUMNS)
-    period = 2 / FREQUENCY_LO
+    period = 2 / frequency_lo
     time = table["time"]
     window = time >= time[-1] - 5 * period
     waves = [table[name][window] for name in post.PHASE_COLUMNS[1:]]
     measure.phase_pulses(time[window], waves, vdd, period)
-    weights = measure.switch_weights(waves, vcm, threshold, vdd)
+    return dict(vcm=operating["vcm"][0], threshold=operating["threshold"][0], values=values,
+                time=time[window], waves=waves, period=period)
+
+
+def figures(folder, vdd):
+    found = results(folder, vdd)
+    values = found["values"]
+    # 1 V of ac emf gives 0.5 V available from the 50 ohm source
+    transconductance = values["rf_current"] / 0.5
+    weights = measure.switch_weights(found["waves"], found["vcm"], found["threshold"], vdd)
     sides = {}
     for side, (positive, negative) in (("i", (0, 2)), ("q", (1, 3))):
-        coefficient, duty = measure.mixer_coefficient(time[window], weights[positive], weights[negative], period)
+        coefficient, duty = measure.mixer_coefficient(found["time"], weights[positive], weights[negative], found["period"])
         gain = measure.conversion_gain_db(transconductance, coefficient, values[f"transimpedance_{side}"])
         sides[side] = (gain, duty)
     conversion, duty = min(sides.values())
@@ -131,22 +159,10 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    period = 1 / FREQUENCY_LO
-    deck = DECK.format(
-        header=header,
-        netlist=netlist,
-        root=ROOT,
-        half_period=f"{period / 2 - 25e-12:.6e}",
-        period=f"{period:.6e}",
-        baseband=FREQUENCY_BASEBAND,
-        rf=FREQUENCY_RF,
-    )
-    (folder / "ripple.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "ripple.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "ripple.log").write_text(run.stdout + run.stderr)
-    failed = run.returncode != 0 or re.search(r"^\s*error|singular matrix|timestep too small", run.stdout + run.stderr, re.I | re.M)
-    if failed:
-        print("ripple: ngspice failed, see ripple.log", file=sys.stderr)
+    try:
+        simulate(folder, header, netlist)
+    except measure.MeasurementError as error:
+        print(f"ripple: {error}", file=sys.stderr)
         return 1
     try:
         for name, value in figures(folder, vdd):

@@ -206,11 +206,6 @@ cwire_bip bip vss 15f
     assert tia == [".param lg = 9n", "cwire_bip bip 0 15f"]
 
 
-def test_command_fails_without_netlists(tmp_path, monkeypatch):
-    monkeypatch.setattr(noise, "ROOT", tmp_path)
-    assert noise.main(["--corner", "tt", "--out", str(tmp_path / "run")]) == 1
-
-
 def test_silent_poly_resistor_fails():
     powers = {"r.xtia.xr3.rbody": np.array([1e-17]), "r.xtia.xr4.rbody": np.array([0.0])}
     with pytest.raises(noise.NoiseError):
