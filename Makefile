@@ -100,3 +100,30 @@ layout-plot: doc/lo_core_layout.png
 
 doc/lo_core_layout.png: build/gds/lo_core.gds doc/lo_core_layout.py
 	$(KLAYOUT_PYTHON) doc/lo_core_layout.py
+# datasheet plots in doc/ from fresh runs of the model, s11 and duty benches and
+# from doc/envelope.csv (make envelope); the second make finds a new virtual
+# environment on PATH
+.PHONY: plots plot-images
+PLOT_RUNS := build/plots
+PLOT_CORNERS := tt ss_cold ss_hot ff_cold
+
+plots: deps netlist build/gds/lo_core.gds build/netlist/lo_core.spice
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib 2>/dev/null || \
+		{ echo "pip refused; virtual environment in $(VENV)"; \
+		{ test -x $(VENV)/bin/python3 || $(PYTHON) -m venv $(VENV); } && \
+		$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib; }
+	@$(MAKE) --no-print-directory plot-images
+
+# signoff sim exits 1 on a missed row, which the plot shows
+plot-images:
+	rm -rf $(PLOT_RUNS)
+	signoff sim signoff/dunlin_quad.toml model --corner tt --out $(PLOT_RUNS)/model || test $$? -eq 1
+	for corner in $(PLOT_CORNERS); do \
+		signoff sim signoff/dunlin_quad.toml s11 --corner $$corner --out $(PLOT_RUNS)/s11_$$corner || test $$? -eq 1 || exit 1; \
+	done
+	signoff sim signoff/dunlin_quad.toml duty --corner tt --at flo=4.88e9 --out $(PLOT_RUNS)/duty || test $$? -eq 1
+	$(PYTHON) doc/plots.py --model $(PLOT_RUNS)/model/spec/model/tt \
+		--s11 $(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOT_RUNS)/s11_$(corner)/spec/s11/$(corner)) \
+		--duty $(PLOT_RUNS)/duty/spec/duty/tt_flo_4880000000.0 \
+		--envelope doc/envelope.csv --out doc

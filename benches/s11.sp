@@ -41,6 +41,9 @@ echo "lnta_drain_v = $&drain"
 ac lin 21 2.400e9 2.4835e9
 let reflection_db = db(2 * v(rfin) - 1)
 meas ac s11_db max reflection_db
+set wr_singlescale
+set wr_vecnames
+wrdata s11.dat reflection_db
 
 * cc branch current per available volt (half the emf)
 let coupling = @c.xdut.xlnta.xcoutput.c1[capacitance]

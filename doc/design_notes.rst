@@ -324,7 +324,7 @@ The 0 V sources vprobe_p and vprobe_n between the second-stage drains and the ou
 Noise estimate
 --------------
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from block .noise runs (``make noise CORNER=...``, ``dunlin.noise``, on the schematic). The LNTA with its external network and 50 ohm source is loaded at rfmix by the running mixer's equivalent impedance. One TIA sees the mixer's baseband source impedance, and one switch gives its resistance. The OTA's input noise is scaled by the noise gain that the commutated rfmix capacitance sets at the TIA input, the other TIA's share is added through its coupling gain, and the source's share is taken at 290 K whatever the bench temperature. The effective duty is taken as 0.20, the first cut's figure at tt, because the divider does not divide at ss. It moves the estimate by about 0.03 dB between 0.17 and 0.20.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from block .noise runs. The first estimate below ran before the drawn core, from a command of its own on the schematic, with ideal switch windows; the model bench (next section) has taken it over with the measured windows. The LNTA with its external network and 50 ohm source is loaded at rfmix by the running mixer's equivalent impedance. One TIA sees the mixer's baseband source impedance, and one switch gives its resistance. The OTA's input noise is scaled by the noise gain that the commutated rfmix capacitance sets at the TIA input, the other TIA's share is added through its coupling gain, and the source's share is taken at 290 K whatever the bench temperature. The effective duty is taken as 0.20, the first cut's figure at tt, because the divider does not divide at ss. It moves the estimate by about 0.03 dB between 0.17 and 0.20.
 
 .. list-table::
    :header-rows: 1
@@ -354,12 +354,154 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
      - 4.96 dB
      - 6.50 dB
 
-ss_cold reads 5.53 dB and ff_cold 3.59 dB. Both corners are under 7 dB, so no current moved before drawing. With the drawn core's 28 um switches and the TIA second stages at 6 units the estimate reads 4.85 dB at tt and 6.38 dB at ss_hot (``make noise``). The OTA dominates, chiefly its first-stage loads and then its input pair. A scratch transient of the LNTA and four switches driven by 30 ps pulses agreed with the commutated resistance at the TIA input (1932 against 2161 ohm at tt) but gave a stronger coupling from the other TIA. With the transient's admittances the estimate reads 5.66 dB at tt and 6.95 dB at ss_hot, so the model bench will take them from a transient of lo_core. Larger switches do not help, because a lower switch resistance raises the OTA noise gain (28 um gives 6.40 dB, 48 um 6.71 dB at ss_hot). Scaling the TIA first stage and its CMFB by 1.5 gives 5.74 dB at ss_hot for about 0.5 mW. These trials ran on copies of the netlist and no schematic changed.
+ss_cold reads 5.53 dB and ff_cold 3.59 dB. Both corners are under 7 dB, so no current moved before drawing. With the drawn core's 28 um switches and the TIA second stages at 6 units the estimate read 4.85 dB at tt and 6.38 dB at ss_hot (the same command, ideal 0.20 windows). The OTA dominates, chiefly its first-stage loads and then its input pair. A scratch transient of the LNTA and four switches driven by 30 ps pulses agreed with the commutated resistance at the TIA input (1932 against 2161 ohm at tt) but gave a stronger coupling from the other TIA. With the transient's admittances the estimate reads 5.66 dB at tt and 6.95 dB at ss_hot, so the model bench takes its windows from a transient of lo_core. Larger switches do not help, because a lower switch resistance raises the OTA noise gain (28 um gives 6.40 dB, 48 um 6.71 dB at ss_hot). Scaling the TIA first stage and its CMFB by 1.5 gives 5.74 dB at ss_hot for about 0.5 mW. These trials ran on copies of the netlist and no schematic changed.
+
+Model
+-----
+
+The model bench (``dunlin.model``, bench ``model``) takes every parameter from block simulations of its own run at the corner it is given, through signoff's header and netlist, so lo_core is its C-only extraction and the other blocks are schematics. It prints the conversion gain at 1 MHz (model.cg_db), the DSB noise figure referred to a 290 K source (model.nf_db, an estimate), the I/Q phase error of the phase waveforms, the gain from vdd to the differential baseband, and the parameters behind them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Block simulation
+     - Gives
+   * - Phases and supply
+     - whole circuit, held-phase .op and .ac from vdd at 1 MHz, then 6 ns of transient with the LO from 1 ns
+     - phase waveforms of lo_core under its switch and TIA load, pulse top, I/Q error, supply gain
+   * - Switch
+     - one switch of the mixer's size, channel at vcm, .op and .ac at the pulse top, .dc of its gate
+     - R_sw, threshold, channel conductance against gate voltage
+   * - Windows
+     - none; each phase waveform mapped through the conductance curve over its value at the pulse top, the last two output periods averaged on 4096 points
+     - s_k(t), the window of each switch
+   * - LNTA
+     - LNTA with the external network and the 50 ohm source, four switches off, .ac at f_bb and at n f_LO plus and minus f_bb to the 40th harmonic
+     - Z_rf at every harmonic, the Norton current J into rfmix, the transfers to the current through Cc
+   * - Commutator
+     - none; the rfmix node solved in harmonics of the LO with the windows, R_sw and Z_rf
+     - short-circuit port currents c per unit J, port admittances Y (Y_II, Y_QI)
+   * - TIA
+     - one TIA with 1 pF loads and the commutated source resistance 1 / Re(Y_II), .ac at the offset and over 10 kHz to 2 GHz, .noise
+     - own input impedance Z_in and transimpedance Z_T0, output noise
+   * - Noise
+     - the LNTA again, loaded by the running mixer's resistance, .noise at f_LO, 3 f_LO and 5 f_LO
+     - LNTA noise, with the source taken at 290 K
+
+The gain follows from i_TIA = -(1 + Y Z_in)\ :sup:`-1` c J and v_out = Z_T0 i_TIA for both TIAs at once, so the other TIA's coupling through rfmix is in it, and the outputs go through the same rotating-phasor fit as the tran bench. The windows carry the finite edges and the switch threshold, and the switches' thermal noise enters through sqrt(s_k), since a time-varying conductance g makes current noise of density 4kTg.
+
+Figures of two model runs (``signoff sim signoff/dunlin_quad.toml model`` at tt and ff_cold, extracted lo_core, other blocks schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_cold
+   * - Conversion gain at 1 MHz (cg_db)
+     - 38.98 dB
+     - 40.65 dB
+   * - DSB noise figure, estimate (nf_db)
+     - 4.98 dB
+     - 3.52 dB
+   * - LNTA alone (nf_lnta_db)
+     - 2.37 dB
+     - 1.95 dB
+   * - Current through Cc, running mixer, per available volt (gm_ms)
+     - 39.0 mS
+     - 55.9 mS
+   * - Current into the held switch (gm_held_ms)
+     - 45.5 mS
+     - 56.6 mS
+   * - LNTA Norton current into rfmix (norton_ms)
+     - 53.7 mS
+     - 65.0 mS
+   * - Port current per unit J (mixer_factor)
+     - 0.169
+     - 0.196
+   * - Window fundamental, 2 abs(a_1) (window_factor)
+     - 0.221
+     - 0.282
+   * - Mean of the window (effective_duty)
+     - 0.114
+     - 0.148
+   * - Pulse top
+     - 1.755 V
+     - 2.030 V
+   * - Switch resistance at the pulse top
+     - 50.0 ohm
+     - 30.5 ohm
+   * - TIA transimpedance Z_T0 at 1 MHz
+     - 10.1 kohm
+     - 8.66 kohm
+   * - TIA own input impedance at 1 MHz
+     - 185 ohm
+     - 128 ohm
+   * - Commutated source resistance, 1 / Re(Y_II)
+     - 2560 ohm
+     - 2432 ohm
+   * - Coupling from the other TIA, abs(Y_QI)
+     - 209 uS
+     - 263 uS
+   * - OTA noise gain
+     - 4.92
+     - 4.53
+   * - Gain from vdd to the baseband, held phase
+     - -23.4 dB
+     - -26.2 dB
+   * - I/Q phase error, no mismatch
+     - -1.13 deg
+     - -0.50 deg
+
+At ss_cold and ss_hot the model stops at its first step, because the divider does not divide there, so cg and nf stay pending at those corners. The first estimate at ss_hot, with ideal 0.20 windows, read 6.38 dB.
+
+**The gain equation's missing term (T3, V5).** The ripple bench's equation, the held-phase Gm times the fundamental of conductance-share weights times half the transimpedance, read 37.2 dB at tt against 38.7 dB from the tran bench. It has two errors of opposite sign. The held-phase Gm sees one switch on into a 20 pF input capacitor, about 50 ohm, and gives 45.5 mS, while the running mixer loads rfmix with about 146 ohm, so only 39.0 mS flows through Cc. The weights, on the other hand, count the current in the gaps between the narrow conductance windows as lost (a mean window of 0.114 at tt, because a switch conducts fully only near the top of its phase). In fact rfmix's capacitance (Cc's far side, four switches and the wiring) holds that charge and hands it to the next switch, so the ports collect the current through Cc almost whole. Solved in harmonics, the I port receives 0.233 of the current through Cc (0.169 of the LNTA's Norton current of 53.7 mS), close to the 0.225 of ideal 25 % windows, where the weights gave 0.16 to 0.17 (effective duty 0.167 to 0.183 in a 20-sample ripple run at tt). Together, 39.0 mS at 0.233 against 45.5 mS at 0.17, the gain rises by 1.3 dB, and the model reads 38.98 dB at tt. The model's Gm of 39.0 mS at 1 MHz and 39.2 mS at 20 MHz stands beside 37.1 mS that the transistors put through Cc in the agree bench's record at tt (the current from the voltage across Cc over the 100 ns record, at 2.44 GHz). The 0.45 dB difference is most of the model's error at 20 MHz. The likely cause is rfmix's wiring capacitance inside the extracted lo_core, which the LNTA block deck with four schematic switches does not carry.
+
+**Agreement.** The agree bench (``dunlin.agree``) runs the whole circuit on transistors with the extracted lo_core for 350 ns, a 2.44 GHz tone at -50 dBm against a 4.84 GHz LO, both from 2 ns, and fits I + jQ over the 100 ns from 250 ns as one rotating phasor at 20 MHz. The model runs its blocks at a 2.42 GHz LO and a 20 MHz offset and synthesizes the same record. The tone is switched on at 2 ns and off at 600 ns in a complex envelope about the LO, the envelope's spectrum is multiplied by the model's transfer at each offset (2000 points, 0.5 ns apart), and the record from 250 to 350 ns goes through the same fit. Both records therefore hold the same settling.
+
+``signoff sim signoff/dunlin_quad.toml agree`` at tt and ff_cold (extracted lo_core, other blocks schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 20 MHz
+     - tt
+     - ff_cold
+   * - Transistors, conversion gain
+     - 18.93 dB
+     - 23.98 dB
+   * - Model, synthesized record through the same fit
+     - 19.36 dB
+     - 24.52 dB
+   * - Model, steady state
+     - 19.34 dB
+     - 24.51 dB
+   * - Error (agreement row, 1.5 dB max)
+     - 0.42 dB
+     - 0.54 dB
+   * - Current through Cc per available volt, transistors
+     - 37.1 mS
+     - 50.9 mS
+   * - The same, model
+     - 39.2 mS
+     - 56.0 mS
+
+The settling that both records hold moves the fit by about 0.01 dB. The model reads high at both corners, by about as much as its current through Cc reads high (0.48 and 0.83 dB).
+
+Planted in the LNTA, Cc drawn as one 2.2 um MIM unit instead of two 22 um units takes the model's gain to 14.1 dB at tt (``signoff sim`` of the model on a patched copy), and the fault ``cc_one_small_unit`` is caught by the cg row.
+
+**I/Q error of the drawn core.** The model's phases give an I/Q error of -1.13 deg at tt with no mismatch, and the iq bench's samples sit near the same value (-1.41 and -1.09 deg in a 2-sample run). The same 2-sample run on the lo_core schematic gives -0.01 and 0.48 deg. The drawn core therefore adds a systematic error of about -1.2 deg (1.4 ps at 2.44 GHz) between the I and Q slices. The iq row judges the sigma only and is met, and the error is listed for the redraw of lo_core.
 
 Bias
 ----
 
 The reference is a beta multiplier with K = 4 (nfet_01v8 W 20 um, L 4 um, pfet_01v8_lvt mirrors W 40 um, L 4 um, res_high_po W 1 um, L 11 um), about 20.8 uA at tt, 14.9 uA at ss_cold and 23.1 uA at ff_cold. Its start-up has a weak pull-up under 1 uA, a pull-down that holds it off once current flows, and an injection device that is off in operation. vcm is a diode-connected nfet_01v8 W 160 um, L 1 um carrying one reference copy (0.552 V at tt, 0.52 to 0.59 V over the corners). vbn is a diode-connected nfet_01v8 W 4 um, L 0.15 um carrying two copies (40 uA at tt, 27 uA at ss_cold). vbp is a separate pfet_01v8_lvt W 20 um, L 1 um diode fed by an NMOS copy, matching the TIA source unit. The bias draws 0.126 mA at tt.
+
+Schematics
+----------
+
+The five leaf schematics are drawn for reading. Supplies run at the top and bottom, signal from left to right, pairs and mirrors side by side, and the divider's four phase slices as identical rows of a NOR gate and its two inverters, with the two latches as cross-coupled NOR pairs. Local connections are wires, labels remain only on nets that leave the sheet, and every size reason stays beside its device. The netlists from ``make netlist`` before and after the redrawing were compared line by line after sorting and are identical, in the same device order, and ``make gds`` writes the same layout. The TIA fault patch was rewritten against the new sheet.
 
 Headroom
 --------
@@ -1039,3 +1181,19 @@ Each entry gives what failed, its cause and the fix.
      - The phase-order check refused records that start after a p0 pulse and end inside a period, as more than one pulse per output period.
      - Pulses before the first p0 were counted against the whole periods.
      - Only pulses from the first p0 on are counted; a synthetic case with partial periods at both ends is in the tests.
+   * - gain equation
+     - The ripple bench's gain equation read 1.5 dB under the tran bench at tt (37.2 against 38.7 dB).
+     - The held-phase Gm overstates the current into the running mixer, and the conductance-share weights count the charge that rfmix carries through the gaps as lost.
+     - The model solves rfmix in harmonics of the LO with measured switch windows and the LNTA's Norton current; it reads 38.98 dB at tt.
+   * - model
+     - A model run started by hand outside signoff read 0.4 dB above the same run under signoff sim.
+     - ngspice ran without signoff's start-up file and its compatibility mode, which moves device figures.
+     - The model's decks run in the environment that signoff gives its command benches and write no start-up file of their own.
+   * - agree bench
+     - The first agree run failed its held-phase check and left the Cc value out.
+     - The deck's .save list dropped v(vdd), and a vector made at the operating point is gone in the transient's plot.
+     - The check compares with the supply parameter, and the Cc value passes to the transient as a variable.
+   * - lo_core, extracted
+     - About -1.2 deg of I/Q error at tt without mismatch, against 0 to 0.5 deg on the schematic.
+     - Not located yet; the I and Q slices of the drawn core differ by about 1.4 ps.
+     - Listed for the redraw of lo_core with the slow-corner divider.

@@ -26,7 +26,7 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - ss_cold: a switch with its channel at vcm conducts only near 1.1 V of a 1.62 V phase, so its effective duty is about 0.17 where the half-supply duty reads 0.225. A model on the half-supply duty reads 1.8 to 2.7 dB high.
      - serious
      - The model takes the effective duty from the phase waveform weighted by the switch conductance, and the gain budget uses 0.17 to 0.22.
-     - ripple prints effective_duty from its own transient; the agreement row compares the model with the transistors at every corner.
+     - The model bench takes each switch's conductance window from the phase waveforms of lo_core under its load and prints window_factor (2 |a1| of the window) and effective_duty; its test covers a 25 % rectangle and a pulse with finite edges. The agreement row compares the model with the transistors at every corner where the divider divides.
    * - R4
      - The first verification cost estimate summed to 225 CPU minutes, and a literal ripple run with the whole model per sample to about 465.
      - serious
@@ -56,7 +56,7 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - ss_hot, 358 K: .noise gives the 50 ohm source its noise at the bench temperature, so F - 1 reads low by 290/358, and 7.5 dB reads for 8.3 dB.
      - serious
      - The model refers noise to a 290 K source at every temperature.
-     - a model test with a noiseless gain stage and a resistor at 85 C (the noise model is not built yet and is on the pending list).
+     - tests of the 290 K reference with a noiseless gain stage and a 50 ohm source at 85 C, and of the combination with a hot source; the model bench prints nf_db on that reference.
    * - S1
      - A fast vdd ramp lets the PMOS loads pull both TIA outputs to vdd before the first stage works. The inputs follow through RF, the PMOS input pair turns off, the CMFB turns the first-stage NMOS loads off, and the outputs stay at vdd. The start-up row measures only the bias current and still passes.
      - serious
@@ -66,7 +66,7 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - With the LO running the switches commutate the capacitance at rfmix, so each TIA input sees about 1 kohm instead of the held-phase Cc. With RF of 5 kohm the OTA noise gain is about 6 and the other TIA couples in with about 5, adding about 1.9 to the noise factor. A 7 dB held-phase figure is really about 8.4 dB.
      - serious
      - The noise model scales the OTA input noise by the gain that the commutated rfmix impedance sets, taken from block .ac at the LO frequency, includes the other TIA's share, and stays marked as an estimate.
-     - the noise model (not built yet, on the pending list).
+     - the model bench prints ota_noise_gain, share_ota and share_other_tia beside nf_db at every corner, with the commutated admittances taken from the measured switch windows.
    * - T1
      - The divider does not divide at 1.62 V on ss silicon: ss_hot and ss_cold at 4.80 and 4.97 GHz give no phase pulses, so duty, overlap, function and ripple fail there. The enable loop's two series-PFET rises take 170 to 210 ps against 100.6 ps at 4.97 GHz.
      - serious
@@ -80,13 +80,13 @@ The architecture was reviewed before design work by reviewers who saw only the s
    * - T3
      - The gain equation reads 1 to 2 dB under the transistors at tt (36.2 dB against 38.1 dB).
      - serious
-     - The model finds the missing term before it is compared (the running mixer's load on the LNTA is the first suspect).
-     - the agreement row, pending until the model and the agree bench exist.
+     - The model solves the commutated rfmix node in harmonics of the LO. The missing term was the charge that rfmix holds through the gaps between the narrow conductance windows and hands on to the next switch, which the conductance-share weights counted as lost. The held-phase Gm overstates the current into the running mixer, and the LNTA's Norton current with the commutated Z_rf replaces it.
+     - the agreement row at tt and ff_cold, and the model's Gm beside the transistors' current through Cc in the design notes.
    * - T4
      - The noise figure had never been estimated, and a commutated OTA noise gain near 6 could carry a 7 dB figure past the 8 dB limit.
      - serious
      - A first estimate from .noise at tt and ss_hot, with the commutated noise gain, before the switches are drawn.
-     - ``python3 -m dunlin.noise`` at tt and ss_hot, in the design notes.
+     - the first estimate at tt and ss_hot in the design notes; the model bench's nf_db at every corner since.
    * - T5
      - The LNTA search modelled a 70 ohm, 80 fF switch where the mixer has 36 um switches.
      - minor
@@ -105,8 +105,8 @@ The architecture was reviewed before design work by reviewers who saw only the s
    * - T8
      - Every leaf schematic joins every device pin by a net label, with no wire, so a pair, a mirror or a latch cannot be seen on the sheet.
      - minor
-     - Devices placed by function with wires for local connections and labels only for nets that leave the sheet, netlists unchanged. Not done yet.
-     - a comparison of the netlists before and after, with the model work.
+     - Devices placed by function with wires for local connections and labels only for nets that leave the sheet. The netlists are unchanged.
+     - the netlists of the five leaf cells from ``make netlist`` before and after, compared line by line after sorting: identical, in the same order.
    * - V1
      - Once lo_core is extracted, probes and .ic on nets inside the divider (xdut.xlo.xdivider.e0) name nets that the flat extraction calls otherwise, so the held phase and the order checks are lost.
      - serious
@@ -131,7 +131,7 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - A Gm taken from .ac sees one held switch, not the commutated load of the running mixer, whose impedance also follows the TIA input at the baseband offset.
      - serious
      - The model loads the LNTA with the running mixer's equivalent impedance at each offset, or takes Gm from a short transient.
-     - the agreement row at tt and ff_cold, pending until the model exists.
+     - the agreement row at tt and ff_cold; the model's Gm and the transistors' current through Cc, both from the agree bench, in the design notes.
 
 Checked and left unchanged
 --------------------------

@@ -1,0 +1,2 @@
+.temp -20
+.param vdd=1.98

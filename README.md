@@ -60,7 +60,9 @@ The drawn lo_core (layout/lo_core.tcl) is clean in the kit's KLayout deck and Ma
 | `make gds` | lo_core's layout from layout/lo_core.tcl into build/gds/ |
 | `make layout-plot` | doc/lo_core_layout.png from that layout |
 | `make search` | the LNTA sizing search |
-| `make noise CORNER=tt` | the noise figure estimate from block .noise runs |
+| `make model CORNER=tt` | the model bench alone: gain, noise estimate, I/Q error, supply coupling and their parameters |
+| `make iip3-sweep` | the out-of-band IIP3 over input levels at tt, the intercept from fitted slopes (outside CI) |
+| `make plots` | the datasheet's plots in doc/ from fresh model, s11 and duty runs and doc/envelope.csv (outside CI) |
 | `make envelope` | the divider's envelope over supply, LO and corner, into doc/envelope.csv and doc/envelope.rst (about 6 minutes on 4 cores, outside CI) |
 
 `signoff sim benches/crossed.toml BENCH --corner sf` runs a bench at the crossed corners that no locked corner covers (ss transistors with low passives, ff with high passives, sf and fs).
@@ -75,7 +77,7 @@ The drawn lo_core (layout/lo_core.tcl) is clean in the kit's KLayout deck and Ma
 | Magic | lo_core's layout, with the kit's device generators |
 | KLayout (Python module) | the layout plot |
 | SKY130 kit under PDK_ROOT | device models, xschem symbols, Magic technology |
-| Python 3 with numpy and pytest | measurement, the LNTA search, the noise estimate, the gain equation and tests |
+| Python 3 with numpy, scipy and pytest | measurement, the model, the LNTA search, the envelope and tests; matplotlib for the plots |
 
 ## Layout of the project
 
@@ -84,7 +86,7 @@ The drawn lo_core (layout/lo_core.tcl) is clean in the kit's KLayout deck and Ma
 | circuits/ | leaf schematics and symbols (bias, lnta, divider, mixer, tia), lo_core.spice and dunlin_quad.spice |
 | layout/ | lo_core.tcl, the Magic script that draws lo_core |
 | benches/ | ngspice testbenches, one per bench of the sign-off configuration, the held-phase nodesets and the switch replica they share, and crossed.toml for the crossed corners |
-| dunlin/ | measurement code, the ripple bench, the LNTA search, the noise estimate, the envelope generator |
-| tests/ | tests of the measurement code, the search, the noise estimate and the envelope; tests/cases holds synthetic inputs and their generators, tests/faults the planted faults |
+| dunlin/ | measurement code, the model and agree benches with the block decks they run (noise.py), the ripple bench, the LNTA search, the envelope and the datasheet readers |
+| tests/ | tests of the measurement code, the model, the search, the envelope and the plot readers; tests/cases holds synthetic inputs and their generators, tests/faults the planted faults |
 | signoff/ | sign-off configurations (dunlin_quad of kind models, lo_core of kind analog), the locked limits and the pending list |
-| doc/ | design review, design notes, the envelope table and the layout plot with its generator |
+| doc/ | datasheet, design review, design notes, the envelope table, and the plots with their generators |
