@@ -65,38 +65,32 @@ def synthesized(frontend, record_time, settings):
     return measure.gain_db(amplitude, settings["available_v"])
 
 
+def agree_bench():
+    folder, header, netlist, mixer, top, vdd = model.settings()
+    (folder / "agree.sp").write_text(deck_text(header, netlist, vdd))
+    run = subprocess.run(["ngspice", "-b", "agree.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / "agree.log").write_text(log)
+    if run.returncode != 0 or FAILURE.search(log):
+        raise model.ModelError("ngspice failed, see agree.log")
+    measured = transistors(folder, vdd)
+    result = model.blocks(folder / "model", header, netlist, mixer, top, vdd, OFFSET, with_noise=False)
+    frontend = result["frontend"]
+    predicted = synthesized(frontend, measured["time"], measured["settings"])
+    return [
+        ("cg_error_db", abs(predicted - measured["cg_db"])),
+        ("model_cg_db", predicted),
+        ("transistor_cg_db", measured["cg_db"]),
+        ("model_steady_cg_db", frontend.gain_db(OFFSET)),
+        ("model_gm_ms", model.coupling_gm_ms(result, OFFSET)),
+        ("transistor_gm_ms", measured["gm_ms"]),
+    ]
+
+
 def main():
     """Agreement: the whole circuit on transistors and the model on the same 100 ns record
     of a 2.44 GHz tone at 20 MHz offset, both through the rotating-phasor fit."""
-    try:
-        folder, header, netlist, mixer, top, vdd = model.settings()
-        (folder / "agree.sp").write_text(deck_text(header, netlist, vdd))
-        run = subprocess.run(["ngspice", "-b", "agree.sp"], cwd=folder, capture_output=True, text=True)
-        log = run.stdout + run.stderr
-        (folder / "agree.log").write_text(log)
-        if run.returncode != 0 or FAILURE.search(log):
-            raise model.ModelError("ngspice failed, see agree.log")
-        measured = transistors(folder, vdd)
-        result = model.blocks(folder / "model", header, netlist, mixer, top, vdd, OFFSET, with_noise=False)
-        frontend = result["frontend"]
-        predicted = synthesized(frontend, measured["time"], measured["settings"])
-        lines = [
-            ("cg_error_db", abs(predicted - measured["cg_db"])),
-            ("model_cg_db", predicted),
-            ("transistor_cg_db", measured["cg_db"]),
-            ("model_steady_cg_db", frontend.gain_db(OFFSET)),
-            ("model_gm_ms", model.coupling_gm_ms(result, OFFSET)),
-            ("transistor_gm_ms", measured["gm_ms"]),
-        ]
-        for name, value in lines:
-            if not math.isfinite(value):
-                raise model.ModelError(f"{name} is not finite")
-    except model.FAILURES as error:
-        print(f"agree: {error}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return model.run_bench("agree", agree_bench)
 
 
 if __name__ == "__main__":

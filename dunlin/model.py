@@ -261,24 +261,35 @@ FAILURES = (ModelError, noise.NoiseError, measure.MeasurementError, OSError, Key
             ZeroDivisionError, np.linalg.LinAlgError)
 
 
+def run_bench(name, work):
+    """Run a command bench's work, which returns its figures, and print them; a failure is
+    printed on stderr and exits 1."""
+    try:
+        lines = work()
+        for label, value in lines:
+            if not math.isfinite(value):
+                raise ModelError(f"{label} is not finite")
+    except FAILURES as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for label, value in lines:
+        print(f"{label} = {value:.6g}")
+    return 0
+
+
+def model_bench():
+    folder, header, netlist, mixer, top, vdd = settings()
+    result = blocks(folder, header, netlist, mixer, top, vdd, GAIN_OFFSET, with_noise=True)
+    lines = figures(result, vdd)
+    write_curve(folder / "gain_curve.txt", result["frontend"])
+    return lines
+
+
 def main():
     """Model bench: block simulations at the corner, then gain, noise, I/Q error and supply
     coupling. The noise figure is an estimate from .noise, since ngspice has no periodic
     noise analysis."""
-    try:
-        folder, header, netlist, mixer, top, vdd = settings()
-        result = blocks(folder, header, netlist, mixer, top, vdd, GAIN_OFFSET, with_noise=True)
-        lines = figures(result, vdd)
-        for name, value in lines:
-            if not math.isfinite(value):
-                raise ModelError(f"{name} is not finite")
-        write_curve(folder / "gain_curve.txt", result["frontend"])
-    except FAILURES as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_bench("model", model_bench)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,8 @@
-import argparse
 import cmath
 import copy
 import math
-import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
