@@ -150,8 +150,9 @@ def blocks(folder, header, netlist, mixer_netlist, top_text, vdd, offset, with_n
     switch = noise.measure_switch(header, netlist, folder / "switch", vdd, geometry, high)
     shapes = conductance_shapes(found["time"], found["waves"], found["period"], switch["gate"],
                                 switch["conductance"], high)
+    wiring = noise.net_capacitance(Path(netlist).read_text(), "lo_core", "rfmix")
     lnta = noise.measure_lnta(header, netlist, top_text, folder, vdd, geometry, noise.OPEN_TERMINATION,
-                              False, frequency_lo, offset)
+                              False, frequency_lo, offset, wiring)
     commutator = noise.Commutator(switch["resistance"], lnta["rf_impedance"], shapes=shapes)
     admittance = commutator.admittance_matrix()
     own = admittance[0, 0]
@@ -159,7 +160,7 @@ def blocks(folder, header, netlist, mixer_netlist, top_text, vdd, offset, with_n
         raise ModelError(f"commutated admittance {own:g} S has no positive real part")
     tia = noise.measure_tia(header, netlist, top_text, folder, vdd, 1 / own.real, (offset,))
     frontend = Frontend(commutator, lnta["norton"][1], tia, offset, lnta["baseband"], frequency_lo)
-    result = dict(found=found, high=high, switch=switch, shapes=shapes, lnta=lnta, commutator=commutator,
+    result = dict(found=found, high=high, switch=switch, shapes=shapes, lnta=lnta, commutator=commutator, wiring=wiring,
                   admittance=admittance, tia=tia, frontend=frontend, frequency_lo=frequency_lo)
     if with_noise:
         result["noise"] = noise_figure(header, netlist, top_text, folder, vdd, result)
@@ -178,7 +179,7 @@ def noise_figure(header, netlist, top_text, folder, vdd, result):
     if not load.real > 0:
         raise ModelError(f"mixer load {load:g} ohm has no positive real part")
     loaded = noise.measure_lnta(header, netlist, top_text, folder, vdd, switch["geometry"], load.real, True,
-                                result["frequency_lo"], GAIN_OFFSET)
+                                result["frequency_lo"], GAIN_OFFSET, result["wiring"])
     gain = noise.noise_gain(tia["transimpedance"], own.real, tia["operating"]["input_capacitance"])
     parts = dict(temperature=loaded["temperature"], lnta=loaded["noise"],
                  conversion={n: commutator.conversion(n) for n in noise.NOISE_HARMONICS},
@@ -227,6 +228,7 @@ def figures(result, vdd):
         ("tia_input_ohm", abs(tia["points"][GAIN_OFFSET]["input"])),
         ("commutated_resistance_ohm", 1 / result["admittance"][0, 0].real),
         ("cross_admittance_us", abs(result["admittance"][1, 0]) * 1e6),
+        ("rfmix_wiring_ff", result["wiring"] * 1e15),
     ]
     if "noise" in result:
         estimate = result["noise"]

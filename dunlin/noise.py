@@ -331,6 +331,23 @@ def switch_geometry(netlist_text):
     raise NoiseError("the mixer subcircuit has no nfet_01v8_lvt switch")
 
 
+def net_capacitance(netlist_text, cell, net):
+    """Sum of the capacitors on a net of a subcircuit, as an extraction writes them; zero
+    where the cell is a schematic without them."""
+    body = subcircuit(netlist_text, cell)
+    if body is None:
+        raise NoiseError(f"no {cell} subcircuit in the netlist")
+    total = 0.0
+    for line in joined_lines(body):
+        fields = line.split()
+        if fields[0][0] in "cC" and net in fields[1:3]:
+            try:
+                total += float(fields[3])
+            except (IndexError, ValueError):
+                raise NoiseError(f"cannot read the capacitor: {line}") from None
+    return total
+
+
 def switch_line(name, drain, gate, source, geometry):
     area = devices.junctions(geometry["width"], geometry["fingers"])
     width = geometry["width"]
@@ -427,9 +444,10 @@ def switch_deck(header, netlist, vdd, geometry, phase_high=None):
 
 
 def lnta_deck(header, netlist, top_text, vdd, geometry, termination, with_noise,
-              frequency_lo=FREQUENCY_LO, offset=FREQUENCY_BASEBAND):
+              frequency_lo=FREQUENCY_LO, offset=FREQUENCY_BASEBAND, wiring=0.0):
     """LNTA with its external network and the 50 ohm source, rfmix loaded by the four
-    switches held off and a noiseless resistor for the running mixer's equivalent impedance."""
+    switches held off, the drawn core's wiring and a noiseless resistor for the running
+    mixer's equivalent impedance."""
     nets = {"rfin", "rfg", "rfsn", "rfsp", "rfmix", "vbn", "vbp", "vcm", "vdd", "vss"}
     sweeps = {"_baseband": f"ac lin 1 {offset} {offset}",
               "": f"ac lin {ORDER} {frequency_lo + offset} {ORDER * frequency_lo + offset}",
@@ -443,6 +461,8 @@ def lnta_deck(header, netlist, top_text, vdd, geometry, termination, with_noise,
              "* switches off; channels at vcm, held at ac ground like the tia inputs",
              *[switch_line(f"switch{phase}", "vcm", "0", "rfmix", geometry) for phase in (0, 90, 180, 270)],
              f"cbypass vcm 0 {BYPASS}",
+             "* wiring at rfmix inside the drawn core, to nodes at ac ground",
+             f"cextracted_rfmix rfmix 0 {wiring:.6g}",
              "* switch noise is counted apart, so the load is noiseless",
              f"rmixer rfmix vcm {termination:.6g} noisy=0",
              "itest 0 rfmix dc 0 ac 0",
@@ -665,12 +685,13 @@ def measure_switch(header, netlist, folder, vdd, geometry, phase_high=None):
 
 
 def measure_lnta(header, netlist, top_text, folder, vdd, geometry, termination, with_noise,
-                 frequency_lo=FREQUENCY_LO, offset=FREQUENCY_BASEBAND):
+                 frequency_lo=FREQUENCY_LO, offset=FREQUENCY_BASEBAND, wiring=0.0):
     """Z_rf, the Norton current J into rfmix per volt of emf and the current through Cc for
     each drive, on both sides of every harmonic, and with noise the lnta's current noise."""
     name = "lnta_noise" if with_noise else "lnta_impedance"
     folder = Path(folder) / name
-    deck = lnta_deck(header, netlist, top_text, vdd, geometry, termination, with_noise, frequency_lo, offset)
+    deck = lnta_deck(header, netlist, top_text, vdd, geometry, termination, with_noise, frequency_lo, offset,
+                     wiring)
     log = simulate(deck, folder, name)
     operating = read_values(folder / "lnta.txt")
     if not operating.get("coupling", 0) > 0:

@@ -192,3 +192,21 @@ def test_model_fails_on_a_garbled_block_result(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setattr(model, "ROOT", tmp_path)
     assert model.main() == 1
+
+
+def test_wiring_at_a_net_of_the_extraction():
+    netlist = """.subckt lo_core lop lon rfmix bip bqp bin bqn vdd vss
+Cw7 bin rfmix 8.4e-15
+Cw201 rfmix vss 6.8e-15
+Cw3 bin p0 1.6e-18
++ 
+.ends
+.subckt tia inp inn
+.ends
+"""
+    assert noise.net_capacitance(netlist, "lo_core", "rfmix") == pytest.approx(15.2e-15, rel=1e-9)
+    assert noise.net_capacitance(netlist, "tia", "inp") == 0.0
+    with pytest.raises(noise.NoiseError):
+        noise.net_capacitance(netlist, "mixer", "rfmix")
+    with pytest.raises(noise.NoiseError):
+        noise.net_capacitance(netlist.replace("6.8e-15", "6.8f"), "lo_core", "rfmix")
