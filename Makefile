@@ -127,3 +127,8 @@ plot-images:
 		--s11 $(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOT_RUNS)/s11_$(corner)/spec/s11/$(corner)) \
 		--duty $(PLOT_RUNS)/duty/spec/duty/tt_flo_4880000000.0 \
 		--envelope doc/envelope.csv --out doc
+
+# outside ci: iip3 over tone level at tt, three single-core runs at a time
+.PHONY: iip3-sweep
+iip3-sweep: deps netlist build/gds/lo_core.gds build/netlist/lo_core.spice
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m dunlin.iip3_sweep

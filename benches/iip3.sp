@@ -2,8 +2,8 @@ dunlin-quad out-of-band iip3, tones at 10 and 19 MHz offset, transient
 .include $ROOT/circuits/lo_core.spice
 .include $ROOT/circuits/dunlin_quad.spice
 
-* two -30 dBm tones (20 mV available) and a -70 dBm in-band pilot (0.2 mV)
-* that gives the gain at baseband; the product 2 f1 - f2 falls at +1 MHz.
+* two -24 dBm tones (20 mV available amplitude) and a -64 dBm in-band pilot
+* (0.2 mV) that gives the gain at baseband; the product 2 f1 - f2 falls at +1 MHz.
 * the pilot sits at +2 MHz so that 1 us holds whole periods of every tone; the
 * tia droops about 0.7 dB more there than at 1 MHz, so iip3 reads about 0.35 dB low
 .param flo = 4.880e9 frf1 = 2.450e9 frf2 = 2.459e9 fpilot = 2.442e9

@@ -891,6 +891,76 @@ Set-up
 
 Where python3 refuses ``pip install`` because it is externally managed, ``make deps`` makes a virtual environment under build/venv, and the Makefile then puts its bin folder first on PATH, so the benches' ``python3`` is the same one. This was tried with /usr/bin first on PATH (Python 3.13, externally managed) in a copy of the project: ``make deps`` printed that pip was refused and made the environment, and ``make pytest`` then passed all tests from it.
 
+Out-of-band IIP3 over tone level
+--------------------------------
+
+``make iip3-sweep`` (dunlin/iip3_sweep.py) runs the iip3 bench of CI at tt once for each tone level, through ``signoff sim`` with ``--at tone=``, so that only the tone amplitude changes. Each level has its own folder under build/iip3_sweep/, and three single-core runs go at a time. As in CI, the divider and mixer are the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs are their schematics. A level is the available power of each tone, so the CI tones of 20 mV at a matched load are -24.0 dBm.
+
+From each run the sweep takes the post step's fits at baseband: the tones at 10 and 19 MHz, the pilot at 2 MHz and the product 2 f1 - f2 at 1 MHz. It also fits the part of the 1 MHz content that has the other sense (Q lagging I). A product of RF above the LO has none of it, so this image bounds the error of the product and serves as the floor. The lowest level is taken as small-signal. Against it, the fundamental is the tone level moved by the mean gain change of the two tones, and the product and its image are referred to the input by its pilot gain. A level is in the linear region when its product is at least 20 dB over its image (an error under 1 dB) and its tones are within 0.5 dB of their small-signal gain. The intercepts come from least-squares lines over the levels of the linear region, once with free slopes and once with slopes 1 and 3. With fewer than three such levels there is no intercept and the target fails.
+
+Results of ``make iip3-sweep`` at tt, extracted lo_core (C only), schematic bias, LNTA and TIAs. All figures are in dBm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone level
+     - Pilot gain, dB
+     - Fundamental
+     - Product
+     - Image
+     - One-level IIP3
+     - Status
+   * - -40
+     - 37.86
+     - -40.00
+     -
+     - -104.0
+     -
+     - product refused (Q leads I by 175.6 deg)
+   * - -32
+     - 38.00
+     - -32.11
+     -
+     - -91.0
+     -
+     - product refused (Q leads I by 126.7 deg)
+   * - -30
+     - 38.05
+     - -30.31
+     - -73.54
+     - -86.4
+     - -8.14
+     - product 12.9 dB over its image
+   * - -28
+     - 38.02
+     - -28.92
+     - -65.96
+     - -82.5
+     - -8.94
+     - product 16.5 dB over its image
+   * - -26
+     - 37.67
+     - -27.98
+     - -57.96
+     - -78.8
+     - -10.12
+     - tones 1.98 dB compressed
+   * - -24
+     - 37.67
+     - -26.92
+     - -51.89
+     - -75.4
+     - -10.15
+     - tones 2.92 dB compressed
+
+No level is in the linear region, so the sweep gives no intercept and the target exits non-zero. The product rises out of its image only where the tones are already compressed. Its image grows about 1.75 dB per dB of tone level, so the clearance improves by only about 1.25 dB per dB, while the tones lose 0.3 dB at -30 dBm and 2.9 dB at -24 dBm. The lines through the four measured levels, -30 to -24 dBm, have slopes 0.56 and 3.65. They meet at -16.1 dBm, or at -10.1 dBm with slopes 1 and 3. These figures show the compression and are not an intercept. The one-level CI figure, -10.1 dBm at -24.0 dBm, is read with the tones 2.9 dB compressed, so it is not a small-signal intercept either. The one-level figure itself moves from -8.1 dBm at -30 dBm to -10.2 dBm at -24 dBm.
+
+The image is content of either sense. At -32 dBm it falls about as 1/f from 3 to 9 MHz, as a slow drift would that the fits' offset and slope leave in the 1 us window; its cause is not yet known. Referred to the input, it grows from -104 dBm at -40 dBm to -69 dBm at -20 dBm. At -32 dBm and below it is as large as the product, and the post step refuses the product for its quadrature sense. The pilot shares the drift: at -20 dBm its own image was half its size and its gain read 35.0 dB. A clean intercept needs a lower floor at 1 MHz, for example a longer settling before the window. The CI bench was not changed.
+
+The run took 40.7 minutes of wall time for six runs of 19 to 21 minutes each. No run failed.
+
+**Design failures.** The first run of the target covered -40 to -20 dBm in 4 dB steps on the same netlists (46.8 minutes, runs of 22 to 24 minutes). It took the floor from the quiet offsets at 3, 4 and 5 MHz and counted the levels whose product the post step refused as failed, so the small-signal gains came from -28 dBm, where the tones are already 0.9 dB compressed. The floor at 3 to 5 MHz lies about 10 dB under the image at 1 MHz. The floor is now the product's image, and a refused product is marked refused while its level still sets the small-signal gains. That run also gave -20 dBm, where the tones are 5.3 dB compressed and the one-level figure is -9.5 dBm.
+
 Verification cost
 -----------------
 

@@ -222,6 +222,14 @@ def gain_db(amplitude, reference):
     return 20 * math.log10(amplitude / reference)
 
 
+def available_dbm(amplitude, resistance=50.0):
+    """Power in dBm that a sine of this peak amplitude gives a matched load: the
+    available power of a source whose open-circuit amplitude is twice as large."""
+    if not (amplitude > 0 and resistance > 0):
+        raise MeasurementError("power needs a positive amplitude and resistance")
+    return 10 * math.log10(amplitude**2 / (2 * resistance) / 1e-3)
+
+
 def fundamental(t, weight, period):
     """Fundamental Fourier coefficient, 2 |mean(w exp(-j w t))|, of a periodic weight over
     whole periods at the end of the record."""

@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -69,6 +70,17 @@ def environment(name):
     return float(value)
 
 
+@dataclass
+class IIP3Record:
+    settings: dict
+    time: np.ndarray
+    i_wave: np.ndarray
+    q_wave: np.ndarray
+    offsets: dict
+    amplitudes: dict
+    refused: dict
+
+
 PHASE_COLUMNS = ["time", *measure.PHASE_NAMES]
 BASEBAND_COLUMNS = ["time", "bbip", "bbin", "bbqp", "bbqn"]
 
@@ -128,10 +140,11 @@ def tran(folder):
     return [("cg_db", measure.gain_db(amplitude, settings["available_v"]))]
 
 
-def iip3(folder):
-    """Input IP3 from the product at 2 f1 - f2, referred to the input by the gain of
-    a weak in-band pilot fitted in the same record."""
-    vdd = environment("SIGNOFF_VDD")
+def iip3_record(folder, vdd):
+    """Settings and baseband record of the iip3 bench after the order check on its
+    phases, the baseband offsets of the product at 2 f1 - f2, the pilot and the two
+    tones, and the amplitude of each, fitted beside the other three; a tone whose Q
+    does not lead I by 90 degrees is left out with the reason of its refusal."""
     settings = read_settings(folder / "stimulus.txt")
     lo = settings["flo_hz"] / 2
     time, waves, period = phases(folder, vdd, settings["flo_hz"])
@@ -139,19 +152,37 @@ def iip3(folder):
     table = read_table(folder / "baseband.dat", BASEBAND_COLUMNS)
     i_wave = table["bbip"] - table["bbin"]
     q_wave = table["bbqp"] - table["bbqn"]
-    product = 2 * settings["frf1_hz"] - settings["frf2_hz"] - lo
-    pilot = settings["fpilot_hz"] - lo
-    blockers = [settings["frf1_hz"] - lo, settings["frf2_hz"] - lo]
-    fitted = {}
-    for name, tone, others in (("product", product, [pilot, *blockers]), ("pilot", pilot, [product, *blockers])):
-        amplitude_i, amplitude_q, _ = measure.quadrature_fit(table["time"], i_wave, q_wave, tone, others)
+    offsets = {
+        "product": 2 * settings["frf1_hz"] - settings["frf2_hz"] - lo,
+        "pilot": settings["fpilot_hz"] - lo,
+        "tone1": settings["frf1_hz"] - lo,
+        "tone2": settings["frf2_hz"] - lo,
+    }
+    fitted, refused = {}, {}
+    for name in offsets:
+        others = [offset for other, offset in offsets.items() if other != name]
+        try:
+            amplitude_i, amplitude_q, _ = measure.quadrature_fit(table["time"], i_wave, q_wave, offsets[name], others)
+        except measure.MeasurementError as error:
+            refused[name] = str(error)
+            continue
         fitted[name] = max(amplitude_i, amplitude_q)
-    gain = fitted["pilot"] / settings["pilot_v"]
-    referred = fitted["product"] / gain
-    tone = settings["tone_v"]
+    return IIP3Record(settings, table["time"], i_wave, q_wave, offsets, fitted, refused)
+
+
+def iip3(folder):
+    """Input IP3 from the product at 2 f1 - f2, referred to the input by the gain of
+    a weak in-band pilot fitted in the same record."""
+    record = iip3_record(folder, environment("SIGNOFF_VDD"))
+    for name in ("product", "pilot"):
+        if name in record.refused:
+            raise measure.MeasurementError(record.refused[name])
+    gain = record.amplitudes["pilot"] / record.settings["pilot_v"]
+    referred = record.amplitudes["product"] / gain
+    tone = record.settings["tone_v"]
     iip3_v = tone * math.sqrt(tone / referred)
     return [
-        ("iip3_dbm", 10 * math.log10(iip3_v**2 / (2 * 50) / 1e-3)),
+        ("iip3_dbm", measure.available_dbm(iip3_v)),
         ("pilot_gain_db", measure.gain_db(gain, 1.0)),
     ]
 
