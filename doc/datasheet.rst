@@ -89,13 +89,191 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from one whole sign-off run, SIGNOFF_RUN. The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics. The Source column says whether a figure comes from the model, whose parameters come from block simulations of the same run, or from transistors (schematic blocks with the extracted lo_core). A blank cell is a corner that the specification does not ask for. "No division" marks the ss corners, where the divider does not divide at 1.62 V (see Divider envelope), so every figure that needs the LO running is missing there.
+Every figure in this table comes from one whole sign-off run, the clean-clone CI run of this release (``bash .ci/run``, that is ``make test``, with both ``signoff run`` configurations ending SIGNOFF OPEN). The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics. The Source column says whether a figure comes from the model, whose parameters come from block simulations of the same run, or from transistors (schematic blocks with the extracted lo_core). A blank limit marks a figure that the specification does not bound, and a blank corner one where it does not ask for the figure. "No division" marks the ss corners, where the divider does not divide at 1.62 V (see Divider envelope), so every figure that needs the LO running is missing there.
 
-ELECTRICAL_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 10 10 12 22
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Source
+   * - Conversion gain, 2.44 GHz to 1 MHz
+     - 28 dB min
+     - 38.9 dB
+     - no division
+     - no division
+     - 40.6 dB
+     - model
+   * - Conversion gain, 2.44 GHz to 1 MHz
+     - 28 dB min
+     - 38.7 dB
+     - no division
+     - no division
+     - 40.2 dB
+     - transistors, transient
+   * - Conversion gain, 2.44 GHz to 20 MHz
+     -
+     - 18.9 dB
+     - no division
+     - no division
+     - 24.0 dB
+     - transistors, transient
+   * - Model against transistors at 20 MHz
+     - 1.5 dB max
+     - 0.25 dB
+     - no division
+     - no division
+     - 0.38 dB
+     - model and transistors
+   * - DSB noise figure, 290 K source, estimate
+     - 8 dB max
+     - 5.33 dB
+     - no division
+     - no division
+     - 3.76 dB
+     - model
+   * - S11, worst over 2.400 to 2.4835 GHz
+     - -10 dB max
+     - -14.0 dB
+     - -16.4 dB
+     - -15.2 dB
+     - -12.8 dB
+     - transistors, .ac, held phase
+   * - Duty at half supply, 4.80 and 4.97 GHz
+     - 20 to 25 %
+     - 22.7 to 23.0 %
+     - no division
+     - no division
+     - 23.6 to 24.0 %
+     - transistors, extracted lo_core
+   * - Least gap between phases
+     - 0 ps min
+     - 6.7 ps
+     - no division
+     - no division
+     - 3.9 ps
+     - transistors, extracted lo_core
+   * - Least gap at 1.98 V, ss silicon, 85 C
+     - 0 ps min
+     -
+     -
+     - 10.4 ps
+     -
+     - transistors, extracted lo_core
+   * - I/Q phase error sigma, 25 mismatch samples
+     - 1.5 deg max
+     - 0.60 deg
+     -
+     -
+     -
+     - transistors, extracted lo_core
+   * - I/Q phase error, no mismatch
+     -
+     - -1.13 deg
+     - no division
+     - no division
+     - -0.50 deg
+     - model (phase waveforms)
+   * - Ripple ratio, worst mismatch sample
+     - 45 dB min
+     - 60.7 dB
+     - no division
+     - no division
+     - 65.4 dB (18 of 20 samples)
+     - transistors, .ac, and gain equation
+   * - Gain from vdd to the baseband, 1 MHz, held phase
+     -
+     - -23.4 dB
+     - no division
+     - no division
+     - -26.2 dB
+     - model (block .ac)
+   * - Supply power, LO running
+     - 20 mW max
+     - 19.4 mW
+     - no division
+     - no division
+     - 24.6 mW
+     - transistors, transient
+   * - Out-of-band IIP3, tones at 10 and 19 MHz offset, -24 dBm each (stretch)
+     - -12 dBm min
+     - -10.1 dBm
+     -
+     -
+     -
+     - transistors, transient
+   * - TIA phase margin, differential
+     - 60 deg min
+     - 82.0 deg
+     - 80.0 deg
+     - 82.2 deg
+     - 82.7 deg
+     - transistors, .ac
+   * - TIA phase margin, common mode
+     - 45 deg min
+     - 78.3 deg
+     - 77.7 deg
+     - 77.4 deg
+     - 79.1 deg
+     - transistors, .ac
+   * - Bias current after a 100 ns or 100 us supply ramp, over its operating point
+     - 0.95 to 1.05
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - transistors, transient
+   * - TIA outputs from vcm after start-up
+     - 100 mV max
+     - 12.0 mV
+     - 14.7 mV
+     - 16.9 mV
+     - 11.8 mV
+     - transistors, transient
+   * - Least margin VDS - VDSsat in the signal path
+     - 50 mV min (design rule)
+     - 244 mV
+     - 200 mV
+     - 182 mV
+     - 307 mV
+     - transistors, operating point
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model combines .noise runs of the LNTA and one TIA with the switches' thermal noise through the commutation, and refers the source to 290 K at every temperature.
 
-NOISE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Share of the noise factor
+     - tt
+     - ff_cold
+   * - LNTA
+     - 0.724
+     - 0.567
+   * - LNTA noise folded from 3 and 5 times the LO
+     - 0.079
+     - 0.044
+   * - Mixer switches
+     - 0.157
+     - 0.059
+   * - TIA OTA, through its noise gain (5.31 and 4.92)
+     - 1.187
+     - 0.543
+   * - TIA feedback resistors
+     - 0.050
+     - 0.025
+   * - Other TIA, through rfmix
+     - 0.213
+     - 0.140
+   * - DSB noise figure, estimate
+     - 5.33 dB
+     - 3.76 dB
+
+The OTA's first-stage loads and input pair dominate. A first estimate with ideal 0.20 windows, made before the drawn core, read 6.38 dB at ss_hot, where the model has no figure yet.
 
 The I/Q error of the drawn core without mismatch is about -1.2 deg at tt (the model's -1.13 deg, and the iq bench's samples near the same value), against 0 to 0.5 deg on the lo_core schematic. It comes from the layout, is not judged by the iq row, which judges the sigma, and is listed for the redraw of lo_core.
 
@@ -156,15 +334,37 @@ lo_core, drawn by one Magic script with the kit's device generators (``make gds`
 Porting from 22 nm FDSOI
 ------------------------
 
-**1.8 V instead of 0.7 V.** SKY130's 1.8 V devices have thresholds of about 0.4 to 0.7 V (the mixer switch's is 0.67 V at tt with its channel at vcm), so a 0.7 V supply leaves no overdrive for a switch, a stack or a divider gate. At 1.8 V the LNTA stacks its NMOS and PMOS between the rails, the TIA keeps at least 182 mV of margin on every signal-path device at ss_hot, and the switches have about 0.5 V of overdrive at the top of their phase. The price is power. The article's front end draws 370 uW and its divider 41 uW (Section VI-D). Here the divider and its LO input stages draw 8.57 mA at tt, 4.88 GHz, and the front end 19.4 mW.
+**1.8 V instead of 0.7 V.** SKY130's 1.8 V devices have thresholds of about 0.4 to 0.7 V (the mixer switch's is 0.67 V at tt with its channel at vcm), so a 0.7 V supply leaves no overdrive for a switch, a stack or a divider gate. At 1.8 V the LNTA stacks its NMOS and PMOS between the rails, the TIA keeps at least 182 mV of margin on every signal-path device at ss_hot, and the switches have about 0.5 V of overdrive at the top of their phase. The price is power. The article's front end draws 370 uW and its divider 41 uW (Section VI-D). Here the divider and its LO input stages draw 8.57 mA at tt, 4.88 GHz (design notes, Drawn core), and the front end 19.4 mW.
 
 **PFETs far weaker than NFETs.** The Windmill's NOR gate makes each rising edge through two series PFETs, which the article chose because NFETs and PFETs of modern processes are nearly equal in strength (Section IV-B). SKY130's pfet_01v8 gives about a third of the current of an nfet_01v8_lvt per micron at ss_hot, which undoes that case. The cost here has three parts. Each NOR drives its switch through two inverters, because a NOR driving its switch directly could not form the phase at ss_hot, and each LO line needs its own input stage, so the phase path has three stages where the article has one. The divider draws 8.57 mA at 4.88 GHz against a budget of 8.0 mA, most of the front end's power. And the divider does not divide at 1.62 V on ss silicon, where the enable loop with its two series-PFET rises takes 170 to 210 ps against the 100.6 ps of half an LO period at 4.97 GHz.
 
-**Larger mismatch.** A 40-sample mismatch run of single devices at tt (W 1 um, L 0.15 um) gives a threshold sigma of 16.1 mV for nfet_01v8_lvt and 17.8 mV for pfet_01v8, that is about 6.2 and 6.9 mV um. The divider's devices and the switches are sized for speed and drive, several microns wide, and the I/Q phase error sigma over 25 mismatch samples is 0.60 deg at tt, within the 1.5 deg limit. The article reports a simulated I/Q mismatch sigma of 0.60 % for its divider (Section IV-C, Table I).
+**Larger mismatch.** A 40-sample mismatch run of single devices at tt (W 1 um, L 0.15 um, design notes, Mismatch of the kit) gives a threshold sigma of 16.1 mV for nfet_01v8_lvt and 17.8 mV for pfet_01v8, that is about 6.2 and 6.9 mV um. The divider's devices and the switches are sized for speed and drive, several microns wide, and the I/Q phase error sigma over 25 mismatch samples is 0.60 deg at tt, within the 1.5 deg limit. The article reports a simulated I/Q mismatch sigma of 0.60 % for its divider (Section IV-C, Table I).
 
 Open rows
 ---------
 
 Nothing that the specification asks for is waived. The rows and parts below are not met or not built, and each is on the pending list of the sign-off with its reason.
 
-PENDING_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - State
+   * - Every row that needs the LO running (conversion gain, noise figure, agreement, duty, overlap, function, ripple) at ss_cold and ss_hot
+     - open: the divider does not divide at 1.62 V on ss silicon; its envelope gives the best figures
+   * - Divider at 1.62 V on ss silicon
+     - open: input stage, NOR gates, latches and drivers are to be resized as planned for the slow corners, and lo_core redrawn
+   * - Divider at the crossed corners (tt below 1.80 V, sf and fs at 1.62 V, ss transistors with low passives below 1.98 V)
+     - open: no division there; 0.24 to 0.30 ps of overlap on ff transistors at 85 C and 1.98 V
+   * - .ac benches at three cold crossed corners
+     - open: the held phase is not reached, so S11 and stability were not measured there
+   * - Ripple ratio at ff_cold
+     - two of 20 mismatch samples miss the held phase at their operating point and give no value
+   * - LO input at the pins
+     - open: pin capacitance, edge and drive power are not measured; each pin drives 36.5 um of gate
+   * - I/Q error of the drawn core without mismatch
+     - about -1.2 deg at tt, against 0 to 0.5 deg on the schematic; listed for the redraw
+   * - IIP3 over input level
+     - the level sweep finds no linear region at tt, so it gives no intercept (see the design notes)
+   * - Verification time
+     - the whole CI run took 25.5 minutes on 8 cores against a 25 minute budget

@@ -391,7 +391,7 @@ The model bench (``dunlin.model``, bench ``model``) takes every parameter from b
 
 The gain follows from i_TIA = -(1 + Y Z_in)\ :sup:`-1` c J and v_out = Z_T0 i_TIA for both TIAs at once, so the other TIA's coupling through rfmix is in it, and the outputs go through the same rotating-phasor fit as the tran bench. The windows carry the finite edges and the switch threshold, and the switches' thermal noise enters through sqrt(s_k), since a time-varying conductance g makes current noise of density 4kTg.
 
-Figures of two model runs (``signoff sim signoff/dunlin_quad.toml model`` at tt and ff_cold, extracted lo_core, other blocks schematic):
+Figures of the model bench in the clean-clone CI run of this release (extracted lo_core, other blocks schematic):
 
 .. list-table::
    :header-rows: 1
@@ -400,17 +400,17 @@ Figures of two model runs (``signoff sim signoff/dunlin_quad.toml model`` at tt 
      - tt
      - ff_cold
    * - Conversion gain at 1 MHz (cg_db)
-     - 38.98 dB
-     - 40.65 dB
+     - 38.91 dB
+     - 40.63 dB
    * - DSB noise figure, estimate (nf_db)
-     - 4.98 dB
-     - 3.52 dB
+     - 5.33 dB
+     - 3.76 dB
    * - LNTA alone (nf_lnta_db)
      - 2.37 dB
      - 1.95 dB
    * - Current through Cc, running mixer, per available volt (gm_ms)
-     - 39.0 mS
-     - 55.9 mS
+     - 39.2 mS
+     - 56.1 mS
    * - Current into the held switch (gm_held_ms)
      - 45.5 mS
      - 56.6 mS
@@ -418,7 +418,7 @@ Figures of two model runs (``signoff sim signoff/dunlin_quad.toml model`` at tt 
      - 53.7 mS
      - 65.0 mS
    * - Port current per unit J (mixer_factor)
-     - 0.169
+     - 0.168
      - 0.196
    * - Window fundamental, 2 abs(a_1) (window_factor)
      - 0.221
@@ -439,14 +439,17 @@ Figures of two model runs (``signoff sim signoff/dunlin_quad.toml model`` at tt 
      - 185 ohm
      - 128 ohm
    * - Commutated source resistance, 1 / Re(Y_II)
-     - 2560 ohm
-     - 2432 ohm
+     - 2292 ohm
+     - 2169 ohm
    * - Coupling from the other TIA, abs(Y_QI)
-     - 209 uS
-     - 263 uS
+     - 237 uS
+     - 302 uS
    * - OTA noise gain
+     - 5.31
      - 4.92
-     - 4.53
+   * - Wiring at rfmix inside the drawn core, read from its extraction
+     - 43.5 fF
+     - 43.5 fF
    * - Gain from vdd to the baseband, held phase
      - -23.4 dB
      - -26.2 dB
@@ -456,11 +459,11 @@ Figures of two model runs (``signoff sim signoff/dunlin_quad.toml model`` at tt 
 
 At ss_cold and ss_hot the model stops at its first step, because the divider does not divide there, so cg and nf stay pending at those corners. The first estimate at ss_hot, with ideal 0.20 windows, read 6.38 dB.
 
-**The gain equation's missing term (T3, V5).** The ripple bench's equation, the held-phase Gm times the fundamental of conductance-share weights times half the transimpedance, read 37.2 dB at tt against 38.7 dB from the tran bench. It has two errors of opposite sign. The held-phase Gm sees one switch on into a 20 pF input capacitor, about 50 ohm, and gives 45.5 mS, while the running mixer loads rfmix with about 146 ohm, so only 39.0 mS flows through Cc. The weights, on the other hand, count the current in the gaps between the narrow conductance windows as lost (a mean window of 0.114 at tt, because a switch conducts fully only near the top of its phase). In fact rfmix's capacitance (Cc's far side, four switches and the wiring) holds that charge and hands it to the next switch, so the ports collect the current through Cc almost whole. Solved in harmonics, the I port receives 0.233 of the current through Cc (0.169 of the LNTA's Norton current of 53.7 mS), close to the 0.225 of ideal 25 % windows, where the weights gave 0.16 to 0.17 (effective duty 0.167 to 0.183 in a 20-sample ripple run at tt). Together, 39.0 mS at 0.233 against 45.5 mS at 0.17, the gain rises by 1.3 dB, and the model reads 38.98 dB at tt. The model's Gm of 39.0 mS at 1 MHz and 39.2 mS at 20 MHz stands beside 37.1 mS that the transistors put through Cc in the agree bench's record at tt (the current from the voltage across Cc over the 100 ns record, at 2.44 GHz). The 0.45 dB difference is most of the model's error at 20 MHz. The likely cause is rfmix's wiring capacitance inside the extracted lo_core, which the LNTA block deck with four schematic switches does not carry.
+**The gain equation's missing term (T3, V5).** The ripple bench's equation, the held-phase Gm times the fundamental of conductance-share weights times half the transimpedance, read 37.2 dB at tt against 38.7 dB from the tran bench. It has two errors of opposite sign. The held-phase Gm sees one switch on into a 20 pF input capacitor, about 50 ohm, and gives 45.5 mS, while the running mixer loads rfmix with about 146 ohm, so only 39.2 mS flows through Cc. The weights, on the other hand, count the current in the gaps between the narrow conductance windows as lost (a mean window of 0.114 at tt, because a switch conducts fully only near the top of its phase). In fact rfmix's capacitance (Cc's far side, four switches and the wiring) holds that charge and hands it to the next switch, so the ports collect the current through Cc almost whole. Solved in harmonics, the I port receives 0.230 of the current through Cc (0.168 of the LNTA's Norton current of 53.7 mS), close to the 0.225 of ideal 25 % windows, where the weights gave 0.16 to 0.17 (effective duty 0.167 to 0.183 in a 20-sample ripple run at tt). Together, 39.2 mS at 0.230 against 45.5 mS at 0.17, the gain rises by 1.3 dB, and the model reads 38.91 dB at tt. The model's Gm of 39.2 mS at 1 MHz and 39.4 mS at 20 MHz stands beside 37.1 mS that the transistors put through Cc in the agree bench's record at tt (the current from the voltage across Cc over the 100 ns record, at 2.44 GHz). The model carries the 43.5 fF of wiring at rfmix that it reads from the extraction of lo_core. Without it the model read 0.17 dB higher at 20 MHz and 0.35 dB lower in noise figure at tt (runs of the model and agree benches under ``signoff sim``). The remaining 0.5 dB difference in the current through Cc is not located.
 
 **Agreement.** The agree bench (``dunlin.agree``) runs the whole circuit on transistors with the extracted lo_core for 350 ns, a 2.44 GHz tone at -50 dBm against a 4.84 GHz LO, both from 2 ns, and fits I + jQ over the 100 ns from 250 ns as one rotating phasor at 20 MHz. The model runs its blocks at a 2.42 GHz LO and a 20 MHz offset and synthesizes the same record. The tone is switched on at 2 ns and off at 600 ns in a complex envelope about the LO, the envelope's spectrum is multiplied by the model's transfer at each offset (2000 points, 0.5 ns apart), and the record from 250 to 350 ns goes through the same fit. Both records therefore hold the same settling.
 
-``signoff sim signoff/dunlin_quad.toml agree`` at tt and ff_cold (extracted lo_core, other blocks schematic):
+From the agree bench in the clean-clone CI run of this release (extracted lo_core, other blocks schematic):
 
 .. list-table::
    :header-rows: 1
@@ -472,24 +475,24 @@ At ss_cold and ss_hot the model stops at its first step, because the divider doe
      - 18.93 dB
      - 23.98 dB
    * - Model, synthesized record through the same fit
-     - 19.36 dB
-     - 24.52 dB
+     - 19.18 dB
+     - 24.37 dB
    * - Model, steady state
-     - 19.34 dB
-     - 24.51 dB
+     - 19.17 dB
+     - 24.36 dB
    * - Error (agreement row, 1.5 dB max)
-     - 0.42 dB
-     - 0.54 dB
+     - 0.25 dB
+     - 0.38 dB
    * - Current through Cc per available volt, transistors
      - 37.1 mS
      - 50.9 mS
    * - The same, model
-     - 39.2 mS
-     - 56.0 mS
+     - 39.4 mS
+     - 56.1 mS
 
-The settling that both records hold moves the fit by about 0.01 dB. The model reads high at both corners, by about as much as its current through Cc reads high (0.48 and 0.83 dB).
+The settling that both records hold moves the fit by about 0.01 dB. The model reads high at both corners, by less than its current through Cc reads high (0.52 and 0.85 dB), so the model's ports collect a slightly smaller share of that current than the transistors' do. Before the model carried the extracted wiring at rfmix, the errors were 0.42 dB at tt and 0.54 dB at ff_cold (``signoff sim`` of the agree bench).
 
-Planted in the LNTA, Cc drawn as one 2.2 um MIM unit instead of two 22 um units takes the model's gain to 14.1 dB at tt (``signoff sim`` of the model on a patched copy), and the fault ``cc_one_small_unit`` is caught by the cg row.
+Planted in the LNTA, Cc drawn as one 2.2 um MIM unit instead of two 22 um units takes the model's gain to 14.1 dB at tt (``signoff sim`` of the model on a patched copy). The fault ``cc_one_small_unit`` is aimed at the project row cg_tt, the model's gain at the typical corner, and the faults check of the CI run catches it, beside the TIA Miller fault and the layout fault.
 
 **I/Q error of the drawn core.** The model's phases give an I/Q error of -1.13 deg at tt with no mismatch, and the iq bench's samples sit near the same value (-1.41 and -1.09 deg in a 2-sample run). The same 2-sample run on the lo_core schematic gives -0.01 and 0.48 deg. The drawn core therefore adds a systematic error of about -1.2 deg (1.4 ps at 2.44 GHz) between the I and Q slices. The iq row judges the sigma only and is met, and the error is listed for the redraw of lo_core.
 
@@ -497,6 +500,11 @@ Bias
 ----
 
 The reference is a beta multiplier with K = 4 (nfet_01v8 W 20 um, L 4 um, pfet_01v8_lvt mirrors W 40 um, L 4 um, res_high_po W 1 um, L 11 um), about 20.8 uA at tt, 14.9 uA at ss_cold and 23.1 uA at ff_cold. Its start-up has a weak pull-up under 1 uA, a pull-down that holds it off once current flows, and an injection device that is off in operation. vcm is a diode-connected nfet_01v8 W 160 um, L 1 um carrying one reference copy (0.552 V at tt, 0.52 to 0.59 V over the corners). vbn is a diode-connected nfet_01v8 W 4 um, L 0.15 um carrying two copies (40 uA at tt, 27 uA at ss_cold). vbp is a separate pfet_01v8_lvt W 20 um, L 1 um diode fed by an NMOS copy, matching the TIA source unit. The bias draws 0.126 mA at tt.
+
+Mismatch of the kit
+-------------------
+
+A scratch configuration outside the project, with one bench that reads the threshold of one nfet_01v8_lvt and one pfet_01v8 of W 1 um and L 0.15 um at their operating point (gate at 0.9 V, drain near the source), was run with ``signoff sim --samples 40`` at tt. The threshold sigma is 16.1 mV for nfet_01v8_lvt and 17.8 mV for pfet_01v8, about 6.2 and 6.9 mV um. The divider's devices and the switches are several microns wide, and the iq row's 25 samples give an I/Q sigma of 0.60 deg on the extracted lo_core.
 
 Schematics
 ----------
@@ -964,7 +972,7 @@ The run took 40.7 minutes of wall time for six runs of 19 to 21 minutes each. No
 Verification cost
 -----------------
 
-Wall time of each run in the last clean-clone CI run (``bash .ci/run`` with an empty HOME, 8 cores), from the run folders' file times. The two configurations run side by side. Every ngspice run is single-threaded, so a run's wall time is close to its CPU time, lengthened a little by the runs that share the machine. The whole run took 10.6 minutes of wall time and 43 CPU minutes. The spec check of dunlin_quad took 10.5 minutes, its faults check 4 s. lo_core took 38 s in all (DRC 10 s, LVS 2 s, extraction 2 s, its eight duty runs 24 s, the layout fault 3 s).
+Wall time of each run in the clean-clone CI run of this release (``bash .ci/run`` with an empty HOME, 8 cores), from the run folders' file times. The two configurations run side by side. Every ngspice run is single-threaded, so a run's wall time is close to its CPU time, lengthened a little by the runs that share the machine. The whole run took 25.5 minutes of wall time and about 134 CPU minutes, over the 25 minute budget. The spec check of dunlin_quad took 24.9 minutes, its faults check 18 s. lo_core took 1.7 minutes in all (DRC 24 s, its duty runs 71 s).
 
 .. list-table::
    :header-rows: 1
@@ -973,34 +981,46 @@ Wall time of each run in the last clean-clone CI run (``bash .ci/run`` with an e
      - Runs
      - Longest run
      - Sum
-   * - tran
-     - 4 corners
-     - 6.8 min
-     - 22.9 min
    * - iip3
      - 1 (tt)
-     - 9.2 min
-     - 9.2 min
+     - 21.6 min
+     - 21.6 min
+   * - tran
+     - 4 corners
+     - 16.3 min
+     - 57.5 min
+   * - agree
+     - 4 corners
+     - 7.7 min
+     - 25.6 min
    * - ripple
      - 20 samples at 4 corners
-     - 12 s
-     - 3.8 min
+     - 24 s
+     - 9.4 min
    * - iq
      - 25 samples at tt
-     - 12 s
-     - 3.4 min
+     - 24 s
+     - 8.8 min
    * - duty
      - 10
-     - 18 s
-     - 2.6 min
+     - 54 s
+     - 6.5 min
    * - startup
      - 8
-     - 12 s
-     - 1.1 min
+     - 18 s
+     - 2.6 min
+   * - model
+     - 4 corners
+     - 36 s
+     - 1.9 min
    * - s11, stability
      - 4 each
      - under 3 s
-     - under 10 s
+     - under 20 s
+
+Every bench ran about twice as long as in the previous landing's CI run on the same kind of machine (tran at tt 14.9 against 6.8 minutes, iip3 21.6 against 9.2 minutes), with the same decks. The iip3 run sets the critical path. signoff starts the benches in the order of the rows, and iip3 waits 3.6 minutes behind the iq and ripple samples, so the run ends 0.5 minutes over its budget. The plan is to shorten the iip3 record once its floor at 1 MHz is understood (see Out-of-band IIP3 over tone level), since a shorter window raises that floor. The run before it, whose only difference was the fault's row, took 24.3 minutes.
+
+The previous landing's whole run took 10.6 minutes of wall time and 43 CPU minutes, with tran at 6.8 minutes a run and iip3 at 9.2 minutes.
 
 Earlier landings took 13 to 17 minutes on the same machine under heavier load, with the first-cut tran and iip3 at 7 to 16 minutes a run.
 
@@ -1254,7 +1274,7 @@ Each entry gives what failed, its cause and the fix.
    * - gain equation
      - The ripple bench's gain equation read 1.5 dB under the tran bench at tt (37.2 against 38.7 dB).
      - The held-phase Gm overstates the current into the running mixer, and the conductance-share weights count the charge that rfmix carries through the gaps as lost.
-     - The model solves rfmix in harmonics of the LO with measured switch windows and the LNTA's Norton current; it reads 38.98 dB at tt.
+     - The model solves rfmix in harmonics of the LO with measured switch windows and the LNTA's Norton current; it reads 38.91 dB at tt.
    * - model
      - A model run started by hand outside signoff read 0.4 dB above the same run under signoff sim.
      - ngspice ran without signoff's start-up file and its compatibility mode, which moves device figures.
@@ -1267,3 +1287,11 @@ Each entry gives what failed, its cause and the fix.
      - About -1.2 deg of I/Q error at tt without mismatch, against 0 to 0.5 deg on the schematic.
      - Not located yet; the I and Q slices of the drawn core differ by about 1.4 ps.
      - Listed for the redraw of lo_core with the slow-corner divider.
+   * - faults
+     - The first whole run with the Cc fault failed its faults check, which refused the fault as able to catch nothing.
+     - The fault was aimed at the cg row, which already fails at ss_cold and ss_hot where the divider does not divide, and a fault must turn a passing item into a failing one.
+     - A project row cg_tt holds the model's gain at the typical corner, as function_tt does on transistors, and the fault is aimed at it.
+   * - ripple bench
+     - At ff_cold, mismatch samples 7 and 19 of 20 give no value: the held phase is not reached at the operating point (all four phases near 0 V).
+     - The first Newton solve fails and gmin stepping leaves latch A in its other state. More Newton iterations (5000), source stepping and skipping the first solve were tried on sample 7 and did not help.
+     - Not fixed. Listed with the ripple row, to be taken up with the held phase of the slow-corner divider.

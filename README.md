@@ -13,30 +13,31 @@ rfin -+- Lg -- rfg -- [lnta] -- Cc -- rfmix -- [mixer] - bip,bin - [tia I] - bbi
 
 ## Results
 
-Every figure below comes from one whole `make test` on a clean clone (`bash .ci/run`, 10.6 minutes of wall time on 8 cores), whose two `signoff run`s both ended SIGNOFF OPEN: every unmet row is on the pending list. The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics (signoff prints these rows as "met on the schematic" because of the cells that stay schematic). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
+Every figure below comes from one whole `make test` on a clean clone (`bash .ci/run` with an empty HOME, 25.5 minutes of wall time on 8 cores), whose two `signoff run`s both ended SIGNOFF OPEN: every unmet row is on the pending list. The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics (signoff prints these rows as "met on the schematic" because of the cells that stay schematic). Model figures come from the model bench, whose parameters come from block simulations of the same run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C). The datasheet, doc/datasheet.rst, describes the part for its users.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|---|
-| Conversion gain on transistors, 1 MHz | 28 dB min | 38.7 | no division | no division | 40.2 | tran, extracted lo_core |
-| Conversion gain from the gain equation, worst of 20 samples | 28 dB min | 37.2 | no division | no division | 39.1 | ripple, model equation on same-run .ac and transient |
-| S11, worst over 2.400 to 2.4835 GHz | -10 dB max | -14.0 | -16.4 | -15.2 | -12.8 | s11, extracted lo_core held in one phase |
-| DSB noise figure | 8 dB max | 4.85 (estimate) | | 6.38 (estimate) | | `make noise`, block .noise on the schematic; the model row is not built |
-| Duty at half supply, 4.80 and 4.97 GHz | 20 to 25 % | 22.7 to 23.0 | no division | no division | 23.6 to 24.0 | duty, extracted lo_core (also the lo_core row) |
-| Least gap between phases | 0 ps min | 6.7 | no division | no division | 3.9 | duty, extracted lo_core |
-| Least gap at 1.98 V on ss silicon at 85 C (project row) | 0 ps min | | | 10.4 | | duty, extracted lo_core |
-| I/Q phase error sigma, 25 samples | 1.5 deg max | 0.60 | | | | iq, extracted lo_core |
-| Ripple ratio, worst of 20 samples | 45 dB min | 60.7 | no division | no division | 65.4 | ripple, extracted lo_core and model equation |
-| Supply power | 20 mW max | 19.4 | | | | tran, extracted lo_core |
-| Out-of-band IIP3 (stretch) | -12 dBm min | -10.1 | | | | iip3, extracted lo_core |
-| TIA phase margin, differential | 60 deg min | 82.0 | 80.0 | 82.2 | 82.7 | stability, schematic TIA |
-| TIA phase margin, common mode | 45 deg min | 78.3 | 77.7 | 77.4 | 79.1 | stability, schematic TIA |
-| Reference current after a 100 ns and a 100 us ramp | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | startup, schematic bias |
-| TIA outputs from vcm after start-up, also from outputs at vdd | 100 mV max | 12.0 | 14.7 | 16.9 | 11.8 | startup, schematic TIA |
-| Model against transistors | 1.5 dB max | not built | | | | |
+| Conversion gain, 1 MHz | 28 dB min | 38.9 | no division | no division | 40.6 | model |
+| DSB noise figure, estimate | 8 dB max | 5.33 | no division | no division | 3.76 | model, .noise of the blocks |
+| Model against transistors, 20 MHz | 1.5 dB max | 0.25 | no division | no division | 0.38 | agree, extracted lo_core and model |
+| Conversion gain on transistors, 1 MHz | 28 dB min | 38.7 | no division | no division | 40.2 | tran |
+| S11, worst over 2.400 to 2.4835 GHz | -10 dB max | -14.0 | -16.4 | -15.2 | -12.8 | s11, held in one phase |
+| Duty at half supply, 4.80 and 4.97 GHz | 20 to 25 % | 22.7 to 23.0 | no division | no division | 23.6 to 24.0 | duty (also the lo_core row) |
+| Least gap between phases | 0 ps min | 6.7 | no division | no division | 3.9 | duty |
+| Least gap at 1.98 V on ss silicon at 85 C (project row) | 0 ps min | | | 10.4 | | duty |
+| I/Q phase error sigma, 25 samples | 1.5 deg max | 0.60 | | | | iq |
+| Ripple ratio, worst sample | 45 dB min | 60.7 (20 samples) | no division | no division | 65.4 (18 of 20 samples) | ripple, gain equation on same-run .ac and transient |
+| Supply power | 20 mW max | 19.4 | | | | tran |
+| Out-of-band IIP3 (stretch), tones at -24 dBm | -12 dBm min | -10.1 | | | | iip3 |
+| TIA phase margin, differential | 60 deg min | 82.0 | 80.0 | 82.2 | 82.7 | stability |
+| TIA phase margin, common mode | 45 deg min | 78.3 | 77.7 | 77.4 | 79.1 | stability |
+| Reference current after a 100 ns and a 100 us ramp | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | startup |
+| TIA outputs from vcm after start-up, also from outputs at vdd (project row) | 100 mV max | 12.0 | 14.7 | 16.9 | 11.8 | startup |
+| Model conversion gain at typical (project row) | 28 dB min | 38.9 | | | | model |
 
-"No division" marks the ss corners, where the Windmill divider does not divide at 4.80 or 4.97 GHz at 1.62 V (see the envelope in doc/envelope.rst and the design notes). The model rows (cg, nf, agreement), the model's fault and the datasheet are not built yet, and signoff/pending lists each of them with its reason.
+"No division" marks the ss corners, where the Windmill divider does not divide at 4.80 or 4.97 GHz at 1.62 V (see the envelope in doc/envelope.rst and the design notes), so every row that needs the LO running is open there. At ff_cold two of the 20 ripple samples did not reach the held phase at their operating point and gave no value. signoff/pending lists each open item with its reason.
 
-The drawn lo_core (layout/lo_core.tcl) is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 2884 um2. Its configuration, signoff/lo_core.toml, holds the duty row on lo_core alone. Two planted faults are caught: the TIA Miller capacitors at a tenth of their area fail the stability row, and two phase wires exchanged at the switches in the layout script fail LVS.
+The drawn lo_core (layout/lo_core.tcl) is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 2884 um2. Its configuration, signoff/lo_core.toml, holds the duty row on lo_core alone. Three planted faults are caught: the TIA Miller capacitors at a tenth of their area fail the stability row, Cc drawn as one small MIM unit fails the model's gain row at typical, and two phase wires exchanged at the switches in the layout script fail LVS.
 
 ![lo_core layout](doc/lo_core_layout.png)
 
