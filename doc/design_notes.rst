@@ -1018,7 +1018,7 @@ Wall time of each run in the clean-clone CI run of this release (``bash .ci/run`
      - under 3 s
      - under 20 s
 
-Every bench ran about twice as long as in the previous landing's CI run on the same kind of machine (tran at tt 14.9 against 6.8 minutes, iip3 21.6 against 9.2 minutes), with the same decks. The iip3 run sets the critical path. signoff starts the benches in the order of the rows, and iip3 waits 3.6 minutes behind the iq and ripple samples, so the run ends 0.5 minutes over its budget. The plan is to shorten the iip3 record once its floor at 1 MHz is understood (see Out-of-band IIP3 over tone level), since a shorter window raises that floor. The run before it, whose only difference was the fault's row, took 24.3 minutes.
+Every bench ran about twice as long as in the previous landing's CI run on the same kind of machine (tran at tt 14.9 against 6.8 minutes, iip3 21.6 against 9.2 minutes), with the same decks. The iip3 run sets the critical path. In this run signoff started the benches in the order of the rows, as the run folders' times show, and iip3 waited 3.6 minutes behind the iq and ripple samples, so the run ended 0.5 minutes over its budget. The plan is to shorten the iip3 record once its floor at 1 MHz is understood (see Out-of-band IIP3 over tone level), since a shorter window raises that floor. The run before it, whose only difference was the fault's row, took 24.3 minutes.
 
 The previous landing's whole run took 10.6 minutes of wall time and 43 CPU minutes, with tran at 6.8 minutes a run and iip3 at 9.2 minutes.
 
