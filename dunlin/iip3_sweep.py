@@ -121,16 +121,11 @@ def measure_run(run, level_dbm, vdd):
             raise measure.MeasurementError("the record refuses the product and post.log does not")
         return {**values, "refusal": record.refused["product"]}
     product = record.amplitudes["product"]
-    one_level = intercept_dbm(level_dbm, measure.available_dbm(product / gain))
+    one_level = measure.intercept_dbm(level_dbm, measure.available_dbm(product / gain))
     printed = read_post(run / "post.log")["iip3_dbm"]
     if abs(printed - one_level) > AGREEMENT_DB:
         raise measure.MeasurementError(f"post.log gives {printed:.3f} dBm against {one_level:.3f} dBm from the record")
     return {**values, "product_v": product, "one_level_dbm": one_level}
-
-
-def intercept_dbm(level_dbm, product_dbm):
-    """Input IP3 of one level: the tones and the input-referred product, slopes 1 and 3."""
-    return level_dbm + (level_dbm - product_dbm) / 2
 
 
 def judge(level, out, result, vdd):

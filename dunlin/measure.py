@@ -230,6 +230,12 @@ def available_dbm(amplitude, resistance=50.0):
     return 10 * math.log10(amplitude**2 / (2 * resistance) / 1e-3)
 
 
+def intercept_dbm(level_dbm, product_dbm):
+    """Input IP3 of one level from the tone level and the input-referred product at
+    2 f1 - f2, on lines of slope 1 and 3."""
+    return level_dbm + (level_dbm - product_dbm) / 2
+
+
 def fundamental(t, weight, period):
     """Fundamental Fourier coefficient, 2 |mean(w exp(-j w t))|, of a periodic weight over
     whole periods at the end of the record."""

@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 from dataclasses import dataclass
@@ -178,11 +177,10 @@ def iip3(folder):
         if name in record.refused:
             raise measure.MeasurementError(record.refused[name])
     gain = record.amplitudes["pilot"] / record.settings["pilot_v"]
-    referred = record.amplitudes["product"] / gain
-    tone = record.settings["tone_v"]
-    iip3_v = tone * math.sqrt(tone / referred)
+    level = measure.available_dbm(record.settings["tone_v"])
+    referred = measure.available_dbm(record.amplitudes["product"] / gain)
     return [
-        ("iip3_dbm", measure.available_dbm(iip3_v)),
+        ("iip3_dbm", measure.intercept_dbm(level, referred)),
         ("pilot_gain_db", measure.gain_db(gain, 1.0)),
     ]
 

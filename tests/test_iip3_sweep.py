@@ -35,8 +35,8 @@ def test_tone_volts_against_the_deck():
 
 
 def test_one_level_intercept():
-    assert iip3_sweep.intercept_dbm(-30, -70) == pytest.approx(-10)
-    assert iip3_sweep.intercept_dbm(-24, -52) == pytest.approx(-10)
+    assert measure.intercept_dbm(-30, -70) == pytest.approx(-10)
+    assert measure.intercept_dbm(-24, -52) == pytest.approx(-10)
 
 
 def test_fit_known_answer_free_and_fixed_slopes():

@@ -184,7 +184,7 @@ def test_settings_fail_without_the_signoff_environment(monkeypatch):
     assert agree.main() == 1
 
 
-def test_model_fails_on_a_garbled_block_result(tmp_path, monkeypatch):
+def test_model_fails_when_a_block_run_fails(tmp_path, monkeypatch):
     # a deck whose ngspice run fails leaves the bench with exit 1, not a figure
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent_header.spice"))
