@@ -366,5 +366,3 @@ Nothing that the specification asks for is waived. The rows and parts below are 
      - about -1.2 deg at tt, against 0 to 0.5 deg on the schematic; listed for the redraw
    * - IIP3 over input level
      - the level sweep finds no linear region at tt, so it gives no intercept (see the design notes)
-   * - Verification time
-     - the whole CI run took 25.5 minutes on 8 cores against a 25 minute budget

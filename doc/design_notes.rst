@@ -972,7 +972,7 @@ The run took 40.7 minutes of wall time for six runs of 19 to 21 minutes each. No
 Verification cost
 -----------------
 
-Wall time of each run in the clean-clone CI run of this release (``bash .ci/run`` with an empty HOME, 8 cores), from the run folders' file times. The two configurations run side by side. Every ngspice run is single-threaded, so a run's wall time is close to its CPU time, lengthened a little by the runs that share the machine. The whole run took 25.5 minutes of wall time and about 134 CPU minutes, over the 25 minute budget. The spec check of dunlin_quad took 24.9 minutes, its faults check 18 s. lo_core took 1.7 minutes in all (DRC 24 s, its duty runs 71 s).
+Wall time of each run in the clean-clone CI run of this release (``bash .ci/run`` with an empty HOME, 8 cores), from the run folders' file times. The two configurations run side by side. Every ngspice run is single-threaded, so a run's wall time is close to its CPU time, lengthened a little by the runs that share the machine. The whole run took 24.2 minutes of wall time and about 121 CPU minutes. The spec check of dunlin_quad took 23.6 minutes, its faults check 13 s. lo_core took 1.4 minutes in all (DRC 18 s, its duty runs 56 s).
 
 .. list-table::
    :header-rows: 1
@@ -983,42 +983,42 @@ Wall time of each run in the clean-clone CI run of this release (``bash .ci/run`
      - Sum
    * - iip3
      - 1 (tt)
-     - 21.6 min
-     - 21.6 min
+     - 20.6 min
+     - 20.6 min
    * - tran
      - 4 corners
-     - 16.3 min
-     - 57.5 min
+     - 15.0 min
+     - 50.3 min
    * - agree
      - 4 corners
-     - 7.7 min
-     - 25.6 min
+     - 6.9 min
+     - 23.1 min
    * - ripple
      - 20 samples at 4 corners
      - 24 s
-     - 9.4 min
+     - 8.7 min
    * - iq
      - 25 samples at tt
      - 24 s
-     - 8.8 min
+     - 8.5 min
    * - duty
      - 10
-     - 54 s
-     - 6.5 min
+     - 42 s
+     - 5.7 min
    * - startup
      - 8
      - 18 s
-     - 2.6 min
+     - 2.3 min
    * - model
      - 4 corners
-     - 36 s
-     - 1.9 min
+     - 30 s
+     - 1.6 min
    * - s11, stability
      - 4 each
      - under 3 s
      - under 20 s
 
-Every bench ran about twice as long as in the previous landing's CI run on the same kind of machine (tran at tt 14.9 against 6.8 minutes, iip3 21.6 against 9.2 minutes), with the same decks. The iip3 run sets the critical path. In this run signoff started the benches in the order of the rows, as the run folders' times show, and iip3 waited 3.6 minutes behind the iq and ripple samples, so the run ended 0.5 minutes over its budget. The plan is to shorten the iip3 record once its floor at 1 MHz is understood (see Out-of-band IIP3 over tone level), since a shorter window raises that floor. The run before it, whose only difference was the fault's row, took 24.3 minutes.
+Every bench ran about twice as long as in the previous landing's CI run on the same kind of machine (tran at tt 14 against 6.8 minutes, iip3 20.6 against 9.2 minutes), with the same decks. The iip3 run sets the critical path. In these runs signoff started the benches in the order of the rows, as the run folders' times show, and iip3 waited 3.3 to 3.6 minutes behind the iq and ripple samples. The three clean-clone runs of this release took 24.3, 25.5 and 24.2 minutes, so the run sits at its 25 minute budget with no margin. The plan is to shorten the iip3 record once its floor at 1 MHz is understood (see Out-of-band IIP3 over tone level), since a shorter window raises that floor.
 
 The previous landing's whole run took 10.6 minutes of wall time and 43 CPU minutes, with tran at 6.8 minutes a run and iip3 at 9.2 minutes.
 

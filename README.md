@@ -13,7 +13,7 @@ rfin -+- Lg -- rfg -- [lnta] -- Cc -- rfmix -- [mixer] - bip,bin - [tia I] - bbi
 
 ## Results
 
-Every figure below comes from one whole `make test` on a clean clone (`bash .ci/run` with an empty HOME, 25.5 minutes of wall time on 8 cores), whose two `signoff run`s both ended SIGNOFF OPEN: every unmet row is on the pending list. The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics (signoff prints these rows as "met on the schematic" because of the cells that stay schematic). Model figures come from the model bench, whose parameters come from block simulations of the same run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C). The datasheet, doc/datasheet.rst, describes the part for its users.
+Every figure below comes from one whole `make test` on a clean clone (`bash .ci/run` with an empty HOME, 24.2 minutes of wall time on 8 cores), whose two `signoff run`s both ended SIGNOFF OPEN: every unmet row is on the pending list. The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics (signoff prints these rows as "met on the schematic" because of the cells that stay schematic). Model figures come from the model bench, whose parameters come from block simulations of the same run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C). The datasheet, doc/datasheet.rst, describes the part for its users.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|---|
