@@ -57,6 +57,9 @@ end
 
 save v(xdut.xlo.p0) v(xdut.xlo.p90) v(xdut.xlo.p180) v(xdut.xlo.p270) i(vvdd)
 + v(xdut.xlo.e0) v(xdut.xlo.nor90) v(xdut.xlo.lop_buffered) v(xdut.xlo.lon_buffered)
++ v(xdut.xlo.e90) v(xdut.xlo.e180) v(xdut.xlo.e270)
++ v(xdut.xlo.nor0) v(xdut.xlo.nor180) v(xdut.xlo.nor270)
++ v(lopsource) v(lonsource) v(lop) v(lon) i(vlop) i(vlon)
 tran 1p 12n 3.5n 2p
 
 * divider_ma: mean supply current over whole output periods, less the held phase
@@ -67,10 +70,14 @@ meas tran supply_avg AVG i(vvdd) FROM=$&span_start TO=12e-9
 let divider_ma = -supply_avg * 1000 - held_ma
 print divider_ma
 
-* loop slack and peak are taken from the written waveforms by the post step
+* loop slack, peak, wrong pulse, rail levels and the lo pins are taken from
+* the written waveforms by the post step
 echo "flo_hz $&lo_hz" > stimulus.txt
 wrdata phases.dat v(xdut.xlo.p0) v(xdut.xlo.p90) v(xdut.xlo.p180) v(xdut.xlo.p270)
 wrdata loop.dat v(xdut.xlo.e0) v(xdut.xlo.nor90) v(xdut.xlo.lop_buffered) v(xdut.xlo.lon_buffered)
+wrdata nets.dat v(xdut.xlo.nor0) v(xdut.xlo.nor90) v(xdut.xlo.nor180) v(xdut.xlo.nor270)
++ v(xdut.xlo.e0) v(xdut.xlo.e90) v(xdut.xlo.e180) v(xdut.xlo.e270)
+wrdata pins.dat v(lopsource) v(lop) i(vlop) v(lonsource) v(lon) i(vlon)
 quit 0
 .endc
 

@@ -24,7 +24,7 @@ C {iopin.sym} -1450 0 0 1 {name=p7 lab=vdd}
 C {iopin.sym} -1450 380 0 1 {name=p8 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1300 300 0 0 {name=MN_lop_input
 L=0.15
-W=13
+W=11.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -38,7 +38,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -1300 130 0 0 {name=MP_lop_input
 L=0.15
-W=23.5
+W=22.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -52,7 +52,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1300 800 0 0 {name=MN_lon_input
 L=0.15
-W=13
+W=11.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -66,7 +66,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -1300 630 0 0 {name=MP_lon_input
 L=0.15
-W=23.5
+W=22.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -584,7 +584,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN_phase0
 L=0.15
-W=9.5
+W=8.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -598,7 +598,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 800 130 0 0 {name=MP_phase0
 L=0.15
-W=16
+W=14
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -640,7 +640,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MN_phase90
 L=0.15
-W=9.5
+W=8.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -654,7 +654,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 800 1230 0 0 {name=MP_phase90
 L=0.15
-W=16
+W=14
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -696,7 +696,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MN_phase180
 L=0.15
-W=9.5
+W=8.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -710,7 +710,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 800 730 0 0 {name=MP_phase180
 L=0.15
-W=16
+W=14
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -752,7 +752,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 800 1900 0 0 {name=MN_phase270
 L=0.15
-W=9.5
+W=8.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -766,7 +766,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 800 1730 0 0 {name=MP_phase270
 L=0.15
-W=16
+W=14
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -49,7 +49,7 @@ Pins
      - RF input from the 50 ohm antenna, 2.400 to 2.4835 GHz
    * - lop, lon
      - input
-     - differential LO at twice the RF, 4.80 to 4.97 GHz, 0 V to vdd
+     - differential LO at twice the RF, 4.80 to 4.97 GHz, 0 V to vdd, about 42 fF each (see LO input)
    * - bbip, bbin
      - output
      - I baseband, differential, common mode at vcm
@@ -80,7 +80,7 @@ Operating conditions
    * - RF source
      - 50 ohm
    * - LO
-     - differential, 4.80 to 4.97 GHz, 0 V to vdd, 25 ps edges, 50 ohm per side
+     - differential, 4.80 to 4.97 GHz, 0 V to vdd, edges of 20 ps or less from 10 to 90 % at the pins (25 ps ramps through 50 ohm per side)
    * - Baseband load
      - 1 pF on each output
    * - Corners of the sign-off
@@ -303,7 +303,7 @@ Divider envelope
 
 .. image:: envelope.png
 
-The highest LO that divides and the duty at both LO ends against supply at each corner, extracted lo_core (``make envelope``, duty bench). The divider divides up to 5.00 GHz from 1.80 V at tt and from 1.62 V at ff_cold. On ss silicon it divides at 4.80 GHz only from 1.89 V and at 4.97 GHz only at 1.98 V, and at 1.62 V only up to 3.50 GHz, the bottom of the sweep. Where it divides at 4.80 or 4.97 GHz, the duty lies between 20.5 and 24.2 %.
+The highest LO that divides and the duty at both LO ends against supply at each corner, extracted lo_core (``make envelope``, duty bench). The divider divides up to 5.00 GHz from 1.80 V at tt and from 1.62 V at ff_cold. On ss silicon it divides at 4.80 GHz only from 1.89 V and at 4.97 GHz only at 1.98 V, and at 1.62 V only up to 3.50 GHz (ss_cold, the bottom of the sweep) and 3.75 GHz (ss_hot). Where it divides at 4.80 or 4.97 GHz, the duty lies between 20.6 and 23.9 %, except 19.7 % at ss_hot, 1.89 V and 4.80 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -318,11 +318,42 @@ The highest LO that divides and the duty at both LO ends against supply at each 
      - 3.50 GHz
      - 1.98 V
    * - ss_hot
-     - 3.50 GHz
+     - 3.75 GHz
      - 1.98 V
    * - ff_cold
      - 5.00 GHz
      - 1.62 V
+
+LO input
+~~~~~~~~
+
+Each LO pin drives one inverting input stage (11.5 um nfet_01v8_lvt and 22.5 um pfet_01v8). The figures below come from the duty bench on the extracted lo_core (``signoff sim``), with 50 ohm sources and 25 ps ramps. The capacitance is the charge into a pin on each rising edge over the supply, so it includes the Miller charge of the stage, and the drive power is what a CMOS buffer needs to swing both pins (c vdd^2 f each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, LO
+     - Capacitance per pin
+     - Edge at the pin, 10 to 90 %
+     - Drive power, both pins
+   * - tt, 4.80 GHz
+     - 42.3 fF
+     - 20.5 ps
+     - 1.31 mW
+   * - tt, 4.97 GHz
+     - 42.0 fF
+     - 20.5 ps
+     - 1.35 mW
+   * - ff_cold, 4.80 GHz
+     - 45.0 fF
+     - 20.5 ps
+     - 1.69 mW
+   * - ff_cold, 4.97 GHz
+     - 44.7 fF
+     - 20.5 ps
+     - 1.74 mW
+
+The phases depend on the LO edges. With 50 ps ramps (40 ps at the pins) at tt and 4.88 GHz the duty rises to 24.3 to 25.2 % and two phases overlap by 2.2 ps, so the LO must reach the pins with edges of 20 ps or less.
 
 Layout
 ------
@@ -353,16 +384,16 @@ Nothing that the specification asks for is waived. The rows and parts below are 
    * - Every row that needs the LO running (conversion gain, noise figure, agreement, duty, overlap, function, ripple) at ss_cold and ss_hot
      - open: the divider does not divide at 1.62 V on ss silicon; its envelope gives the best figures
    * - Divider at 1.62 V on ss silicon
-     - open: input stage, NOR gates, latches and drivers are to be resized as planned for the slow corners, and lo_core redrawn
+     - open: no sizing of the NOR form divides there (design notes, Slow corners); a change of form needs a design review
    * - Divider at the crossed corners (tt below 1.80 V, sf and fs at 1.62 V, ss transistors with low passives below 1.98 V)
-     - open: no division there; 0.24 to 0.30 ps of overlap on ff transistors at 85 C and 1.98 V
+     - open: no division there; 19.98 % duty on fs transistors at 85 C, 1.80 V and 4.97 GHz
    * - .ac benches at three cold crossed corners
      - open: the held phase is not reached, so S11 and stability were not measured there
    * - Ripple ratio at ff_cold
-     - two of 20 mismatch samples miss the held phase at their operating point and give no value
-   * - LO input at the pins
-     - open: pin capacitance, edge and drive power are not measured; each pin drives 36.5 um of gate
+     - one of 20 mismatch samples misses the held phase at its operating point and gives no value
+   * - Divider budgets of the plan
+     - not met: enable loop slack, wrong pulse, enable and phase levels, and 8.35 mA against 8.0 mA (see the design notes, Slow corners)
    * - I/Q error of the drawn core without mismatch
-     - about -1.2 deg at tt, against 0 to 0.5 deg on the schematic; listed for the redraw
+     - about -1 deg at tt (mean of the 25 iq samples -0.95 deg), against 0 to 0.5 deg on the schematic; the unequal wiring of the two buffered LO lines explains most of it
    * - IIP3 over input level
      - the level sweep finds no linear region at tt, so it gives no intercept (see the design notes)

@@ -106,44 +106,53 @@ DRC (KLayout deck and Magic's full rules) and LVS pass in ``signoff run signoff/
 
    * - Devices (L 0.15 um)
      - First cut, W um
-     - Drawn core, W um
+     - First drawing, W um
+     - Present, W um
      - Reason
    * - LO input stage, NMOS lvt / PMOS
      - 1.49 / 3.73, then 3.73 / 9.33
      - 13 / 23.5, one stage
+     - 11.5 / 22.5
      - 20 to 25 ps edges into the NOR gates; the PMOS sets the duty balance between tt and ff_cold
    * - Deskew pair on the buffered lines
+     - 0.42 / 0.84
      - 0.42 / 0.84
      - 0.42 / 0.84
      - the pair on the inner lines went with the first stage
    * - Shared PFET
      - 19.68
      - 67
+     - 67
      - the shared node sags less while a late enable lets the other gate draw
    * - NOR enable PFET, LO NMOS, enable NMOS
      - 6, 2, 1.1
+     - 14.3, 7.5, 7
      - 14.3, 7.5, 7
      - NOR edges against their wiring; the enable NMOS holds the wrong pulse down
    * - Latch phase NMOS, phase-gated PFET, enable-gated PFET
      - 3.65, 4.44, 3
      - 7.8, 9.9, 11
+     - 7.8, 9.9, 11
      - enable edges against 19 fF of wiring
    * - First driver, NMOS lvt / PMOS
      - 2 / 4
+     - 2.8 / 9
      - 2.8 / 9
      - phases fall on time at tt
    * - Second driver, NMOS / PMOS
      - 7.5 / 9.5
      - 9.5 / 16
+     - 8.5 / 14
      - regular-Vt NMOS slows the fall more at tt than at ff_cold; the PMOS sets the gap
    * - Mixer switches, nfet_01v8_lvt, 8 fingers
      - 36
      - 28
+     - 28
      - lighter load on the drivers; 79.7 ohm at ss_hot, above the plan's 70 ohm, with a lower noise estimate
 
-The first resize (shared PFET 67 um, enable NMOS 8 um, latch enable-gated PFET 13.5 um, drivers 3.5 / 11 and 12 / 20 um, 36 um switches) divided at tt and ff_cold on the extraction, but drew 9.22 mA at tt and 4.88 GHz, and the whole front end 21.38 mW in the tran bench at tt. The drivers, the latch's enable-gated PFET and the enable NMOS were then trimmed and the switches cut to 28 um, and the TIA second stages went from 11 to 6 units (see TIA).
+The present sizes are the power trim of the section on the slow corners. The first resize (shared PFET 67 um, enable NMOS 8 um, latch enable-gated PFET 13.5 um, drivers 3.5 / 11 and 12 / 20 um, 36 um switches) divided at tt and ff_cold on the extraction, but drew 9.22 mA at tt and 4.88 GHz, and the whole front end 21.38 mW in the tran bench at tt. The drivers, the latch's enable-gated PFET and the enable NMOS were then trimmed and the switches cut to 28 um, and the TIA second stages went from 11 to 6 units (see TIA).
 
-The drawn core covers 2884 um2 with 508 fF of extracted wiring (``signoff run signoff/lo_core.toml`` in the clean-clone CI run). From ``signoff sim`` of the duty bench on the extracted lo_core:
+With the sizes of the first drawing the drawn core covered 2884 um2 with 508 fF of extracted wiring (``signoff run signoff/lo_core.toml`` in a clean-clone CI run). From ``signoff sim`` of the duty bench on that extraction:
 
 .. list-table::
    :header-rows: 1
@@ -887,12 +896,179 @@ The divider was run again at every crossing once it was drawn and sized on its e
      - no division (fails)
      - no division (fails)
 
-The case of T2 now meets its limits, and the project's row overlap_high_supply (the gap at 1.98 V on ss silicon at 85 C) keeps it. The failures are the low-supply limit of the slow corners, which reaches typical and skewed silicon, and 0.24 to 0.30 ps of overlap with 25.0 % duty at the fast, hot, high-supply end. They are listed as crossed_divider in signoff/pending and belong to the work on the slow corners.
+The case of T2 now meets its limits, and the project's row overlap_high_supply (the gap at 1.98 V on ss silicon at 85 C) keeps it. The failures are the low-supply limit of the slow corners, which reaches typical and skewed silicon, and 0.24 to 0.30 ps of overlap with 25.0 % duty at the fast, hot, high-supply end. They are listed as crossed_divider in signoff/pending and belong to the work on the slow corners. The present sizes were run again at the same crossings (see Slow corners).
 
 Envelope
 --------
 
-``make envelope`` runs the duty bench on the extracted lo_core over supply and LO at the process and temperature of each locked corner (180 runs, about 4 minutes on 6 cores) and writes doc/envelope.csv and doc/envelope.rst. Every grid point reached its held phase. At 1.80 V the divider divides up to 5.00 GHz at tt and ff_cold, but only to 4.50 GHz at ss_cold and 4.25 GHz at ss_hot. At 1.62 V it divides to 4.25 GHz at tt, 5.00 GHz at ff_cold and only 3.50 GHz, the bottom of the sweep, at both ss corners. Both LO ends are reached on ss silicon from 1.98 V, and 4.80 GHz from 1.89 V. A first run of the generator on the first-cut schematic stopped at ss_cold and 1.89 V, where the duty bench did not reach its held phase, and it also found the phase-order check refusing records that began with a partial period. Both were mended before this run (see the design failures).
+``make envelope`` runs the duty bench on the extracted lo_core over supply and LO at the process and temperature of each locked corner (180 runs, about 20 minutes on 4 cores beside other runs) and writes doc/envelope.csv and doc/envelope.rst. The present tables come from the sizes of the power trim (see Slow corners). Every grid point reached its held phase. At 1.80 V the divider divides up to 5.00 GHz at tt and ff_cold, but only to 4.50 GHz at both ss corners (4.25 GHz at ss_hot before the trim). At 1.62 V it divides to 4.25 GHz at tt, 5.00 GHz at ff_cold, 3.50 GHz (the bottom of the sweep) at ss_cold and 3.75 GHz at ss_hot. Both LO ends are reached on ss silicon from 1.98 V, and 4.80 GHz from 1.89 V, where ss_hot gives 19.66 to 20.21 % duty, under the limit. A first run of the generator on the first-cut schematic stopped at ss_cold and 1.89 V, where the duty bench did not reach its held phase, and it also found the phase-order check refusing records that began with a partial period. Both were mended before this run (see the design failures).
+
+Slow corners
+------------
+
+The architecture's section on the slow corners asked for the divider to divide at 1.62 V on ss silicon with its form kept: one NOR gate per phase, the shared top PFETs, NOR SR latches fed by the NOR outputs and two-inverter drivers. It does not, and the rows that need division there stay pending. The trials below ran the duty bench through ``signoff sim`` on divider netlists written from a set of widths, with the xschem netlists of the other cells and wire loads to ground taken from the drawn core's extraction (buffered lines 22 fF, shared nodes 29 fF, phases 17 fF, NOR outputs and enables 12 fF, driver nodes 6 fF, latch stack nodes 5 fF). On the present sizes this stand-in read 23.6 % duty, 5.7 ps of gap and 7.94 mA at tt and 4.97 GHz, where the extraction reads 22.65 to 22.93 %, 6.75 ps and 8.67 mA.
+
+**First runs at 4.97 GHz.** At ss_hot and ss_cold no phase crosses half supply. The input stage's 23.5 um PMOS lifts the buffered lines only to 1.47 V (ss_hot) and 1.35 V (ss_cold) within half an LO period, with 79 ps rises at ss_hot, so the NOR outputs never fall below 0.61 and 0.78 V. Every latch's set NMOS then stays on, all four enables sit at ground, and all four NOR gates follow the LO every half period. The first limit at ss is the input stage, as the architecture found.
+
+**Attempts.**
+
+#. The architecture's single-stage trial (stage NMOS 40 um lvt and PMOS 80 um, shared PFET 72 um, enable PFET 24 um, NOR NMOS 14 um, drivers 8 / 14 and 26 / 32 um). The lines now swing rail to rail (44 ps rises, 25 ps falls at ss_hot), but no sizing divided at ss_hot or ss_cold. With the present latches and with latches of 10 / 13 / 15 to 20 / 26 / 28 um (phase NMOS, phase-gated and enable-gated PFET), the enables swing only from 0.1 to 1.1 V and take about 300 ps to rise, and the order breaks. Wider latch PFETs load the NOR outputs and flatten the NOR pulses. A grid of 24 latch and enable NMOS sizes, the first-cut latch (3.65 / 4.44 / 3 um) with enable NMOS of 3.3 to 14 um, and the same without wire loads divided in no case. At tt and 4.97 GHz the trial sizes drew 11.97 mA.
+#. The NOR pairs driven straight from the pins, with the real latches and eight latch sizings: no division at ss_hot.
+#. Searches over all thirteen widths. A random sample of 54 sizings over wide ranges at ss_hot and 4.97 GHz divided in no case. A local search for the highest dividing LO at ss_hot did not move. A local search on the half-supply loop slack at 3.5 GHz, where the present sizes divide, raised it from -96 to -80 ps at ss_hot and from -123 to -95 ps at ss_cold in 45 rounds, and then stalled.
+
+**Analysis.** The enable loop holds three transitions in half an LO period, 100.6 ps at 4.97 GHz: a NOR output rises through two series PFETs, the other enable of the latch falls through its phase NMOS, and the enable rises through two series PFETs into its load. At ss_hot and 3.5 GHz they take 82, 40 and 117 ps on the present sizes. Halving or doubling each of the thirteen widths alone gave a loop of 229 to 256 ps against 239 ps. The latch rise has a floor that width does not move, because the rising enable carries the other latch's enable-gated PFET, which is as wide as its own pull-up, besides its own drains and the NOR's enable devices. With the pfet_01v8 at ss and 1.62 V (an estimate of about 65 uA/um of drive against 2.9 fF/um of load) that floor is about 50 ps, so with the NOR rise and the NMOS fall the loop cannot come under about 110 ps. Even the enabling half of the loop, a NOR rise and an NMOS fall, takes about 120 ps at ss_hot, so the next NOR gate's pulse waits for its enable rather than for the LO. The budget of 10 ps of slack at half supply is out of reach with this form in SKY130 at 1.62 V. Division with a late enable rests on the wrong pulse staying under the latch threshold by ratio, which the trials could not hold at 1.62 V on ss silicon. The highest LO that the present sizes divide at 1.62 V is 3.8 GHz at ss_hot and 3.6 GHz at ss_cold (this stand-in, 0.1 GHz steps).
+
+The rows duty, overlap, function, ripple, cg, nf and agreement stay pending at ss_hot and ss_cold with these figures. A change of form, such as the NAND form of the Windmill on the inverted LO, which puts the series stacks on the lvt NMOS side, changes the architecture and needs a design review first. It is listed as divider_form.
+
+**Power trim.** With division at 1.62 V on ss silicon out of reach, the sizes were trimmed towards the divider's budget of 8.0 mA at tt and 4.88 GHz, with the duty at tt and ff_cold inside 21.5 to 24 % and the gap above 3 ps. A local search on the stand-in (tt at 4.88 and 4.97 GHz, ff_cold at 4.80 GHz), after its wire loads were raised to match the extraction's duty within 0.5 % (phases 24 fF, enables 15 fF, NOR outputs 14 fF), trimmed every group: input stage 10.4 / 22 um, shared PFET 62.3 um, NOR 15.3 / 6.6 / 5.5 um, latch phase NMOS 9.7 um, drivers 2.5 / 8.6 and 6.9 / 10.1 um. On the extraction that divider drew 7.9 mA at tt but broke the order at ss_hot, 1.98 V and 4.97 GHz, the case of the project's row overlap_high_supply. Each trimmed group alone (input stage, NOR gates, drivers) broke that case too, and the old sizes hold it only with the disabled NOR's wrong pulse at 948 mV, 42 mV under half supply. An enable NMOS of 7 um restored it, but the crossed corners then lost the order on sf silicon at 1.80 V and 4.97 GHz at every temperature, where the old sizes divide with 23.4 to 24.1 %. The stand-in reproduced neither case, so the last steps ran on the extraction. Of the trims that keep both cases on the extraction, the present sizes take the second driver to 8.5 / 14 um and the input stage to 11.5 / 22.5 um and leave the rest. A trim that also took the latch's phase NMOS back to 7.8 um kept both cases at 7.87 mA, but with 20.6 % duty on sf silicon and 20.9 % at tt, too near the limit. The divider draws 8.35 mA at tt and 4.88 GHz, 8.57 mA before, so the budget of 8.0 mA is not met. From ``signoff sim`` of the duty bench on the extracted lo_core with the present sizes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply, LO
+     - Duty %
+     - Gap ps
+     - Loop slack at half supply, ps
+     - Wrong pulse mV
+     - Enable rail error mV
+     - Phase peak mV
+     - Divider mA
+   * - tt, 1.80 V, 4.80 GHz
+     - 22.09 to 22.31
+     - 10.08
+     - -77.4
+     - 728
+     - 282
+     - 1737
+     - 8.26
+   * - tt, 1.80 V, 4.97 GHz
+     - 21.79 to 22.02
+     - 10.36
+     - -79.7
+     - 792
+     - 244
+     - 1703
+     - 8.45
+   * - ff_cold, 1.98 V, 4.80 GHz
+     - 23.55 to 23.88
+     - 4.54
+     - -30.5
+     - 71
+     - 353
+     - 2024
+     - 9.45
+   * - ff_cold, 1.98 V, 4.97 GHz
+     - 23.43 to 23.77
+     - 4.79
+     - -33.7
+     - 97
+     - 346
+     - 2016
+     - 9.74
+   * - ss_hot, 1.98 V, 4.80 GHz
+     - 21.24 to 21.46
+     - 13.31
+     - -73.8
+     - 888
+     - 271
+     - 1857
+     - 9.42
+   * - ss_hot, 1.98 V, 4.97 GHz
+     - 20.56 to 20.86
+     - 14.91
+     - -75.9
+     - 958
+     - 268
+     - 1798
+     - 9.63
+   * - ss_cold, 1.98 V, 4.80 GHz
+     - 22.31 to 22.60
+     - 9.27
+     - -74.2
+     - 667
+     - 360
+     - 1946
+     - 8.97
+   * - ss_cold, 1.98 V, 4.97 GHz
+     - 22.13 to 22.30
+     - 9.33
+     - -77.1
+     - 763
+     - 325
+     - 1919
+     - 9.19
+
+Division at tt and at the top of the supply on ss silicon rests on the enable NMOS holding the disabled NOR gate's wrong pulse, which reaches 0.73 to 0.79 V at tt and 0.96 V at ss_hot and 1.98 V, under half supply. The enables miss the rails by 240 to 360 mV, mostly by undershoot when the latch's phase NMOS pulls them down, and the tt phase peaks at 1.70 to 1.74 V. None of these three budgets is met, and each comes from the same late enable loop.
+
+**Crossed corners.** The crossings of the earlier corner work were run again on the extraction with the present sizes (``signoff sim`` of the duty bench, benches/crossed.toml for sf, fs and the ss and ff corners with the other passives at 1.62, 1.80 and 1.98 V and -20, 27 and 85 C, and ff_cold at 85 C, 54 runs; tt and the ss corners over supply are in the envelope):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, extracted lo_core
+     - 4.80 GHz: duty %, gap ps
+     - 4.97 GHz: duty %, gap ps
+   * - ff, 85 C, 1.98 V
+     - 24.29 to 24.59, 1.60
+     - 24.07 to 24.38, 2.34
+   * - ff, high passives, 85 C, 1.98 V
+     - 24.30 to 24.60, 1.55
+     - 24.09 to 24.40, 2.28
+   * - ff, 85 C, 1.62 V
+     - 21.59 to 21.88, 11.70
+     - 20.87 to 21.37, 13.20
+   * - sf, -20 to 85 C, 1.80 and 1.98 V
+     - 21.94 to 23.52, 5.96 or more
+     - 21.75 to 23.30, 6.61 or more
+   * - fs, -20 to 85 C, 1.80 and 1.98 V
+     - 21.11 to 24.00, 3.86 or more
+     - 19.98 to 23.74, 4.75 or more; 19.98 % at 85 C and 1.80 V (fails)
+   * - ss, low passives, 1.98 V, -20 and 85 C
+     - 21.25 to 22.60, 9.30 or more
+     - 20.57 to 22.29, 9.36 or more
+   * - sf, 1.62 V, every temperature
+     - no division or order lost (fails)
+     - no division (fails)
+   * - fs, 1.62 V, every temperature
+     - order lost (fails)
+     - order lost (fails)
+   * - ss, low passives, 1.62 and 1.80 V
+     - order lost or no division, held phase not reached at -20 C and 1.62 V (fails)
+     - the same (fails)
+
+The overlap on ff silicon at 85 C and 1.98 V, 0.24 to 0.30 ps before, is gone with the weaker second driver. The fs case at 85 C, 1.80 V and 4.97 GHz is new and misses the 20 % limit by 0.02 %. The low-supply failures are those of the slow corners.
+
+**LO input at the pins.** The duty bench drives lop and lon from 50 ohm sources with 25 ps ramps and now writes the pin voltages and source currents. Each pin's capacitance is the charge that flows into it around a rising source edge over the supply, so it includes the Miller charge of the input stage. From ``signoff sim`` of the duty bench on the extracted lo_core with the present sizes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, LO
+     - Pin capacitance fF
+     - Edge at the pin, 10 to 90 %, ps
+     - Drive power of both pins, mW
+   * - tt, 4.80 GHz
+     - 42.3
+     - 20.5
+     - 1.31
+   * - tt, 4.97 GHz
+     - 42.0
+     - 20.5
+     - 1.35
+   * - ff_cold, 4.80 GHz
+     - 45.0
+     - 20.5
+     - 1.69
+   * - ff_cold, 4.97 GHz
+     - 44.7
+     - 20.5
+     - 1.74
+
+The drive power is what a CMOS buffer would draw to swing both pins rail to rail (c vdd^2 f each). The 50 ohm sources deliver far less, since their 25 ps ramps charge the pins almost without loss. The plan's 200 fF a pin was an estimate for the larger input stage of its trial.
+
+The divider needs fast LO edges. One run at tt and 4.88 GHz with 50 ps ramps in place of 25 ps (``signoff sim`` with ``--at tedge=50p``, 40.4 ps at the pins) gave 24.34 to 25.17 % duty and 2.23 ps of overlap, against 21.8 to 22.3 % and 10 ps of gap with 25 ps ramps. The input stage switches later on a slower edge, the skew between the buffered lines grows, and every phase widens. The LO source must therefore give edges of 20 ps or less from 10 to 90 % at the pins.
+
+**Mismatch.** Over 20 fixed-seed samples of the duty bench on the extracted lo_core (a scratch configuration with one sampled row, ``signoff sim --samples 20``), every sample divides at ff_cold at both LO ends, with 23.09 to 24.15 % duty and a least gap of 3.98 ps. At ss_cold no sample divides at either end (40 of 40 runs give no phase pulse), as in the nominal run. The iq bench's 25 samples at tt all divide, with an I/Q sigma of 0.53 deg and a mean of -0.95 deg. The mean is the drawn core's systematic I/Q error. The extraction gives lon_buffered 27.3 fF of wiring against 25.9 fF on lop_buffered, and on the stand-in 1.4 fF added to lon_buffered alone moves the I/Q error from 0 to -0.69 deg, so the unequal LO lines explain most of it. They come from the channel router of the Magic script, which puts lop_buffered on the lowest track and lon_buffered on the next, and packs the other nets of the two halves onto tracks that are not mirror images (the enables on tracks 2 to 5, and the NOR outputs of one half on tracks 3 and 6, of the other on 2 and 6). A mirrored track assignment is listed for the next drawing.
 
 Set-up
 ------
@@ -1285,8 +1461,8 @@ Each entry gives what failed, its cause and the fix.
      - The check compares with the supply parameter, and the Cc value passes to the transient as a variable.
    * - lo_core, extracted
      - About -1.2 deg of I/Q error at tt without mismatch, against 0 to 0.5 deg on the schematic.
-     - Not located yet; the I and Q slices of the drawn core differ by about 1.4 ps.
-     - Listed for the redraw of lo_core with the slow-corner divider.
+     - The I and Q slices of the drawn core differ by about 1.4 ps. Later located in part: lon_buffered carries 1.4 fF more wiring than lop_buffered, which gives -0.69 deg (see Slow corners).
+     - The redraw kept the same router, and the error (-0.95 deg, mean of the 25 iq samples) stays listed for a mirrored track assignment.
    * - faults
      - The first whole run with the Cc fault failed its faults check, which refused the fault as able to catch nothing.
      - The fault was aimed at the cg row, which already fails at ss_cold and ss_hot where the divider does not divide, and a fault must turn a passing item into a failing one.
@@ -1294,4 +1470,24 @@ Each entry gives what failed, its cause and the fix.
    * - ripple bench
      - At ff_cold, mismatch samples 7 and 19 of 20 give no value: the held phase is not reached at the operating point (all four phases near 0 V).
      - The first Newton solve fails and gmin stepping leaves latch A in its other state. More Newton iterations (5000), source stepping and skipping the first solve were tried on sample 7 and did not help.
-     - Not fixed. Listed with the ripple row, to be taken up with the held phase of the slow-corner divider.
+     - Not fixed. With the present divider sizes sample 14 misses instead, and the other 19 give 65.05 dB or more. Listed with the ripple row.
+   * - divider, stand-in
+     - No sizing divided at 1.62 V on ss silicon, from the plan's single-stage trial through latch grids, pin-driven NOR pairs and searches.
+     - The enable loop's floor, about 110 ps against 100.6 ps (see Slow corners).
+     - None within the form; the rows stay pending and a change of form needs a design review.
+   * - divider, extracted
+     - The first power trim (7.9 mA at tt) lost the order at ss_hot, 1.98 V and 4.97 GHz, the case of the project's row overlap_high_supply.
+     - A 5.5 um enable NMOS let the disabled NOR's wrong pulse through at the top of the supply on slow silicon; each other trimmed group did the same alone.
+     - Enable NMOS back to 7 um, checked on the extraction.
+   * - divider, stand-in
+     - The stand-in read 1.5 % more duty at tt than the extraction and divided where the extraction did not at ss_hot and 1.98 V.
+     - Its wire loads were the extraction's capacitance to the rails only, while the coupling between the switching nets slows them too.
+     - Loads raised until the duty at tt and ff_cold matched within 0.5 %; the last steps and every check on the extraction.
+   * - duty bench
+     - The new wrong-pulse figure refused a run at ss_hot and 1.98 V that divides.
+     - It looked for a NOR output's own pulses at half supply, and there the disabled NOR's wrong pulse crosses half supply too, which the first driver filters.
+     - The window follows the phase's own pulses, which the order check has accepted, and a wrong pulse past half supply is reported, not refused.
+   * - duty bench
+     - The first LO drive power read 0.36 mW for both pins at tt.
+     - It was the power that the 50 ohm sources deliver, and their 25 ps ramps charge the pins almost without loss.
+     - The pin capacitance comes from the charge on each rising edge, and the drive power is that of a CMOS buffer, c vdd^2 f.

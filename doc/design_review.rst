@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who saw only the specification, the architecture and the locked limits. Each finding below was shown with a failing case. The figures in the failing cases are first-order estimates, since the review ran no simulation. A second review of the architecture added findings S1 and S2. A review of the first cut, which read its netlists, benches, sign-off run and waveforms, added T1 to T8, and a review of the revised plan added V1 to V5.
+The architecture was reviewed before design work by reviewers who saw only the specification, the architecture and the locked limits. Each finding below was shown with a failing case. The figures in the failing cases are first-order estimates, since the review ran no simulation. A second review of the architecture added findings S1 and S2. A review of the first cut, which read its netlists, benches, sign-off run and waveforms, added T1 to T8, a review of the revised plan added V1 to V5, and a review of the plan for the slow corners added W1 to W4.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The architecture was reviewed before design work by reviewers who saw only the s
    * - T1
      - The divider does not divide at 1.62 V on ss silicon: ss_hot and ss_cold at 4.80 and 4.97 GHz give no phase pulses, so duty, overlap, function and ripple fail there. The enable loop's two series-PFET rises take 170 to 210 ps against 100.6 ps at 4.97 GHz.
      - serious
-     - None by sizing here. The NOR form stays, the rows stay pending with their best figures, and the divider's envelope is measured and published. The drawn core already has one LO input stage per line, which its extraction needed at tt; the slow corners are later work.
+     - None by sizing. The NOR form stays, the rows stay pending with their best figures, and the divider's envelope is measured and published. The work on the slow corners (design notes, Slow corners) tried the plan's single input stage with larger NOR gates, latches sized for their load, the NOR pairs driven from the pins and searches over every width, and none divided at 1.62 V on ss silicon. A change of form needs a design review and is listed as divider_form.
      - ``make envelope`` (table in the design notes); the pending reasons name the best figure.
    * - T2
      - ss_hot at 1.98 V gives 25.9 % duty and a gap of -3.8 ps at 4.80 GHz, because the slew-limited phases widen with their height and their height with the supply.
@@ -132,6 +132,26 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - serious
      - The model loads the LNTA with the running mixer's equivalent impedance at each offset, or takes Gm from a short transient.
      - the agreement row at tt and ff_cold; the model's Gm and the transistors' current through Cc, both from the agree bench, in the design notes.
+   * - W1
+     - In the plan's single-stage trial at ss_cold, 1.62 V and 4.97 GHz, e0 crosses half supply 162 ps after the lon_buffered fall that it must precede, and division rests on the disabled NOR's wrong pulse staying at 0.72 V, under half supply.
+     - serious
+     - The latch was sized first and then the whole divider (design notes, Slow corners). No sizing of this form divided at 1.62 V on ss silicon, and the analysis there puts the loop's floor near 110 ps against 100.6 ps, so the 10 ps slack is out of reach and the rows stay pending. At tt the loop is still 75 to 80 ps late at half supply, and division there rests on the enable NMOS holding the wrong pulse.
+     - the duty bench prints loop_slack_half_ps, wrong_pulse_mv and enable_rail_mv at every corner and both LO ends; the 20-sample mismatch run of the duty bench at ss_cold, in the design notes.
+   * - W2
+     - A skew budget between the buffered lines would fight the duty balance, since a phase can rise only while its line is low.
+     - serious
+     - No skew budget. The input stage's PMOS and NMOS set the skew, and the duty balance over corners includes it.
+     - the duty and overlap rows at every corner and both LO ends.
+   * - W3
+     - An 8.5 mA divider leaves nothing of the 20 mW row for extracted wiring.
+     - serious
+     - The divider was trimmed on the extraction as far as division at ss_hot and 1.98 V (the project's row overlap_high_supply) and on sf silicon at 1.80 V allowed, to 8.35 mA at tt and 4.88 GHz. Deeper trims to 7.9 mA lost one case or the other, so the 8.0 mA budget is not met, and the front end stays under the 20 mW limit. The NOR pairs driven from the pins were tried and did not divide at ss_hot.
+     - the power row at tt on the extracted lo_core; divider_ma printed by the duty bench at every corner.
+   * - W4
+     - The LO input figures came from the stage output, not from the pins.
+     - moderate
+     - The duty bench measures each pin's capacitance from the charge of its source, its 10 to 90 % edge and the drive power of a CMOS buffer for that load.
+     - lo_pin_ff, lo_edge_ps and lo_drive_mw from the duty bench at every corner, a run at tt with 50 ps LO edges, in the design notes and the datasheet.
 
 Checked and left unchanged
 --------------------------

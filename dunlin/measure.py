@@ -148,6 +148,113 @@ def lowest_peak(t, phases, vdd, period):
     return lowest
 
 
+def wrong_pulse(t, nors, phases, vdd, period_lo):
+    """Highest bump of any NOR output in the LO half period where its enable must hold
+    it low, in volts. Each NOR gate pulses once per output period (two LO periods)
+    and its phase follows through the drivers; the disabled slot comes one LO period
+    later. The window runs from 0.6 to 1.5 LO periods after each rise of the phase at
+    half supply, which holds that slot whatever the driver delay up to half an LO
+    period, and none of the NOR gate's own pulses. A bump past half supply is
+    reported, not refused, since the drivers may still filter it; the phases must
+    pass the order check."""
+    if not (vdd > 0 and period_lo > 0):
+        raise MeasurementError("vdd and LO period must be positive")
+    if len(nors) != 4:
+        raise MeasurementError("four NOR output waveforms are needed")
+    table = phase_pulses(t, phases, vdd, 2 * period_lo)
+    highest = -math.inf
+    for number, wave in enumerate(nors):
+        t_clean, v = _clean(t, wave)
+        for rise in table[:, number, 0]:
+            inside = (t_clean >= rise + 0.6 * period_lo) & (t_clean <= rise + 1.5 * period_lo)
+            if rise + 1.5 * period_lo > t_clean[-1]:
+                continue
+            if not inside.any():
+                raise MeasurementError(f"NOR output {number} has no sample in its disabled slot")
+            highest = max(highest, float(np.max(v[inside])))
+    if highest == -math.inf:
+        raise MeasurementError("no whole disabled slot in the record")
+    return highest
+
+
+def rail_error(t, waves, vdd):
+    """Largest distance from its rail of any high or low stretch of the waveforms, in
+    volts: the top of each whole stretch above half supply against vdd, the bottom of
+    each whole stretch below it against ground, so a swing that falls short and an
+    overshoot past a rail both count. Stretches cut by the ends of the record are left
+    out; a waveform with fewer than two whole stretches of each kind is refused."""
+    if not vdd > 0:
+        raise MeasurementError("vdd must be positive")
+    if not waves:
+        raise MeasurementError("no waveform")
+    worst = 0.0
+    for number, wave in enumerate(waves):
+        t_clean, v = _clean(t, wave)
+        rises = crossings(t_clean, v, vdd / 2, +1)
+        falls = crossings(t_clean, v, vdd / 2, -1)
+        highs = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+        lows = [(fall, rises[rises > fall][0]) for fall in falls if np.any(rises > fall)]
+        if len(highs) < 2 or len(lows) < 2:
+            raise MeasurementError(f"waveform {number} has fewer than two whole high and low stretches")
+        for start, end in highs:
+            inside = (t_clean >= start) & (t_clean <= end)
+            if inside.any():
+                worst = max(worst, abs(float(np.max(v[inside])) - vdd))
+        for start, end in lows:
+            inside = (t_clean >= start) & (t_clean <= end)
+            if inside.any():
+                worst = max(worst, abs(float(np.min(v[inside]))))
+    return worst
+
+
+def lo_pins(t, pins, vdd, frequency_lo):
+    """LO input at the pins, from (source voltage, pin voltage, source current) of
+    each pin. Returns the larger pin capacitance (F), the slower mean 10 to 90 % rise
+    or fall at a pin (s), and the power that a CMOS buffer would draw to drive both
+    pins (W), c vdd^2 f for each. A pin's capacitance is the charge that flows into
+    it within a quarter LO period either side of each rising source edge, over vdd,
+    so it holds the Miller charge of the gates behind the pin. ngspice gives a
+    source's current into its positive node, so the pin takes minus that current."""
+    if not (vdd > 0 and frequency_lo > 0):
+        raise MeasurementError("vdd and LO frequency must be positive")
+    if not pins:
+        raise MeasurementError("no LO pin")
+    period = 1 / frequency_lo
+    capacitance = 0.0
+    edge = 0.0
+    power = 0.0
+    for number, (source, pin, current) in enumerate(pins):
+        t_clean, source = _clean(t, source)
+        _, pin = _clean(t, pin)
+        _, current = _clean(t, current)
+        charges = []
+        for rise in crossings(t_clean, source, vdd / 2, +1):
+            if rise - period / 4 < t_clean[0] or rise + period / 4 > t_clean[-1]:
+                continue
+            inside = (t_clean >= rise - period / 4) & (t_clean <= rise + period / 4)
+            charges.append(-np.trapezoid(current[inside], t_clean[inside]))
+        if len(charges) < 2:
+            raise MeasurementError(f"LO pin {number}: fewer than two whole rising source edges in the record")
+        farads = float(np.mean(charges)) / vdd
+        if not farads > 0:
+            raise MeasurementError(f"LO pin {number}: no charge flows into the pin on a rising edge")
+        capacitance = max(capacitance, farads)
+        power += farads * vdd ** 2 * frequency_lo
+        for direction in (+1, -1):
+            low = crossings(t_clean, pin, 0.1 * vdd, direction)
+            high = crossings(t_clean, pin, 0.9 * vdd, direction)
+            first, second = (low, high) if direction > 0 else (high, low)
+            times = []
+            for begin in first:
+                end = second[second > begin]
+                if end.size and end[0] - begin < period / 2:
+                    times.append(end[0] - begin)
+            if len(times) < 2:
+                raise MeasurementError(f"LO pin {number}: fewer than two whole {'rises' if direction > 0 else 'falls'} from 10 to 90 %")
+            edge = max(edge, float(np.mean(times)))
+    return capacitance, edge, power
+
+
 def iq_error_deg(t, phases, vdd, period):
     """I/Q phase error from pulse centres: Q phase less I phase less 90 degrees."""
     table = phase_pulses(t, phases, vdd, period)

@@ -91,6 +91,10 @@ def phases(folder, vdd, frequency_lo):
 
 
 LOOP_COLUMNS = ["time", "e0", "nor90", "lop_buffered", "lon_buffered"]
+NOR_NAMES = ("nor0", "nor90", "nor180", "nor270")
+ENABLE_NAMES = ("e0", "e90", "e180", "e270")
+NET_COLUMNS = ["time", *NOR_NAMES, *ENABLE_NAMES]
+PIN_COLUMNS = ["time", "lopsource", "lop", "i(vlop)", "lonsource", "lon", "i(vlon)"]
 
 # the pfet stack of the p0 gate is taken as cut off once e0 is 0.5 V below vdd,
 # under the 0.6 V threshold of the model at tt and ss_hot, so the check is strict
@@ -98,9 +102,12 @@ PFET_THRESHOLD = 0.5
 
 
 def duty(folder):
-    """Duty, gap and lowest peak of the phases; slack of the enable loop to e0 at the
-    pfet threshold and at half supply. A p0 gate whose pfet stack is still on at half
-    supply is held low by its enable nmos, so the pulse ends by ratio, not cut-off."""
+    """Duty, gap, lowest peak and rail error of the phases; slack of the enable loop to
+    e0 at the pfet threshold and at half supply; the highest wrong pulse of any NOR
+    output and the rail error of the enables. A p0 gate whose pfet stack is still on
+    at half supply is held low by its enable nmos, so the pulse ends by ratio, not
+    cut-off, and the wrong pulse shows how near that came to half supply. The LO
+    pins give their capacitance, slower edge and drive power."""
     vdd = environment("SIGNOFF_VDD")
     frequency_lo = environment("SIGNOFF_FLO")
     time, waves, period = phases(folder, vdd, frequency_lo)
@@ -109,12 +116,24 @@ def duty(folder):
     edges = [loop[name] for name in LOOP_COLUMNS]
     slack = measure.loop_slack(*edges, vdd - PFET_THRESHOLD, vdd, 1 / frequency_lo)
     slack_half = measure.loop_slack(*edges, vdd / 2, vdd, 1 / frequency_lo)
+    nets = read_table(folder / "nets.dat", NET_COLUMNS)
+    if nets["time"].shape != time.shape or not np.allclose(nets["time"], time):
+        raise measure.MeasurementError("nets.dat and phases.dat have different time points")
+    table = read_table(folder / "pins.dat", PIN_COLUMNS)
+    pins = [[table[name] for name in PIN_COLUMNS[start:start + 3]] for start in (1, 4)]
+    capacitance, edge, power = measure.lo_pins(table["time"], pins, vdd, frequency_lo)
     lines = [("duty_pct", value) for value in duty_pct]
     return lines + [
         ("gap_ps", gap * 1e12),
         ("loop_slack_ps", slack * 1e12),
         ("loop_slack_half_ps", slack_half * 1e12),
         ("peak_mv", measure.lowest_peak(time, waves, vdd, period) * 1e3),
+        ("phase_rail_mv", measure.rail_error(time, waves, vdd) * 1e3),
+        ("wrong_pulse_mv", measure.wrong_pulse(time, [nets[name] for name in NOR_NAMES], waves, vdd, 1 / frequency_lo) * 1e3),
+        ("enable_rail_mv", measure.rail_error(nets["time"], [nets[name] for name in ENABLE_NAMES], vdd) * 1e3),
+        ("lo_pin_ff", capacitance * 1e15),
+        ("lo_edge_ps", edge * 1e12),
+        ("lo_drive_mw", power * 1e3),
     ]
 
 

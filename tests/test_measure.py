@@ -240,16 +240,38 @@ def test_post_main_fails_on_missing_files(tmp_path, monkeypatch, capsys):
 def test_post_duty_from_files(tmp_path, monkeypatch, capsys):
     shutil.copy(CASES / "phases_good.dat", tmp_path / "phases.dat")
     shutil.copy(CASES / "loop_good.dat", tmp_path / "loop.dat")
+    shutil.copy(CASES / "nets_undershoot.dat", tmp_path / "nets.dat")
+    shutil.copy(CASES / "pins_good.dat", tmp_path / "pins.dat")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
     assert post.main(["duty"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    names = ["duty_pct"] * 4 + ["gap_ps", "loop_slack_ps", "loop_slack_half_ps", "peak_mv"]
+    names = ["duty_pct"] * 4 + ["gap_ps", "loop_slack_ps", "loop_slack_half_ps", "peak_mv",
+                                "phase_rail_mv", "wrong_pulse_mv", "enable_rail_mv",
+                                "lo_pin_ff", "lo_edge_ps", "lo_drive_mw"]
     assert [line.split(" = ")[0] for line in lines] == names
     assert float(lines[2].split(" = ")[1]) == pytest.approx(24.0, abs=0.05)
     assert float(lines[6].split(" = ")[1]) == pytest.approx((LO_PERIOD / 2 - 70e-12) * 1e12, abs=0.5)
     assert float(lines[7].split(" = ")[1]) == pytest.approx(VDD * 1e3, abs=0.01)
+    assert float(lines[8].split(" = ")[1]) == pytest.approx(0.0, abs=0.01)
+    assert float(lines[9].split(" = ")[1]) == pytest.approx(250, abs=5)
+    assert float(lines[10].split(" = ")[1]) == pytest.approx(120, abs=5)
+    assert float(lines[11].split(" = ")[1]) == pytest.approx(200, rel=0.04)
+    assert float(lines[13].split(" = ")[1]) == pytest.approx(350e-15 * VDD ** 2 * FLO * 1e3, rel=0.04)
+
+
+@pytest.mark.parametrize("missing", ["nets.dat", "pins.dat"])
+def test_post_duty_refuses_a_missing_net_or_pin_record(tmp_path, monkeypatch, missing):
+    shutil.copy(CASES / "phases_good.dat", tmp_path / "phases.dat")
+    shutil.copy(CASES / "loop_good.dat", tmp_path / "loop.dat")
+    for name, case in (("nets.dat", "nets_good.dat"), ("pins.dat", "pins_good.dat")):
+        if name != missing:
+            shutil.copy(CASES / case, tmp_path / name)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    assert post.main(["duty"]) == 1
 
 
 def test_post_duty_refuses_a_missing_loop_record(tmp_path, monkeypatch):
@@ -367,3 +389,101 @@ def test_lowest_peak_known_answer():
     low[2][inside] = np.minimum(low[2][inside], 1.3)
     assert measure.lowest_peak(time, waves, VDD, PERIOD) == pytest.approx(VDD, abs=1e-9)
     assert measure.lowest_peak(time, low, VDD, PERIOD) == pytest.approx(1.3, abs=1e-9)
+
+
+def _nets(name):
+    table = post.read_table(CASES / name, post.NET_COLUMNS)
+    return table["time"], [table[column] for column in post.NOR_NAMES], [table[column] for column in post.ENABLE_NAMES]
+
+
+def test_wrong_pulse_known_answer():
+    # bumps of 0.10, 0.25, 0.15 and 0.20 V, one LO period after each nor pulse
+    time, nors, _ = _nets("nets_good.dat")
+    _, phases = _load("phases_good.dat")
+    assert measure.wrong_pulse(time, nors, phases, VDD, LO_PERIOD) == pytest.approx(0.25, abs=0.005)
+
+
+def test_wrong_pulse_takes_the_highest_in_either_order():
+    time, nors, _ = _nets("nets_good.dat")
+    _, phases = _load("phases_good.dat")
+    # the highest bump second of four here, last in the other case
+    assert measure.wrong_pulse(time, nors, phases, VDD, LO_PERIOD) == pytest.approx(0.25, abs=0.005)
+    time, nors, _ = _nets("nets_wrong_last.dat")
+    assert measure.wrong_pulse(time, nors, phases, VDD, LO_PERIOD) == pytest.approx(0.30, abs=0.01)
+
+
+def test_wrong_pulse_reports_a_nor_pulsing_every_lo_period():
+    # nor180 pulses in its disabled slot too, with its 0.15 V bump on top
+    time, nors, _ = _nets("nets_every_lo.dat")
+    _, phases = _load("phases_good.dat")
+    assert measure.wrong_pulse(time, nors, phases, VDD, LO_PERIOD) == pytest.approx(VDD + 0.15, abs=0.01)
+
+
+def test_wrong_pulse_refuses_broken_phases_or_garbled_input():
+    time, nors, _ = _nets("nets_good.dat")
+    _, phases = _load("phases_good.dat")
+    _, reversed_phases = _load("phases_reversed.dat")
+    with pytest.raises(measure.MeasurementError, match="order"):
+        measure.wrong_pulse(time, nors, reversed_phases, VDD, LO_PERIOD)
+    broken = nors[1].copy()
+    broken[50] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.wrong_pulse(time, [nors[0], broken, nors[2], nors[3]], phases, VDD, LO_PERIOD)
+    with pytest.raises(measure.MeasurementError, match="four"):
+        measure.wrong_pulse(time, nors[:3], phases, VDD, LO_PERIOD)
+
+
+def test_rail_error_known_answer():
+    time, _, enables = _nets("nets_good.dat")
+    assert measure.rail_error(time, enables, VDD) == pytest.approx(0.0, abs=1e-9)
+    # e90 dips 0.12 V under ground once
+    time, _, enables = _nets("nets_undershoot.dat")
+    assert measure.rail_error(time, enables, VDD) == pytest.approx(0.12, abs=0.005)
+    assert measure.rail_error(time, enables[::-1], VDD) == pytest.approx(0.12, abs=0.005)
+
+
+def test_rail_error_counts_a_short_swing_and_an_overshoot():
+    time, _, enables = _nets("nets_good.dat")
+    short = [wave.copy() for wave in enables]
+    short[2] = np.minimum(short[2], VDD - 0.3)
+    over = [wave.copy() for wave in enables]
+    over[0] = np.where(over[0] > VDD - 0.01, VDD + 0.07, over[0])
+    assert measure.rail_error(time, short, VDD) == pytest.approx(0.3, abs=1e-9)
+    assert measure.rail_error(time, over, VDD) == pytest.approx(0.07, abs=1e-9)
+
+
+def test_rail_error_refuses_a_flat_waveform():
+    time, _, enables = _nets("nets_good.dat")
+    with pytest.raises(measure.MeasurementError, match="fewer than two"):
+        measure.rail_error(time, [enables[0], np.full_like(time, VDD)], VDD)
+
+
+def _pins(name):
+    table = post.read_table(CASES / name, post.PIN_COLUMNS)
+    return table["time"], [[table[column] for column in post.PIN_COLUMNS[start:start + 3]] for start in (1, 4)]
+
+
+@pytest.mark.parametrize("name", ["pins_good.dat", "pins_swapped.dat"])
+def test_lo_pins_known_answer_in_either_order(name):
+    # 200 and 150 fF behind 50 ohm sources: the larger capacitance, the slower
+    # edge of 2.2 RC at 200 fF and the buffer power of both, c v^2 f
+    time, pins = _pins(name)
+    capacitance, edge, power = measure.lo_pins(time, pins, VDD, FLO)
+    assert capacitance == pytest.approx(200e-15, rel=0.04)
+    assert edge == pytest.approx(math.log(9) * 50 * 200e-15, rel=0.02)
+    assert power == pytest.approx(350e-15 * VDD ** 2 * FLO, rel=0.04)
+
+
+def test_lo_pins_refuses_a_current_of_the_wrong_sign_or_garbled_input():
+    time, pins = _pins("pins_good.dat")
+    flipped = [[pins[0][0], pins[0][1], -pins[0][2]], pins[1]]
+    with pytest.raises(measure.MeasurementError, match="no charge"):
+        measure.lo_pins(time, flipped, VDD, FLO)
+    broken = [[pins[0][0], pins[0][1].copy(), pins[0][2]], pins[1]]
+    broken[0][1][20] = np.inf
+    with pytest.raises(measure.MeasurementError):
+        measure.lo_pins(time, broken, VDD, FLO)
+    with pytest.raises(measure.MeasurementError, match="fewer than two whole rising source edges"):
+        measure.lo_pins(time[:200], [[wave[:200] for wave in pin] for pin in pins], VDD, FLO)
+    with pytest.raises(measure.MeasurementError):
+        measure.lo_pins(time, [], VDD, FLO)

@@ -22,6 +22,40 @@ PHASE_COLUMNS = ["time"] + [f"v(xdut.xlo.{name})" for name in ("p0", "p90", "p18
 LOOP_COLUMNS = ["time"] + [f"v(xdut.xlo.{name})" for name in ("e0", "nor90", "lop_buffered", "lon_buffered")]
 LO_PERIOD = PERIOD / 2
 NOR_DELAY = 30e-12
+NET_COLUMNS = ["time"] + [f"v(xdut.xlo.{name})" for name in ("nor0", "nor90", "nor180", "nor270", "e0", "e90", "e180", "e270")]
+# wrong pulse of each nor output, one LO period after its own pulse
+WRONG_V = (0.10, 0.25, 0.15, 0.20)
+
+
+def bump(t, centre, height, width=40e-12):
+    """Triangle of the given height, centred at centre."""
+    return height * np.clip(1 - np.abs(t - centre) / (width / 2), 0, None)
+
+
+def net_waves(t, wrong=WRONG_V, every_lo=None, undershoot=None):
+    """NOR outputs pulse a quarter output period apart and bump one LO period later;
+    each enable falls a quarter period before its NOR pulse and rises a quarter
+    period after it, so it is low for half an output period. undershoot, as
+    (enable, depth), dips one low stretch of that enable below ground."""
+    nors = []
+    enables = []
+    for number in range(4):
+        nor = np.zeros_like(t)
+        enable = np.full_like(t, VDD)
+        for cycle in range(-1, CYCLES + 1):
+            start = 20e-12 + cycle * PERIOD + number * SLOT
+            nor += trapezoid(t, start, SLOT)
+            nor += bump(t, start + LO_PERIOD + SLOT / 2, wrong[number])
+            if every_lo == number:
+                nor += trapezoid(t, start + LO_PERIOD, SLOT)
+            enable -= trapezoid(t, start - SLOT, 2 * SLOT)
+        nors.append(nor)
+        enables.append(enable)
+    if undershoot is not None:
+        number, depth = undershoot
+        centre = 20e-12 + 2 * PERIOD + number * SLOT
+        enables[number] -= bump(t, centre, depth, 20e-12)
+    return nors + enables
 
 
 def trapezoid(t, start, width):
@@ -62,6 +96,28 @@ def loop_waves(t, delays, missing=None):
     return [e0, nor, lop, lon]
 
 
+PIN_COLUMNS = ["time", "v(lopsource)", "v(lop)", "i(vlop)", "v(lonsource)", "v(lon)", "i(vlon)"]
+PIN_RESISTANCE = 50.0
+PIN_FARADS = (200e-15, 150e-15)
+
+
+def pin_waves(t, farads, invert=False):
+    """50 ohm LO source with 1 ps edges into a pin capacitance, integrated in exact
+    exponential steps; returns source voltage, pin voltage and the source's current
+    into its positive node."""
+    lo_period = PERIOD / 2
+    phase = (t - 20e-12) % lo_period
+    source = np.where(phase < lo_period / 2, VDD, 0.0)
+    if invert:
+        source = VDD - source
+    pin = np.zeros_like(t)
+    pin[0] = source[0]
+    decay = np.exp(-np.diff(t) / (PIN_RESISTANCE * farads))
+    for index in range(1, t.size):
+        pin[index] = source[index] + (pin[index - 1] - source[index]) * decay[index - 1]
+    return [source, pin, -(source - pin) / PIN_RESISTANCE]
+
+
 def write(name, columns, waves, mangle=None):
     lines = [" ".join(f"{title:>14}" for title in columns)]
     for row in zip(*waves):
@@ -91,6 +147,13 @@ def main():
     write("loop_good.dat", LOOP_COLUMNS, [t, *loop_waves(t, [40e-12, 40e-12, 40e-12])])
     write("loop_worst_first.dat", LOOP_COLUMNS, [t, *loop_waves(t, [130e-12, 40e-12, 60e-12])])
     write("loop_worst_last.dat", LOOP_COLUMNS, [t, *loop_waves(t, [40e-12, 60e-12, 130e-12])])
+    fine = np.arange(0, 2 * PERIOD, 0.5e-12)
+    write("pins_good.dat", PIN_COLUMNS, [fine, *pin_waves(fine, PIN_FARADS[0]), *pin_waves(fine, PIN_FARADS[1], invert=True)])
+    write("pins_swapped.dat", PIN_COLUMNS, [fine, *pin_waves(fine, PIN_FARADS[1]), *pin_waves(fine, PIN_FARADS[0], invert=True)])
+    write("nets_good.dat", NET_COLUMNS, [t, *net_waves(t)])
+    write("nets_every_lo.dat", NET_COLUMNS, [t, *net_waves(t, every_lo=2)])
+    write("nets_wrong_last.dat", NET_COLUMNS, [t, *net_waves(t, wrong=(0.10, 0.15, 0.20, 0.30))])
+    write("nets_undershoot.dat", NET_COLUMNS, [t, *net_waves(t, undershoot=(1, 0.12))])
     write("loop_missing.dat", LOOP_COLUMNS, [t, *loop_waves(t, [40e-12, 40e-12, 40e-12], missing=1)])
 
     # baseband: 1 MHz tone, I amplitude 30 mV, Q 28 mV leading by 90 degrees, plus offset and drift

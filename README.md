@@ -46,7 +46,7 @@ The drawn lo_core (layout/lo_core.tcl) is clean in the kit's KLayout deck and Ma
 | Port | Direction | Function |
 |---|---|---|
 | rfin | in | RF input from the 50 ohm antenna, 2.400 to 2.4835 GHz |
-| lop, lon | in | differential LO at twice the RF, 4.80 to 4.97 GHz, rail to rail |
+| lop, lon | in | differential LO at twice the RF, 4.80 to 4.97 GHz, rail to rail, about 42 fF each, edges of 20 ps or less from 10 to 90 % |
 | bbip, bbin | out | I baseband, differential, common mode at vcm |
 | bbqp, bbqn | out | Q baseband, differential, common mode at vcm |
 | vdd, vss | supply | 1.62 to 1.98 V, shared with the baseband logic |
