@@ -104,38 +104,38 @@ Every figure in this table comes from one whole sign-off run, the clean-clone CI
      - Source
    * - Conversion gain, 2.44 GHz to 1 MHz
      - 28 dB min
-     - 38.9 dB
+     - 38.6 dB
      - no division
      - no division
      - 40.6 dB
      - model
    * - Conversion gain, 2.44 GHz to 1 MHz
      - 28 dB min
-     - 38.7 dB
+     - 38.4 dB
      - no division
      - no division
      - 40.2 dB
      - transistors, transient
    * - Conversion gain, 2.44 GHz to 20 MHz
      -
-     - 18.9 dB
+     - 18.7 dB
      - no division
      - no division
-     - 24.0 dB
+     - 23.9 dB
      - transistors, transient
    * - Model against transistors at 20 MHz
      - 1.5 dB max
-     - 0.25 dB
+     - 0.20 dB
      - no division
      - no division
-     - 0.38 dB
+     - 0.37 dB
      - model and transistors
    * - DSB noise figure, 290 K source, estimate
      - 8 dB max
-     - 5.33 dB
+     - 5.38 dB
      - no division
      - no division
-     - 3.76 dB
+     - 3.77 dB
      - model
    * - S11, worst over 2.400 to 2.4835 GHz
      - -10 dB max
@@ -146,45 +146,45 @@ Every figure in this table comes from one whole sign-off run, the clean-clone CI
      - transistors, .ac, held phase
    * - Duty at half supply, 4.80 and 4.97 GHz
      - 20 to 25 %
-     - 22.7 to 23.0 %
+     - 21.8 to 22.3 %
      - no division
      - no division
-     - 23.6 to 24.0 %
+     - 23.4 to 23.9 %
      - transistors, extracted lo_core
    * - Least gap between phases
      - 0 ps min
-     - 6.7 ps
+     - 10.1 ps
      - no division
      - no division
-     - 3.9 ps
+     - 4.5 ps
      - transistors, extracted lo_core
    * - Least gap at 1.98 V, ss silicon, 85 C
      - 0 ps min
      -
      -
-     - 10.4 ps
+     - 13.3 ps
      -
      - transistors, extracted lo_core
    * - I/Q phase error sigma, 25 mismatch samples
      - 1.5 deg max
-     - 0.60 deg
+     - 0.53 deg
      -
      -
      -
      - transistors, extracted lo_core
    * - I/Q phase error, no mismatch
      -
-     - -1.13 deg
+     - -1.16 deg
      - no division
      - no division
-     - -0.50 deg
+     - -0.53 deg
      - model (phase waveforms)
    * - Ripple ratio, worst mismatch sample
      - 45 dB min
-     - 60.7 dB
+     - 60.2 dB
      - no division
      - no division
-     - 65.4 dB (18 of 20 samples)
+     - 65.3 dB (19 of 20 samples)
      - transistors, .ac, and gain equation
    * - Gain from vdd to the baseband, 1 MHz, held phase
      -
@@ -195,14 +195,14 @@ Every figure in this table comes from one whole sign-off run, the clean-clone CI
      - model (block .ac)
    * - Supply power, LO running
      - 20 mW max
-     - 19.4 mW
+     - 19.0 mW
      - no division
      - no division
-     - 24.6 mW
+     - 24.2 mW
      - transistors, transient
    * - Out-of-band IIP3, tones at 10 and 19 MHz offset, -24 dBm each (stretch)
      - -12 dBm min
-     - -10.1 dBm
+     - -9.7 dBm
      -
      -
      -
@@ -255,27 +255,27 @@ The noise figure is an estimate. ngspice has no periodic noise analysis and its 
      - 0.724
      - 0.567
    * - LNTA noise folded from 3 and 5 times the LO
-     - 0.079
-     - 0.044
+     - 0.083
+     - 0.045
    * - Mixer switches
-     - 0.157
+     - 0.167
      - 0.059
-   * - TIA OTA, through its noise gain (5.31 and 4.92)
-     - 1.187
-     - 0.543
+   * - TIA OTA, through its noise gain (5.20 and 4.89)
+     - 1.227
+     - 0.546
    * - TIA feedback resistors
-     - 0.050
-     - 0.025
+     - 0.054
+     - 0.026
    * - Other TIA, through rfmix
-     - 0.213
-     - 0.140
+     - 0.194
+     - 0.136
    * - DSB noise figure, estimate
-     - 5.33 dB
-     - 3.76 dB
+     - 5.38 dB
+     - 3.77 dB
 
 The OTA's first-stage loads and input pair dominate. A first estimate with ideal 0.20 windows, made before the drawn core, read 6.38 dB at ss_hot, where the model has no figure yet.
 
-The I/Q error of the drawn core without mismatch is about -1.2 deg at tt (the model's -1.13 deg, and the iq bench's samples near the same value), against 0 to 0.5 deg on the lo_core schematic. It comes from the layout, is not judged by the iq row, which judges the sigma, and is listed for the redraw of lo_core.
+The I/Q error of the drawn core without mismatch is about -1 deg at tt (the model's -1.16 deg, and a mean of -0.95 deg over the iq bench's 25 samples), against 0 to 0.5 deg on the lo_core schematic. It comes from the layout: the buffered lon line carries 1.4 fF more wiring than the lop line, which alone gives about -0.7 deg. The iq row judges the sigma, not this error, and it is listed for the next drawing.
 
 Conversion gain against baseband frequency
 ------------------------------------------
@@ -360,16 +360,16 @@ Layout
 
 .. image:: lo_core_layout.png
 
-lo_core, drawn by one Magic script with the kit's device generators (``make gds``, plot by ``make layout-plot``). It is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 2884 um2, with 508 fF of wiring in its C-only extraction. The four phase slices are mirrored, the latches, shared PFETs and input stages are mirror pairs, and the switches sit in common centroid with dummies at the row ends.
+lo_core, drawn by one Magic script with the kit's device generators (``make gds``, plot by ``make layout-plot``). It is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 2884 um2, with 503 fF of wiring in its C-only extraction. The four phase slices are mirrored, the latches, shared PFETs and input stages are mirror pairs, and the switches sit in common centroid with dummies at the row ends.
 
 Porting from 22 nm FDSOI
 ------------------------
 
-**1.8 V instead of 0.7 V.** SKY130's 1.8 V devices have thresholds of about 0.4 to 0.7 V (the mixer switch's is 0.67 V at tt with its channel at vcm), so a 0.7 V supply leaves no overdrive for a switch, a stack or a divider gate. At 1.8 V the LNTA stacks its NMOS and PMOS between the rails, the TIA keeps at least 182 mV of margin on every signal-path device at ss_hot, and the switches have about 0.5 V of overdrive at the top of their phase. The price is power. The article's front end draws 370 uW and its divider 41 uW (Section VI-D). Here the divider and its LO input stages draw 8.57 mA at tt, 4.88 GHz (design notes, Drawn core), and the front end 19.4 mW.
+**1.8 V instead of 0.7 V.** SKY130's 1.8 V devices have thresholds of about 0.4 to 0.7 V (the mixer switch's is 0.67 V at tt with its channel at vcm), so a 0.7 V supply leaves no overdrive for a switch, a stack or a divider gate. At 1.8 V the LNTA stacks its NMOS and PMOS between the rails, the TIA keeps at least 182 mV of margin on every signal-path device at ss_hot, and the switches have about 0.5 V of overdrive at the top of their phase. The price is power. The article's front end draws 370 uW and its divider 41 uW (Section VI-D). Here the divider and its LO input stages draw 8.35 mA at tt, 4.88 GHz (design notes, Slow corners), and the front end 19.0 mW.
 
-**PFETs far weaker than NFETs.** The Windmill's NOR gate makes each rising edge through two series PFETs, which the article chose because NFETs and PFETs of modern processes are nearly equal in strength (Section IV-B). SKY130's pfet_01v8 gives about a third of the current of an nfet_01v8_lvt per micron at ss_hot, which undoes that case. The cost here has three parts. Each NOR drives its switch through two inverters, because a NOR driving its switch directly could not form the phase at ss_hot, and each LO line needs its own input stage, so the phase path has three stages where the article has one. The divider draws 8.57 mA at 4.88 GHz against a budget of 8.0 mA, most of the front end's power. And the divider does not divide at 1.62 V on ss silicon, where the enable loop with its two series-PFET rises takes 170 to 210 ps against the 100.6 ps of half an LO period at 4.97 GHz.
+**PFETs far weaker than NFETs.** The Windmill's NOR gate makes each rising edge through two series PFETs, which the article chose because NFETs and PFETs of modern processes are nearly equal in strength (Section IV-B). SKY130's pfet_01v8 gives about a third of the current of an nfet_01v8_lvt per micron at ss_hot, which undoes that case. The cost here has three parts. Each NOR drives its switch through two inverters, because a NOR driving its switch directly could not form the phase at ss_hot, and each LO line needs its own input stage, so the phase path has three stages where the article has one. The divider draws 8.35 mA at 4.88 GHz against a budget of 8.0 mA, most of the front end's power. And the divider does not divide at 1.62 V on ss silicon, where the enable loop with its two series-PFET rises takes 170 to 240 ps against the 100.6 ps of half an LO period at 4.97 GHz, and no sizing brings it under about 110 ps (design notes, Slow corners).
 
-**Larger mismatch.** A 40-sample mismatch run of single devices at tt (W 1 um, L 0.15 um, design notes, Mismatch of the kit) gives a threshold sigma of 16.1 mV for nfet_01v8_lvt and 17.8 mV for pfet_01v8, that is about 6.2 and 6.9 mV um. The divider's devices and the switches are sized for speed and drive, several microns wide, and the I/Q phase error sigma over 25 mismatch samples is 0.60 deg at tt, within the 1.5 deg limit. The article reports a simulated I/Q mismatch sigma of 0.60 % for its divider (Section IV-C, Table I).
+**Larger mismatch.** A 40-sample mismatch run of single devices at tt (W 1 um, L 0.15 um, design notes, Mismatch of the kit) gives a threshold sigma of 16.1 mV for nfet_01v8_lvt and 17.8 mV for pfet_01v8, that is about 6.2 and 6.9 mV um. The divider's devices and the switches are sized for speed and drive, several microns wide, and the I/Q phase error sigma over 25 mismatch samples is 0.53 deg at tt, within the 1.5 deg limit. The article reports a simulated I/Q mismatch sigma of 0.60 % for its divider (Section IV-C, Table I).
 
 Open rows
 ---------
@@ -386,7 +386,7 @@ Nothing that the specification asks for is waived. The rows and parts below are 
    * - Divider at 1.62 V on ss silicon
      - open: no sizing of the NOR form divides there (design notes, Slow corners); a change of form needs a design review
    * - Divider at the crossed corners (tt below 1.80 V, sf and fs at 1.62 V, ss transistors with low passives below 1.98 V)
-     - open: no division there; 19.98 % duty on fs transistors at 85 C, 1.80 V and 4.97 GHz
+     - open: no division there; 19.98 % duty on fs transistors at 85 C, 1.80 V and 4.97 GHz, and 19.66 % at ss_hot, 1.89 V and 4.80 GHz
    * - .ac benches at three cold crossed corners
      - open: the held phase is not reached, so S11 and stability were not measured there
    * - Ripple ratio at ff_cold

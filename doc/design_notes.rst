@@ -906,7 +906,7 @@ Envelope
 Slow corners
 ------------
 
-The architecture's section on the slow corners asked for the divider to divide at 1.62 V on ss silicon with its form kept: one NOR gate per phase, the shared top PFETs, NOR SR latches fed by the NOR outputs and two-inverter drivers. It does not, and the rows that need division there stay pending. The trials below ran the duty bench through ``signoff sim`` on divider netlists written from a set of widths, with the xschem netlists of the other cells and wire loads to ground taken from the drawn core's extraction (buffered lines 22 fF, shared nodes 29 fF, phases 17 fF, NOR outputs and enables 12 fF, driver nodes 6 fF, latch stack nodes 5 fF). On the present sizes this stand-in read 23.6 % duty, 5.7 ps of gap and 7.94 mA at tt and 4.97 GHz, where the extraction reads 22.65 to 22.93 %, 6.75 ps and 8.67 mA.
+The architecture's section on the slow corners asked for the divider to divide at 1.62 V on ss silicon with its form kept: one NOR gate per phase, the shared top PFETs, NOR SR latches fed by the NOR outputs and two-inverter drivers. It does not, and the rows that need division there stay pending. The trials below ran the duty bench through ``signoff sim`` on divider netlists written from a set of widths, with the xschem netlists of the other cells and wire loads to ground taken from the drawn core's extraction (buffered lines 22 fF, shared nodes 29 fF, phases 17 fF, NOR outputs and enables 12 fF, driver nodes 6 fF, latch stack nodes 5 fF). On the sizes of the first drawing this stand-in read 23.6 % duty, 5.7 ps of gap and 7.94 mA at tt and 4.97 GHz, where the extraction reads 22.65 to 22.93 %, 6.75 ps and 8.67 mA.
 
 **First runs at 4.97 GHz.** At ss_hot and ss_cold no phase crosses half supply. The input stage's 23.5 um PMOS lifts the buffered lines only to 1.47 V (ss_hot) and 1.35 V (ss_cold) within half an LO period, with 79 ps rises at ss_hot, so the NOR outputs never fall below 0.61 and 0.78 V. Every latch's set NMOS then stays on, all four enables sit at ground, and all four NOR gates follow the LO every half period. The first limit at ss is the input stage, as the architecture found.
 
@@ -914,13 +914,13 @@ The architecture's section on the slow corners asked for the divider to divide a
 
 #. The architecture's single-stage trial (stage NMOS 40 um lvt and PMOS 80 um, shared PFET 72 um, enable PFET 24 um, NOR NMOS 14 um, drivers 8 / 14 and 26 / 32 um). The lines now swing rail to rail (44 ps rises, 25 ps falls at ss_hot), but no sizing divided at ss_hot or ss_cold. With the present latches and with latches of 10 / 13 / 15 to 20 / 26 / 28 um (phase NMOS, phase-gated and enable-gated PFET), the enables swing only from 0.1 to 1.1 V and take about 300 ps to rise, and the order breaks. Wider latch PFETs load the NOR outputs and flatten the NOR pulses. A grid of 24 latch and enable NMOS sizes, the first-cut latch (3.65 / 4.44 / 3 um) with enable NMOS of 3.3 to 14 um, and the same without wire loads divided in no case. At tt and 4.97 GHz the trial sizes drew 11.97 mA.
 #. The NOR pairs driven straight from the pins, with the real latches and eight latch sizings: no division at ss_hot.
-#. Searches over all thirteen widths. A random sample of 54 sizings over wide ranges at ss_hot and 4.97 GHz divided in no case. A local search for the highest dividing LO at ss_hot did not move. A local search on the half-supply loop slack at 3.5 GHz, where the present sizes divide, raised it from -96 to -80 ps at ss_hot and from -123 to -95 ps at ss_cold in 45 rounds, and then stalled.
+#. Searches over all thirteen widths. A random sample of 54 sizings over wide ranges at ss_hot and 4.97 GHz divided in no case. A local search for the highest dividing LO at ss_hot did not move. A local search on the half-supply loop slack at 3.5 GHz, where the sizes of the first drawing divide, raised it from -96 to -80 ps at ss_hot and from -123 to -95 ps at ss_cold in 45 rounds, and then stalled.
 
-**Analysis.** The enable loop holds three transitions in half an LO period, 100.6 ps at 4.97 GHz: a NOR output rises through two series PFETs, the other enable of the latch falls through its phase NMOS, and the enable rises through two series PFETs into its load. At ss_hot and 3.5 GHz they take 82, 40 and 117 ps on the present sizes. Halving or doubling each of the thirteen widths alone gave a loop of 229 to 256 ps against 239 ps. The latch rise has a floor that width does not move, because the rising enable carries the other latch's enable-gated PFET, which is as wide as its own pull-up, besides its own drains and the NOR's enable devices. With the pfet_01v8 at ss and 1.62 V (an estimate of about 65 uA/um of drive against 2.9 fF/um of load) that floor is about 50 ps, so with the NOR rise and the NMOS fall the loop cannot come under about 110 ps. Even the enabling half of the loop, a NOR rise and an NMOS fall, takes about 120 ps at ss_hot, so the next NOR gate's pulse waits for its enable rather than for the LO. The budget of 10 ps of slack at half supply is out of reach with this form in SKY130 at 1.62 V. Division with a late enable rests on the wrong pulse staying under the latch threshold by ratio, which the trials could not hold at 1.62 V on ss silicon. The highest LO that the present sizes divide at 1.62 V is 3.8 GHz at ss_hot and 3.6 GHz at ss_cold (this stand-in, 0.1 GHz steps).
+**Analysis.** The enable loop holds three transitions in half an LO period, 100.6 ps at 4.97 GHz: a NOR output rises through two series PFETs, the other enable of the latch falls through its phase NMOS, and the enable rises through two series PFETs into its load. At ss_hot and 3.5 GHz they take 82, 40 and 117 ps with the sizes of the first drawing. Halving or doubling each of the thirteen widths alone gave a loop of 229 to 256 ps against 239 ps. The latch rise has a floor that width does not move, because the rising enable carries the other latch's enable-gated PFET, which is as wide as its own pull-up, besides its own drains and the NOR's enable devices. With the pfet_01v8 at ss and 1.62 V (an estimate of about 65 uA/um of drive against 2.9 fF/um of load) that floor is about 50 ps, so with the NOR rise and the NMOS fall the loop cannot come under about 110 ps. Even the enabling half of the loop, a NOR rise and an NMOS fall, takes about 120 ps at ss_hot, so the next NOR gate's pulse waits for its enable rather than for the LO. The budget of 10 ps of slack at half supply is out of reach with this form in SKY130 at 1.62 V. Division with a late enable rests on the wrong pulse staying under the latch threshold by ratio, which the trials could not hold at 1.62 V on ss silicon. With the sizes of the first drawing the highest LO that divides at 1.62 V is 3.8 GHz at ss_hot and 3.6 GHz at ss_cold (the stand-in, 0.1 GHz steps). The envelope of the present sizes on the extraction gives 3.75 and 3.50 GHz in its 0.25 GHz steps.
 
 The rows duty, overlap, function, ripple, cg, nf and agreement stay pending at ss_hot and ss_cold with these figures. A change of form, such as the NAND form of the Windmill on the inverted LO, which puts the series stacks on the lvt NMOS side, changes the architecture and needs a design review first. It is listed as divider_form.
 
-**Power trim.** With division at 1.62 V on ss silicon out of reach, the sizes were trimmed towards the divider's budget of 8.0 mA at tt and 4.88 GHz, with the duty at tt and ff_cold inside 21.5 to 24 % and the gap above 3 ps. A local search on the stand-in (tt at 4.88 and 4.97 GHz, ff_cold at 4.80 GHz), after its wire loads were raised to match the extraction's duty within 0.5 % (phases 24 fF, enables 15 fF, NOR outputs 14 fF), trimmed every group: input stage 10.4 / 22 um, shared PFET 62.3 um, NOR 15.3 / 6.6 / 5.5 um, latch phase NMOS 9.7 um, drivers 2.5 / 8.6 and 6.9 / 10.1 um. On the extraction that divider drew 7.9 mA at tt but broke the order at ss_hot, 1.98 V and 4.97 GHz, the case of the project's row overlap_high_supply. Each trimmed group alone (input stage, NOR gates, drivers) broke that case too, and the old sizes hold it only with the disabled NOR's wrong pulse at 948 mV, 42 mV under half supply. An enable NMOS of 7 um restored it, but the crossed corners then lost the order on sf silicon at 1.80 V and 4.97 GHz at every temperature, where the old sizes divide with 23.4 to 24.1 %. The stand-in reproduced neither case, so the last steps ran on the extraction. Of the trims that keep both cases on the extraction, the present sizes take the second driver to 8.5 / 14 um and the input stage to 11.5 / 22.5 um and leave the rest. A trim that also took the latch's phase NMOS back to 7.8 um kept both cases at 7.87 mA, but with 20.6 % duty on sf silicon and 20.9 % at tt, too near the limit. The divider draws 8.35 mA at tt and 4.88 GHz, 8.57 mA before, so the budget of 8.0 mA is not met. From ``signoff sim`` of the duty bench on the extracted lo_core with the present sizes:
+**Power trim.** With division at 1.62 V on ss silicon out of reach, the sizes were trimmed towards the divider's budget of 8.0 mA at tt and 4.88 GHz, with the duty at tt and ff_cold inside 21.5 to 24 % and the gap above 3 ps. A local search on the stand-in (tt at 4.88 and 4.97 GHz, ff_cold at 4.80 GHz), after its wire loads were raised to match the extraction's duty within 0.5 % (phases 24 fF, enables 15 fF, NOR outputs 14 fF), trimmed every group: input stage 10.4 / 22 um, shared PFET 62.3 um, NOR 15.3 / 6.6 / 5.5 um, latch phase NMOS 9.7 um, drivers 2.5 / 8.6 and 6.9 / 10.1 um. On the extraction that divider drew 7.9 mA at tt but broke the order at ss_hot, 1.98 V and 4.97 GHz, the case of the project's row overlap_high_supply. Each trimmed group alone (input stage, NOR gates, drivers) broke that case too, and the old sizes hold it only with the disabled NOR's wrong pulse at 948 mV, 42 mV under half supply. An enable NMOS of 7 um restored it, but the crossed corners then lost the order on sf silicon at 1.80 V and 4.97 GHz at every temperature, where the old sizes divide with 23.4 to 24.1 %. The stand-in reproduced neither case, so the last steps ran on the extraction. Of the trims that keep both cases on the extraction, the present sizes take the second driver to 8.5 / 14 um and the input stage to 11.5 / 22.5 um and leave the rest. A trim that also took the latch's phase NMOS back to 7.8 um kept both cases at 7.87 mA, but with 20.6 % duty on sf silicon and 20.9 % at tt, too near the limit. The divider draws 8.35 mA at tt and 4.88 GHz, 8.57 mA before, so the budget of 8.0 mA is not met. The two input stages draw 2.37 mA of it, within their budget of 3 mA (the stand-in with a 0 V source in the stages' PMOS supply, tt and 4.88 GHz, where the stand-in's whole divider draws 7.84 mA). From ``signoff sim`` of the duty bench on the extracted lo_core with the present sizes:
 
 .. list-table::
    :header-rows: 1
@@ -1148,7 +1148,7 @@ The run took 40.7 minutes of wall time for six runs of 19 to 21 minutes each. No
 Verification cost
 -----------------
 
-Wall time of each run in the clean-clone CI run of this release (``bash .ci/run`` with an empty HOME, 8 cores), from the run folders' file times. The two configurations run side by side. Every ngspice run is single-threaded, so a run's wall time is close to its CPU time, lengthened a little by the runs that share the machine. The whole run took 24.2 minutes of wall time and about 121 CPU minutes. The spec check of dunlin_quad took 23.6 minutes, its faults check 13 s. lo_core took 1.4 minutes in all (DRC 18 s, its duty runs 56 s).
+Wall time of each run in the clean-clone CI run of this release (``bash .ci/run`` with an empty HOME, 8 cores), from the run folders' file times. The two configurations run side by side. Every ngspice run is single-threaded, so a run's wall time is close to its CPU time, lengthened a little by the runs that share the machine. The whole run took 23.7 minutes of wall time and about 127 CPU minutes. The spec check of dunlin_quad took 23.1 minutes, its faults check 19 s. lo_core took 1.7 minutes in all (DRC 22 s, its duty runs 67 s).
 
 .. list-table::
    :header-rows: 1
@@ -1159,44 +1159,44 @@ Wall time of each run in the clean-clone CI run of this release (``bash .ci/run`
      - Sum
    * - iip3
      - 1 (tt)
-     - 20.6 min
-     - 20.6 min
+     - 19.9 min
+     - 19.9 min
    * - tran
      - 4 corners
-     - 15.0 min
-     - 50.3 min
+     - 14.5 min
+     - 52.0 min
    * - agree
      - 4 corners
      - 6.9 min
-     - 23.1 min
+     - 24.9 min
    * - ripple
      - 20 samples at 4 corners
-     - 24 s
-     - 8.7 min
+     - 25 s
+     - 9.2 min
    * - iq
      - 25 samples at tt
-     - 24 s
-     - 8.5 min
+     - 23 s
+     - 8.8 min
    * - duty
      - 10
-     - 42 s
-     - 5.7 min
+     - 55 s
+     - 6.7 min
    * - startup
      - 8
-     - 18 s
-     - 2.3 min
+     - 23 s
+     - 2.8 min
    * - model
      - 4 corners
-     - 30 s
-     - 1.6 min
+     - 35 s
+     - 1.9 min
    * - s11, stability
      - 4 each
-     - under 3 s
+     - under 6 s
      - under 20 s
 
-Every bench ran about twice as long as in the previous landing's CI run on the same kind of machine (tran at tt 14 against 6.8 minutes, iip3 20.6 against 9.2 minutes), with the same decks. The iip3 run sets the critical path. In these runs signoff started the benches in the order of the rows, as the run folders' times show, and iip3 waited 3.3 to 3.6 minutes behind the iq and ripple samples. The three clean-clone runs of this release took 24.3, 25.5 and 24.2 minutes, so the run sits at its 25 minute budget with no margin. The plan is to shorten the iip3 record once its floor at 1 MHz is understood (see Out-of-band IIP3 over tone level), since a shorter window raises that floor.
+In the previous release every bench ran about twice as long as in the landing before it on the same kind of machine (tran at tt 14 against 6.8 minutes, iip3 20.6 against 9.2 minutes), with the same decks. The iip3 run sets the critical path. In those runs signoff started the benches in the order of the rows, as the run folders' times show, and iip3 waited 3.3 to 3.6 minutes behind the iq and ripple samples. The three clean-clone runs of the previous release took 24.3, 25.5 and 24.2 minutes and this release's 23.7 minutes, so the run sits near its 25 minute budget with little margin. The duty bench now writes its NOR outputs, enables and LO pins as well, which adds about a minute of CPU time over its ten runs. The plan is to shorten the iip3 record once its floor at 1 MHz is understood (see Out-of-band IIP3 over tone level), since a shorter window raises that floor.
 
-The previous landing's whole run took 10.6 minutes of wall time and 43 CPU minutes, with tran at 6.8 minutes a run and iip3 at 9.2 minutes.
+An earlier landing's whole run took 10.6 minutes of wall time and 43 CPU minutes, with tran at 6.8 minutes a run and iip3 at 9.2 minutes.
 
 Earlier landings took 13 to 17 minutes on the same machine under heavier load, with the first-cut tran and iip3 at 7 to 16 minutes a run.
 

@@ -13,31 +13,33 @@ rfin -+- Lg -- rfg -- [lnta] -- Cc -- rfmix -- [mixer] - bip,bin - [tia I] - bbi
 
 ## Results
 
-Every figure below comes from one whole `make test` on a clean clone (`bash .ci/run` with an empty HOME, 24.2 minutes of wall time on 8 cores), whose two `signoff run`s both ended SIGNOFF OPEN: every unmet row is on the pending list. The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics (signoff prints these rows as "met on the schematic" because of the cells that stay schematic). Model figures come from the model bench, whose parameters come from block simulations of the same run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C). The datasheet, doc/datasheet.rst, describes the part for its users.
+Every figure below comes from one whole `make test` on a clean clone (`bash .ci/run` with an empty HOME, 23.7 minutes of wall time on 8 cores), whose two `signoff run`s both ended SIGNOFF OPEN: every unmet row is on the pending list. The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics (signoff prints these rows as "met on the schematic" because of the cells that stay schematic). Model figures come from the model bench, whose parameters come from block simulations of the same run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C). The datasheet, doc/datasheet.rst, describes the part for its users.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|---|
-| Conversion gain, 1 MHz | 28 dB min | 38.9 | no division | no division | 40.6 | model |
-| DSB noise figure, estimate | 8 dB max | 5.33 | no division | no division | 3.76 | model, .noise of the blocks |
-| Model against transistors, 20 MHz | 1.5 dB max | 0.25 | no division | no division | 0.38 | agree, extracted lo_core and model |
-| Conversion gain on transistors, 1 MHz | 28 dB min | 38.7 | no division | no division | 40.2 | tran |
+| Conversion gain, 1 MHz | 28 dB min | 38.6 | no division | no division | 40.6 | model |
+| DSB noise figure, estimate | 8 dB max | 5.38 | no division | no division | 3.77 | model, .noise of the blocks |
+| Model against transistors, 20 MHz | 1.5 dB max | 0.20 | no division | no division | 0.37 | agree, extracted lo_core and model |
+| Conversion gain on transistors, 1 MHz | 28 dB min | 38.4 | no division | no division | 40.2 | tran |
 | S11, worst over 2.400 to 2.4835 GHz | -10 dB max | -14.0 | -16.4 | -15.2 | -12.8 | s11, held in one phase |
-| Duty at half supply, 4.80 and 4.97 GHz | 20 to 25 % | 22.7 to 23.0 | no division | no division | 23.6 to 24.0 | duty (also the lo_core row) |
-| Least gap between phases | 0 ps min | 6.7 | no division | no division | 3.9 | duty |
-| Least gap at 1.98 V on ss silicon at 85 C (project row) | 0 ps min | | | 10.4 | | duty |
-| I/Q phase error sigma, 25 samples | 1.5 deg max | 0.60 | | | | iq |
-| Ripple ratio, worst sample | 45 dB min | 60.7 (20 samples) | no division | no division | 65.4 (18 of 20 samples) | ripple, gain equation on same-run .ac and transient |
-| Supply power | 20 mW max | 19.4 | | | | tran |
-| Out-of-band IIP3 (stretch), tones at -24 dBm | -12 dBm min | -10.1 | | | | iip3 |
+| Duty at half supply, 4.80 and 4.97 GHz | 20 to 25 % | 21.8 to 22.3 | no division | no division | 23.4 to 23.9 | duty (also the lo_core row) |
+| Least gap between phases | 0 ps min | 10.1 | no division | no division | 4.5 | duty |
+| Least gap at 1.98 V on ss silicon at 85 C (project row) | 0 ps min | | | 13.3 | | duty |
+| I/Q phase error sigma, 25 samples | 1.5 deg max | 0.53 | | | | iq |
+| Ripple ratio, worst sample | 45 dB min | 60.2 (20 samples) | no division | no division | 65.3 (19 of 20 samples) | ripple, gain equation on same-run .ac and transient |
+| Supply power | 20 mW max | 19.0 | | | | tran |
+| Out-of-band IIP3 (stretch), tones at -24 dBm | -12 dBm min | -9.7 | | | | iip3 |
 | TIA phase margin, differential | 60 deg min | 82.0 | 80.0 | 82.2 | 82.7 | stability |
 | TIA phase margin, common mode | 45 deg min | 78.3 | 77.7 | 77.4 | 79.1 | stability |
 | Reference current after a 100 ns and a 100 us ramp | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | startup |
 | TIA outputs from vcm after start-up, also from outputs at vdd (project row) | 100 mV max | 12.0 | 14.7 | 16.9 | 11.8 | startup |
-| Model conversion gain at typical (project row) | 28 dB min | 38.9 | | | | model |
+| Model conversion gain at typical (project row) | 28 dB min | 38.6 | | | | model |
 
-"No division" marks the ss corners, where the Windmill divider does not divide at 4.80 or 4.97 GHz at 1.62 V (see the envelope in doc/envelope.rst and the design notes), so every row that needs the LO running is open there. At ff_cold two of the 20 ripple samples did not reach the held phase at their operating point and gave no value. signoff/pending lists each open item with its reason.
+The duty bench also prints the divider's own figures: 8.26 to 8.45 mA at tt, the enable loop's slack at half supply (-77 to -80 ps at tt), the disabled NOR's wrong pulse (0.73 to 0.79 V at tt), and the LO pins' capacitance (about 42 fF) and drive power (1.31 to 1.35 mW for both pins at tt).
 
-The drawn lo_core (layout/lo_core.tcl) is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 2884 um2. Its configuration, signoff/lo_core.toml, holds the duty row on lo_core alone. Three planted faults are caught: the TIA Miller capacitors at a tenth of their area fail the stability row, Cc drawn as one small MIM unit fails the model's gain row at typical, and two phase wires exchanged at the switches in the layout script fail LVS.
+"No division" marks the ss corners, where the Windmill divider does not divide at 4.80 or 4.97 GHz at 1.62 V (see the envelope in doc/envelope.rst and the design notes), so every row that needs the LO running is open there. The divider's form cannot divide there in SKY130 (design notes, Slow corners). At ff_cold one of the 20 ripple samples did not reach the held phase at its operating point and gave no value. signoff/pending lists each open item with its reason.
+
+The drawn lo_core (layout/lo_core.tcl) is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 2884 um2, with 503 fF of extracted wiring. Its configuration, signoff/lo_core.toml, holds the duty row on lo_core alone. Three planted faults are caught: the TIA Miller capacitors at a tenth of their area fail the stability row, Cc drawn as one small MIM unit fails the model's gain row at typical, and two phase wires exchanged at the switches in the layout script fail LVS.
 
 ![lo_core layout](doc/lo_core_layout.png)
 
@@ -64,7 +66,7 @@ The drawn lo_core (layout/lo_core.tcl) is clean in the kit's KLayout deck and Ma
 | `make model CORNER=tt` | the model bench alone: gain, noise estimate, I/Q error, supply coupling and their parameters |
 | `make iip3-sweep` | the out-of-band IIP3 over input levels at tt, the intercept from fitted slopes (outside CI) |
 | `make plots` | the datasheet's plots in doc/ from fresh model, s11 and duty runs and doc/envelope.csv (outside CI) |
-| `make envelope` | the divider's envelope over supply, LO and corner, into doc/envelope.csv and doc/envelope.rst (about 6 minutes on 4 cores, outside CI) |
+| `make envelope` | the divider's envelope over supply, LO and corner, into doc/envelope.csv and doc/envelope.rst (180 runs, about 20 minutes on 4 cores, outside CI) |
 
 `signoff sim benches/crossed.toml BENCH --corner sf` runs a bench at the crossed corners that no locked corner covers (ss transistors with low passives, ff with high passives, sf and fs).
 
