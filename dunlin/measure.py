@@ -166,9 +166,9 @@ def wrong_pulse(t, nors, phases, vdd, period_lo):
     for number, wave in enumerate(nors):
         t_clean, v = _clean(t, wave)
         for rise in table[:, number, 0]:
-            inside = (t_clean >= rise + 0.6 * period_lo) & (t_clean <= rise + 1.5 * period_lo)
             if rise + 1.5 * period_lo > t_clean[-1]:
                 continue
+            inside = (t_clean >= rise + 0.6 * period_lo) & (t_clean <= rise + 1.5 * period_lo)
             if not inside.any():
                 raise MeasurementError(f"NOR output {number} has no sample in its disabled slot")
             highest = max(highest, float(np.max(v[inside])))
@@ -190,10 +190,8 @@ def rail_error(t, waves, vdd):
     worst = 0.0
     for number, wave in enumerate(waves):
         t_clean, v = _clean(t, wave)
-        rises = crossings(t_clean, v, vdd / 2, +1)
-        falls = crossings(t_clean, v, vdd / 2, -1)
-        highs = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
-        lows = [(fall, rises[rises > fall][0]) for fall in falls if np.any(rises > fall)]
+        highs = pulses(t_clean, v, vdd / 2)
+        lows = pulses(t_clean, -v, -vdd / 2)
         if len(highs) < 2 or len(lows) < 2:
             raise MeasurementError(f"waveform {number} has fewer than two whole high and low stretches")
         for start, end in highs:
