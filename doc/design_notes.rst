@@ -910,7 +910,7 @@ The architecture's section on the slow corners asked for the divider to divide a
 
 **First runs at 4.97 GHz.** At ss_hot and ss_cold no phase crosses half supply. The input stage's 23.5 um PMOS lifts the buffered lines only to 1.47 V (ss_hot) and 1.35 V (ss_cold) within half an LO period, with 79 ps rises at ss_hot, so the NOR outputs never fall below 0.61 and 0.78 V. Every latch's set NMOS then stays on, all four enables sit at ground, and all four NOR gates follow the LO every half period. The first limit at ss is the input stage, as the architecture found.
 
-**Attempts.**
+**Attempts.** Each has a record of its own, with its sizes, runs, results and best figure, which the locked limits name for the rows out of reach: Slow corners: single large input stage; Slow corners: NOR pairs driven from the pins; Slow corners: searches over all thirteen widths.
 
 #. The architecture's single-stage trial (stage NMOS 40 um lvt and PMOS 80 um, shared PFET 72 um, enable PFET 24 um, NOR NMOS 14 um, drivers 8 / 14 and 26 / 32 um). The lines now swing rail to rail (44 ps rises, 25 ps falls at ss_hot), but no sizing divided at ss_hot or ss_cold. With the present latches and with latches of 10 / 13 / 15 to 20 / 26 / 28 um (phase NMOS, phase-gated and enable-gated PFET), the enables swing only from 0.1 to 1.1 V and take about 300 ps to rise, and the order breaks. Wider latch PFETs load the NOR outputs and flatten the NOR pulses. A grid of 24 latch and enable NMOS sizes, the first-cut latch (3.65 / 4.44 / 3 um) with enable NMOS of 3.3 to 14 um, and the same without wire loads divided in no case. At tt and 4.97 GHz the trial sizes drew 11.97 mA.
 #. The NOR pairs driven straight from the pins, with the real latches and eight latch sizings: no division at ss_hot.
@@ -918,7 +918,7 @@ The architecture's section on the slow corners asked for the divider to divide a
 
 **Analysis.** The enable loop holds three transitions in half an LO period, 100.6 ps at 4.97 GHz: a NOR output rises through two series PFETs, the other enable of the latch falls through its phase NMOS, and the enable rises through two series PFETs into its load. At ss_hot and 3.5 GHz they take 82, 40 and 117 ps with the sizes of the first drawing. Halving or doubling each of the thirteen widths alone gave a loop of 229 to 256 ps against 239 ps. The latch rise has a floor that width does not move, because the rising enable carries the other latch's enable-gated PFET, which is as wide as its own pull-up, besides its own drains and the NOR's enable devices. With the pfet_01v8 at ss and 1.62 V (an estimate of about 65 uA/um of drive against 2.9 fF/um of load) that floor is about 50 ps, so with the NOR rise and the NMOS fall the loop cannot come under about 110 ps. Even the enabling half of the loop, a NOR rise and an NMOS fall, takes about 120 ps at ss_hot, so the next NOR gate's pulse waits for its enable rather than for the LO. The budget of 10 ps of slack at half supply is out of reach with this form in SKY130 at 1.62 V. Division with a late enable rests on the wrong pulse staying under the latch threshold by ratio, which the trials could not hold at 1.62 V on ss silicon. With the sizes of the first drawing the highest LO that divides at 1.62 V is 3.8 GHz at ss_hot and 3.6 GHz at ss_cold (the stand-in, 0.1 GHz steps). The envelope of the present sizes on the extraction gives 3.75 and 3.50 GHz in its 0.25 GHz steps.
 
-The rows duty, overlap, function, ripple, cg, nf and agreement stay pending at ss_hot and ss_cold with these figures. A change of form, such as the NAND form of the Windmill on the inverted LO, which puts the series stacks on the lvt NMOS side, changes the architecture and needs a design review first. It is listed as divider_form.
+The rows duty, overlap, function, ripple, cg, nf and agreement, and lo_core's duty, are recorded as out of reach at ss_hot and ss_cold, and stay pending there with these figures. A change of form, such as the NAND form of the Windmill on the inverted LO, which puts the series stacks on the lvt NMOS side, changes the architecture and needs a design review first. It is listed as divider_form.
 
 **Power trim.** With division at 1.62 V on ss silicon out of reach, the sizes were trimmed towards the divider's budget of 8.0 mA at tt and 4.88 GHz, with the duty at tt and ff_cold inside 21.5 to 24 % and the gap above 3 ps. A local search on the stand-in (tt at 4.88 and 4.97 GHz, ff_cold at 4.80 GHz), after its wire loads were raised to match the extraction's duty within 0.5 % (phases 24 fF, enables 15 fF, NOR outputs 14 fF), trimmed every group: input stage 10.4 / 22 um, shared PFET 62.3 um, NOR 15.3 / 6.6 / 5.5 um, latch phase NMOS 9.7 um, drivers 2.5 / 8.6 and 6.9 / 10.1 um. On the extraction that divider drew 7.9 mA at tt but broke the order at ss_hot, 1.98 V and 4.97 GHz, the case of the project's row overlap_high_supply. Each trimmed group alone (input stage, NOR gates, drivers) broke that case too, and the old sizes hold it only with the disabled NOR's wrong pulse at 948 mV, 42 mV under half supply. An enable NMOS of 7 um restored it, but the crossed corners then lost the order on sf silicon at 1.80 V and 4.97 GHz at every temperature, where the old sizes divide with 23.4 to 24.1 %. The stand-in reproduced neither case, so the last steps ran on the extraction. Of the trims that keep both cases on the extraction, the present sizes take the second driver to 8.5 / 14 um and the input stage to 11.5 / 22.5 um and leave the rest. A trim that also took the latch's phase NMOS back to 7.8 um kept both cases at 7.87 mA, but with 20.6 % duty on sf silicon and 20.9 % at tt, too near the limit. The divider draws 8.35 mA at tt and 4.88 GHz, 8.57 mA before, so the budget of 8.0 mA is not met. The two input stages draw 2.37 mA of it, within their budget of 3 mA (the stand-in with a 0 V source in the stages' PMOS supply, tt and 4.88 GHz, where the stand-in's whole divider draws 7.84 mA). From ``signoff sim`` of the duty bench on the extracted lo_core with the present sizes:
 
