@@ -1,0 +1,5 @@
+proc device_cell {model length width} {
+    set name [magic::gencell_makecell sky130::$model w $width l $length nf 1 \
+        guard 0 topc 1 botc 1]
+    return $name
+}
