@@ -185,7 +185,7 @@ def noise_figure(header, netlist, top_text, folder, vdd, result):
                  conversion={n: commutator.conversion(n) for n in noise.NOISE_HARMONICS},
                  switch=commutator.switch_noise(loaded["temperature"]),
                  transimpedance=tia["transimpedance"], feedback=tia["feedback"], ota=tia["ota"],
-                 ota_noise_gain=gain, cross_admittance=cross)
+                 ota_noise_gain=gain, cross_admittance=cross, lnta_parts=loaded["parts"])
     combined = noise.combine(parts)
     combined.update(load=load, noise_gain=gain, temperature=loaded["temperature"])
     return combined
@@ -230,13 +230,16 @@ def figures(result, vdd):
         ("cross_admittance_us", abs(result["admittance"][1, 0]) * 1e6),
         ("rfmix_wiring_ff", result["wiring"] * 1e15),
     ]
+    lines += [(f"gate_{device}_ohm", value) for device, value in lnta["gate_resistance"].items()]
     if "noise" in result:
         estimate = result["noise"]
         lines += [(f"share_{name}", value) for name, value in estimate["shares"].items()]
         lines += [("ota_noise_gain", estimate["noise_gain"]),
                   ("mixer_load_ohm", estimate["load"].real),
                   ("nf_lnta_db", 10 * math.log10(1 + estimate["shares"]["lnta"])),
-                  ("nf_db", estimate["nf_db"])]
+                  ("nf_db", estimate["nf_db"]),
+                  # delta F: the gate resistors' output noise over the source's at 290 K
+                  ("nf_gate_share", estimate["parts"]["gate"])]
     return lines
 
 

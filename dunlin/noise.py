@@ -45,6 +45,17 @@ SWEEP_START = 1e4
 SWEEP_STOP = 2e9
 OUTPUT_TOLERANCE = 0.1
 SOURCE_CHECK_TOLERANCE = 0.05
+# poly gate resistance, which the kit's mos models leave out (rgatemod = 0): poly 48.2 ohm
+# per square (magic technology file); the lnta's drawing contacts every finger's poly at
+# both ends, as rf devices are drawn
+POLY_SHEET_RESISTANCE = 48.2
+GATE_CONTACT_ENDS = 2
+GATE_CELL = "lnta"
+MOS_MODEL = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_\w+$", re.I)
+PASSIVE_MODEL = re.compile(r"^sky130_fd_pr__(cap|res|ind)_\w+$", re.I)
+PARAMETER = re.compile(r"(\w+)\s*=\s*('[^']*'|\"[^\"]*\"|\{[^}]*\}|[^\s'\"{}=]+)")
+# plain micrometres, so that a value in metres or with a suffix fails
+SIZE_RANGE = (0.1, 1e4)
 FAILURE = re.compile(r"^\s*error|singular matrix|timestep too small|no such vector|"
                      r"could not find|unknown subckt|cannot", re.I | re.M)
 
@@ -256,6 +267,9 @@ def combine(blocks):
       ota      v_n^2 |1 + Z_T (Y_II + j w C_in)|^2, from .noise with 1 / Y_II at the input
       other    v_n^2 |Z_T Y_QI|^2
       F = 1 + sum of the shares
+    lnta_parts, where given, {name: {n: A^2/Hz}}: parts of the lnta's added noise, such as its
+    gate resistors, whose shares are their output noise over the source's, delta F, and
+    already within the lnta's shares.
     """
     required = ("temperature", "lnta", "conversion", "switch", "transimpedance", "feedback", "ota",
                 "ota_noise_gain", "cross_admittance")
@@ -295,7 +309,16 @@ def combine(blocks):
     outputs["other_tia"] = ota_input * (transimpedance * cross) ** 2
     shares = {name: value / source_out for name, value in outputs.items()}
     factor = 1 + sum(shares.values())
-    return dict(shares=shares, factor=factor, nf_db=10 * math.log10(factor),
+    # parts of the lnta's own noise, already within its shares
+    parts = {}
+    for name, part in blocks.get("lnta_parts", {}).items():
+        for harmonic in NOISE_HARMONICS:
+            value = part.get(harmonic) if isinstance(part, dict) else None
+            total = blocks["lnta"][harmonic][0] - (blocks["lnta"][1][1] if harmonic == 1 else 0)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and 0 <= value <= total):
+                raise NoiseError(f"lnta part {name} at {harmonic} f_LO is {value!r}, not within the lnta's noise")
+        parts[name] = sum(weight[n] * part[n] for n in NOISE_HARMONICS) / source_out
+    return dict(shares=shares, factor=factor, nf_db=10 * math.log10(factor), parts=parts,
                 source_output=source_out, ota_input=ota_input)
 
 
@@ -370,6 +393,175 @@ def feedback_resistors(netlist_text):
     if len(names) != 2:
         raise NoiseError(f"expected two tia feedback resistors, found {names}")
     return names
+
+
+def gate_resistance(width, length, fingers, ends=GATE_CONTACT_ENDS):
+    """Series gate resistance of a device of total width W in nf fingers: a finger's poly,
+    distributed along its width W / nf, gives R_sq (W / nf) / (3 L) contacted at one end and a
+    quarter of that contacted at both; the fingers are in parallel."""
+    if ends not in (1, 2):
+        raise NoiseError(f"a finger is contacted at one end or both, not {ends}")
+    if not (width > 0 and length > 0 and fingers >= 1 and float(fingers).is_integer()):
+        raise NoiseError(f"no gate resistance for W={width} L={length} nf={fingers}")
+    finger = width / fingers
+    resistance = POLY_SHEET_RESISTANCE * finger / (3 * length)
+    if ends == 2:
+        resistance /= 4
+    return resistance / fingers
+
+
+def instance_fields(line):
+    """Name, nets and model of an instance line, and its parameters by lower-case name."""
+    parameters = {}
+    for key, value in PARAMETER.findall(line):
+        key = key.lower()
+        if key in parameters:
+            raise NoiseError(f"{key} is given twice on: {line}")
+        parameters[key] = value
+    fields = PARAMETER.sub(" ", line).split()
+    if len(fields) < 3 or any(mark in field for field in fields for mark in "='\"{}"):
+        raise NoiseError(f"cannot read the device line: {line}")
+    return fields, parameters
+
+
+def size(parameters, key, line, default=None):
+    """A plain positive number of micrometres, or a count, from a device's parameters."""
+    if key not in parameters:
+        if default is None:
+            raise NoiseError(f"no {key} on: {line}")
+        return default
+    try:
+        value = float(parameters[key])
+    except ValueError:
+        raise NoiseError(f"{key}={parameters[key]} is not a plain number on: {line}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise NoiseError(f"{key}={parameters[key]} is not positive on: {line}")
+    return value
+
+
+def count(parameters, key, line):
+    """A whole count, 1 where the line does not give it, as in SPICE."""
+    value = size(parameters, key, line, default=1.0)
+    if not value.is_integer():
+        raise NoiseError(f"{key}={parameters[key]} is not a whole number on: {line}")
+    return int(value)
+
+
+def subcircuit_spans(text, name):
+    """Start and end of every definition of a subcircuit; an unterminated one fails."""
+    spans = [match.span() for match in re.finditer(rf"^\.subckt\s+{name}(?!\S).*?^\.ends\b[^\n]*$", text,
+                                                    re.S | re.M | re.I)]
+    opened = re.findall(rf"^\s*\.subckt\s+{name}(?!\S)", text, re.M | re.I)
+    if len(opened) != len(spans):
+        raise NoiseError(f"a definition of {name} has no .ends")
+    return spans
+
+
+def gate_resistors(netlist_text, cell=GATE_CELL, ends=GATE_CONTACT_ENDS):
+    """The netlist with each MOS device of the cell behind a resistor of its poly gate
+    resistance, and the resistances by device. The cell must be defined once and every
+    line of it must read."""
+    spans = subcircuit_spans(netlist_text, cell)
+    if len(spans) != 1:
+        raise NoiseError(f"{len(spans)} definitions of {cell} in the netlist, not one")
+    start, end = spans[0]
+    definition = netlist_text[start:end].splitlines()
+    ports = definition[0].split()[2:]
+    lines = joined_lines("\n".join(definition[1:-1]))
+    nets = set(ports)
+    entries = []
+    for line in lines:
+        kind = line[0].lower()
+        if kind == ".":
+            if not line.lower().startswith(".param"):
+                raise NoiseError(f"cannot read the line in {cell}: {line}")
+            entries.append((line, None))
+        elif kind in "rcl":
+            fields = line.split()
+            if len(fields) < 4:
+                raise NoiseError(f"cannot read the device line: {line}")
+            nets.update(fields[1:3])
+            entries.append((line, None))
+        elif kind == "x":
+            fields, parameters = instance_fields(line)
+            model = fields[-1]
+            nets.update(fields[1:-1])
+            if MOS_MODEL.match(model):
+                if len(fields) != 6:
+                    raise NoiseError(f"a MOS device needs four nets: {line}")
+                entries.append((line, (fields, parameters)))
+            elif PASSIVE_MODEL.match(model):
+                entries.append((line, None))
+            else:
+                raise NoiseError(f"unknown device {model} in {cell}: {line}")
+        else:
+            raise NoiseError(f"cannot read the device line: {line}")
+    resistances = {}
+    rewritten = []
+    for line, mos in entries:
+        if mos is None:
+            rewritten.append(line)
+            continue
+        (name, drain, gate, source, bulk, model), parameters = mos
+        width = size(parameters, "w", line)
+        length = size(parameters, "l", line)
+        if not (SIZE_RANGE[0] <= width <= SIZE_RANGE[1] and SIZE_RANGE[0] <= length <= SIZE_RANGE[1]):
+            raise NoiseError(f"W and L are not plain micrometres on: {line}")
+        copies = count(parameters, "m", line)
+        if "mult" in parameters and count(parameters, "mult", line) != copies:
+            raise NoiseError(f"mult and m disagree on: {line}")
+        device = name.lower()
+        if device in resistances:
+            raise NoiseError(f"device {name} is given twice in {cell}")
+        inner = f"{device}_gate"
+        if inner in nets:
+            raise NoiseError(f"net {inner} is already in {cell}")
+        resistance = gate_resistance(width, length, count(parameters, "nf", line), ends) / copies
+        resistances[device] = resistance
+        rest = line.split(None, 5)[5]
+        rewritten += [f"rgate_{device} {gate} {inner} {resistance:.6g}",
+                      f"{name} {drain} {inner} {source} {bulk} {rest}"]
+    if not resistances:
+        raise NoiseError(f"{cell} has no MOS device")
+    body = "\n".join([definition[0], "* poly gate resistance in series with each gate", *rewritten,
+                      definition[-1]])
+    return netlist_text[:start] + body + netlist_text[end:], resistances
+
+
+def definitions(path, name, seen=None):
+    """How many definitions of a subcircuit a file and the files it includes hold; an
+    included file that is missing fails."""
+    path = Path(path).resolve()
+    seen = set() if seen is None else seen
+    if path in seen:
+        return 0
+    seen.add(path)
+    if not path.is_file():
+        raise NoiseError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    found = len(re.findall(rf"^\s*\.subckt\s+{name}(?!\S)", text, re.M | re.I))
+    # .lib with a file and a section includes; .lib with a section alone opens one
+    for included in re.findall(r"^[ \t]*\.(?:include|inc)[ \t]+(\S+)|^[ \t]*\.lib[ \t]+(\S+)[ \t]+\S+", text,
+                          re.M | re.I):
+        included = "".join(included)
+        found += definitions(path.parent / included.strip("'\""), name, seen)
+    return found
+
+
+def gate_netlist(header, netlist, folder, cell=GATE_CELL):
+    """The netlist with the cell's gate resistors, written into the run folder; exactly one
+    definition of the cell must reach a deck that includes the header and it."""
+    if not Path(netlist).is_file():
+        raise NoiseError(f"{netlist} is missing")
+    text, resistances = gate_resistors(Path(netlist).read_text(), cell)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cells.spice"
+    path.write_text(text)
+    found = definitions(header, cell) + definitions(path, cell)
+    if found != 1:
+        raise NoiseError(f"{found} definitions of {cell} reach the deck, not one")
+    return path, resistances
 
 
 def network_lines(top_text, nets):
@@ -627,6 +819,21 @@ def check_poly_noise(powers, block):
         raise NoiseError(f"poly resistors make no noise in .noise: {', '.join(silent)}")
 
 
+def gate_noise(powers, resistances, instance):
+    """Output noise of the gate resistors, each of which must make noise in .noise."""
+    total = 0.0
+    for device in resistances:
+        name = f"r.{instance}.rgate_{device}"
+        if name not in powers:
+            raise NoiseError(f"gate resistor {name} is not in .noise")
+        if not np.all(powers[name] > 0):
+            raise NoiseError(f"gate resistor {name} makes no noise in .noise")
+        total = total + powers[name]
+    if not resistances:
+        raise NoiseError("no gate resistors")
+    return total
+
+
 def bench_temperature(log):
     match = re.search(r"Doing analysis at TEMP = ([-0-9.eE+]+)", log)
     if not match:
@@ -687,9 +894,11 @@ def measure_switch(header, netlist, folder, vdd, geometry, phase_high=None):
 def measure_lnta(header, netlist, top_text, folder, vdd, geometry, termination, with_noise,
                  frequency_lo=FREQUENCY_LO, offset=FREQUENCY_BASEBAND, wiring=0.0):
     """Z_rf, the Norton current J into rfmix per volt of emf and the current through Cc for
-    each drive, on both sides of every harmonic, and with noise the lnta's current noise."""
+    each drive, on both sides of every harmonic, and with noise the lnta's current noise and
+    its gate resistors' part of it. The lnta's MOS devices carry their poly gate resistance."""
     name = "lnta_noise" if with_noise else "lnta_impedance"
     folder = Path(folder) / name
+    netlist, resistances = gate_netlist(header, netlist, folder)
     deck = lnta_deck(header, netlist, top_text, vdd, geometry, termination, with_noise, frequency_lo, offset,
                      wiring)
     log = simulate(deck, folder, name)
@@ -717,6 +926,7 @@ def measure_lnta(header, netlist, top_text, folder, vdd, geometry, termination, 
     norton = {n: tables["signal"][n] * termination / (rf_impedance[n] * termination / (rf_impedance[n] + termination))
               for n in rf_impedance}
     result = dict(operating=operating, temperature=bench_temperature(log), signal=tables["signal"],
+                  gate_resistance=resistances,
                   rf_impedance=rf_impedance, norton=norton, baseband=baseband,
                   coupling_signal=tables["signal_coupling"], coupling_injection=tables["impedance_coupling"])
     if with_noise:
@@ -738,6 +948,9 @@ def measure_lnta(header, netlist, top_text, folder, vdd, geometry, termination, 
                  for n in NOISE_HARMONICS}
         result["noise"] = {n: (total_table[n] * scale[n], source_table[n] * scale[n])
                            for n in NOISE_HARMONICS}
+        gate = gate_noise(powers, resistances, "xlnta")
+        gate_table = harmonic_table(noise_frequencies, gate, NOISE_HARMONICS, frequency_lo, 0)
+        result["parts"] = {"gate": {n: gate_table[n] * scale[n] for n in NOISE_HARMONICS}}
         order = sorted(powers, key=lambda device: -powers[device][0])
         result["devices"] = {device: powers[device][0] * scale[1] for device in order}
     return result

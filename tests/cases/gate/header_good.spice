@@ -1,0 +1,3 @@
+* models
+.param mismatch_factor=1
+.include models_good.spice

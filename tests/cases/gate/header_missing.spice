@@ -1,0 +1,1 @@
+.include models_absent.spice
