@@ -87,7 +87,9 @@ C {lab_wire.sym} 700 0 0 0 {name=l5 sig_type=std_logic lab=drain}
 C {lab_wire.sym} 420 -130 0 0 {name=l6 sig_type=std_logic lab=pmos_gate}
 C {lab_wire.sym} 420 130 0 0 {name=l7 sig_type=std_logic lab=nmos_gate}
 T {carries the nmos current at 2.4 uA/um, gm close to the nmos} 620 -150 0 0 0.2 0.2 {}
+T {100 fingers of 4 um, gates contacted at both ends: 1.1 ohm} 620 -170 0 0 0.2 0.2 {}
 T {4 um fingers, 20 times the 4 um bias diode} 620 110 0 0 0.2 0.2 {}
+T {gates contacted at both finger ends: 5.4 ohm} 620 150 0 0 0.2 0.2 {}
 T {drain-induced barrier lowering gives 11.7 uA/um, 0.94 mA at tt} 620 130 0 0 0.2 0.2 {}
 T {2 pF each, five times the pmos gate capacitance} -40 170 0 0 0.2 0.2 {}
 T {44 kohm from the drains, so vsg equals vsd at dc} 120 -190 0 0 0.2 0.2 {}
