@@ -25,7 +25,7 @@ C {iopin.sym} -1450 380 0 1 {name=p8 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1300 300 0 0 {name=MN_lop_input
 L=0.15
 W=11.5
-nf=1
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -39,7 +39,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} -1300 130 0 0 {name=MP_lop_input
 L=0.15
 W=22.5
-nf=1
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,7 +53,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1300 800 0 0 {name=MN_lon_input
 L=0.15
 W=11.5
-nf=1
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,7 +67,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} -1300 630 0 0 {name=MP_lon_input
 L=0.15
 W=22.5
-nf=1
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -137,7 +137,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 300 0 0 {name=MN_nor0_lo
 L=0.15
 W=7.5
-nf=1
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -151,7 +151,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 300 0 0 {name=MN_nor0_enable
 L=0.15
 W=7
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -164,8 +164,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 100 170 0 0 {name=MP_nor0_enable
 L=0.15
-W=14.3
-nf=1
+W=14.32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -179,7 +179,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 900 0 0 {name=MN_nor180_lo
 L=0.15
 W=7.5
-nf=1
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -193,7 +193,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 900 0 0 {name=MN_nor180_enable
 L=0.15
 W=7
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -206,8 +206,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 100 770 0 0 {name=MP_nor180_enable
 L=0.15
-W=14.3
-nf=1
+W=14.32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -221,7 +221,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 1400 0 0 {name=MN_nor90_lo
 L=0.15
 W=7.5
-nf=1
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -235,7 +235,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1400 0 0 {name=MN_nor90_enable
 L=0.15
 W=7
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -248,8 +248,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 100 1270 0 0 {name=MP_nor90_enable
 L=0.15
-W=14.3
-nf=1
+W=14.32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -263,7 +263,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 1900 0 0 {name=MN_nor270_lo
 L=0.15
 W=7.5
-nf=1
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -277,7 +277,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1900 0 0 {name=MN_nor270_enable
 L=0.15
 W=7
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -290,8 +290,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 100 1770 0 0 {name=MP_nor270_enable
 L=0.15
-W=14.3
-nf=1
+W=14.32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -304,8 +304,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 100 50 0 0 {name=MP_shared_lon
 L=0.15
-W=67
-nf=1
+W=66.98
+nf=34
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -318,8 +318,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 100 1150 0 0 {name=MP_shared_lop
 L=0.15
-W=67
-nf=1
+W=66.98
+nf=34
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -333,7 +333,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1020 1400 0 0 {name=MN_e180_a
 L=0.15
 W=7.8
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -360,8 +360,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -1300 1150 0 0 {name=MP_e180_a
 L=0.15
-W=9.9
-nf=1
+W=10.92
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -374,8 +374,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -1300 1270 0 0 {name=MP_e180_b
 L=0.15
-W=11
-nf=1
+W=12
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -389,7 +389,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -320 1400 0 0 {name=MN_e0_a
 L=0.15
 W=7.8
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -416,8 +416,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -600 1150 0 0 {name=MP_e0_a
 L=0.15
-W=9.9
-nf=1
+W=10.92
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -430,8 +430,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -600 1270 0 0 {name=MP_e0_b
 L=0.15
-W=11
-nf=1
+W=12
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -445,7 +445,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1020 2020 0 0 {name=MN_e90_a
 L=0.15
 W=7.8
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -472,8 +472,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -1300 1770 0 0 {name=MP_e90_a
 L=0.15
-W=9.9
-nf=1
+W=10.92
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -486,8 +486,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -1300 1890 0 0 {name=MP_e90_b
 L=0.15
-W=11
-nf=1
+W=12
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -501,7 +501,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -320 2020 0 0 {name=MN_e270_a
 L=0.15
 W=7.8
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -528,8 +528,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -600 1770 0 0 {name=MP_e270_a
 L=0.15
-W=9.9
-nf=1
+W=10.92
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -542,8 +542,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -600 1890 0 0 {name=MP_e270_b
 L=0.15
-W=11
-nf=1
+W=12
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -557,7 +557,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 300 0 0 {name=MN_drive0
 L=0.15
 W=2.8
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -571,7 +571,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} 580 130 0 0 {name=MP_drive0
 L=0.15
 W=9
-nf=1
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -585,7 +585,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN_phase0
 L=0.15
 W=8.5
-nf=1
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -599,7 +599,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} 800 130 0 0 {name=MP_phase0
 L=0.15
 W=14
-nf=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -613,7 +613,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 1400 0 0 {name=MN_drive90
 L=0.15
 W=2.8
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -627,7 +627,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} 580 1230 0 0 {name=MP_drive90
 L=0.15
 W=9
-nf=1
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -641,7 +641,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MN_phase90
 L=0.15
 W=8.5
-nf=1
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -655,7 +655,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} 800 1230 0 0 {name=MP_phase90
 L=0.15
 W=14
-nf=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -669,7 +669,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 900 0 0 {name=MN_drive180
 L=0.15
 W=2.8
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -683,7 +683,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} 580 730 0 0 {name=MP_drive180
 L=0.15
 W=9
-nf=1
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -697,7 +697,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MN_phase180
 L=0.15
 W=8.5
-nf=1
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -711,7 +711,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} 800 730 0 0 {name=MP_phase180
 L=0.15
 W=14
-nf=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -725,7 +725,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 1900 0 0 {name=MN_drive270
 L=0.15
 W=2.8
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -739,7 +739,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} 580 1730 0 0 {name=MP_drive270
 L=0.15
 W=9
-nf=1
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -753,7 +753,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 800 1900 0 0 {name=MN_phase270
 L=0.15
 W=8.5
-nf=1
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -767,7 +767,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} 800 1730 0 0 {name=MP_phase270
 L=0.15
 W=14
-nf=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1158,3 +1158,57 @@ T {latch b, set by nor0 and reset by nor180} -1370 1650 0 0 0.2 0.2 {}
 T {switch drivers} 540 -110 0 0 0.2 0.2 {}
 T {first driver, scaled with the second; strong pfet so each phase falls on time at tt} 600 -35 0 0 0.2 0.2 {}
 T {drives the 28 um switch and its wire, narrow for current; regular vt nmos slows the fall at tt more than at ff_cold, pfet sets the gap} 820 435 0 0 0.2 0.2 {}
+T {10 fingers of 1.15 um: gate under 1 ps} -1275 334 0 0 0.12 0.12 {}
+T {15 fingers of 1.5 um: gate under 1 ps} -1275 164 0 0 0.12 0.12 {}
+T {10 fingers of 1.15 um: gate under 1 ps} -1275 834 0 0 0.12 0.12 {}
+T {15 fingers of 1.5 um: gate under 1 ps} -1275 664 0 0 0.12 0.12 {}
+T {one finger: gate under 1 ps} -1150 834 0 0 0.12 0.12 {}
+T {one finger: gate under 1 ps} -1150 664 0 0 0.12 0.12 {}
+T {one finger: gate under 1 ps} -1150 334 0 0 0.12 0.12 {}
+T {one finger: gate under 1 ps} -1150 164 0 0 0.12 0.12 {}
+T {5 fingers of 1.5 um: gate under 1 ps} 405 334 0 0 0.12 0.12 {}
+T {4 fingers of 1.75 um: gate under 1 ps} 125 334 0 0 0.12 0.12 {}
+T {8 fingers of 1.79 um: gate under 1 ps} 125 204 0 0 0.12 0.12 {}
+T {5 fingers of 1.5 um: gate under 1 ps} 405 934 0 0 0.12 0.12 {}
+T {4 fingers of 1.75 um: gate under 1 ps} 125 934 0 0 0.12 0.12 {}
+T {8 fingers of 1.79 um: gate under 1 ps} 125 804 0 0 0.12 0.12 {}
+T {5 fingers of 1.5 um: gate under 1 ps} 405 1434 0 0 0.12 0.12 {}
+T {4 fingers of 1.75 um: gate under 1 ps} 125 1434 0 0 0.12 0.12 {}
+T {8 fingers of 1.79 um: gate under 1 ps} 125 1304 0 0 0.12 0.12 {}
+T {5 fingers of 1.5 um: gate under 1 ps} 405 1934 0 0 0.12 0.12 {}
+T {4 fingers of 1.75 um: gate under 1 ps} 125 1934 0 0 0.12 0.12 {}
+T {8 fingers of 1.79 um: gate under 1 ps} 125 1804 0 0 0.12 0.12 {}
+T {34 fingers of 1.97 um: gate under 1 ps} 125 84 0 0 0.12 0.12 {}
+T {34 fingers of 1.97 um: gate under 1 ps} 125 1184 0 0 0.12 0.12 {}
+T {4 fingers of 1.95 um: gate under 1 ps} -995 1434 0 0 0.12 0.12 {}
+T {one finger: gate under 1 ps} -1275 1434 0 0 0.12 0.12 {}
+T {6 fingers of 1.82 um: gate under 1 ps} -1275 1184 0 0 0.12 0.12 {}
+T {6 fingers of 2 um: gate under 1 ps} -1275 1304 0 0 0.12 0.12 {}
+T {4 fingers of 1.95 um: gate under 1 ps} -295 1434 0 0 0.12 0.12 {}
+T {one finger: gate under 1 ps} -575 1434 0 0 0.12 0.12 {}
+T {6 fingers of 1.82 um: gate under 1 ps} -575 1184 0 0 0.12 0.12 {}
+T {6 fingers of 2 um: gate under 1 ps} -575 1304 0 0 0.12 0.12 {}
+T {4 fingers of 1.95 um: gate under 1 ps} -995 2054 0 0 0.12 0.12 {}
+T {one finger: gate under 1 ps} -1275 2054 0 0 0.12 0.12 {}
+T {6 fingers of 1.82 um: gate under 1 ps} -1275 1804 0 0 0.12 0.12 {}
+T {6 fingers of 2 um: gate under 1 ps} -1275 1924 0 0 0.12 0.12 {}
+T {4 fingers of 1.95 um: gate under 1 ps} -295 2054 0 0 0.12 0.12 {}
+T {one finger: gate under 1 ps} -575 2054 0 0 0.12 0.12 {}
+T {6 fingers of 1.82 um: gate under 1 ps} -575 1804 0 0 0.12 0.12 {}
+T {6 fingers of 2 um: gate under 1 ps} -575 1924 0 0 0.12 0.12 {}
+T {2 fingers of 1.4 um: gate under 1 ps} 605 334 0 0 0.12 0.12 {}
+T {6 fingers of 1.5 um: gate under 1 ps} 605 164 0 0 0.12 0.12 {}
+T {5 fingers of 1.7 um: gate under 1 ps} 825 334 0 0 0.12 0.12 {}
+T {8 fingers of 1.75 um: gate under 1 ps} 825 164 0 0 0.12 0.12 {}
+T {2 fingers of 1.4 um: gate under 1 ps} 605 1434 0 0 0.12 0.12 {}
+T {6 fingers of 1.5 um: gate under 1 ps} 605 1264 0 0 0.12 0.12 {}
+T {5 fingers of 1.7 um: gate under 1 ps} 825 1434 0 0 0.12 0.12 {}
+T {8 fingers of 1.75 um: gate under 1 ps} 825 1264 0 0 0.12 0.12 {}
+T {2 fingers of 1.4 um: gate under 1 ps} 605 934 0 0 0.12 0.12 {}
+T {6 fingers of 1.5 um: gate under 1 ps} 605 764 0 0 0.12 0.12 {}
+T {5 fingers of 1.7 um: gate under 1 ps} 825 934 0 0 0.12 0.12 {}
+T {8 fingers of 1.75 um: gate under 1 ps} 825 764 0 0 0.12 0.12 {}
+T {2 fingers of 1.4 um: gate under 1 ps} 605 1934 0 0 0.12 0.12 {}
+T {6 fingers of 1.5 um: gate under 1 ps} 605 1764 0 0 0.12 0.12 {}
+T {5 fingers of 1.7 um: gate under 1 ps} 825 1934 0 0 0.12 0.12 {}
+T {8 fingers of 1.75 um: gate under 1 ps} 825 1764 0 0 0.12 0.12 {}

@@ -17,7 +17,7 @@ C {iopin.sym} -260 720 0 1 {name=p10 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M0
 L=0.15
 W=28
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -31,7 +31,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M90
 L=0.15
 W=28
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -45,7 +45,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=M180
 L=0.15
 W=28
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -59,7 +59,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M270
 L=0.15
 W=28
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -100,3 +100,7 @@ C {lab_pin.sym} 20 200 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {28 um, about 80 ohm at ss_hot with the channel at 0.5 V; noise figure no worse, lighter phase driver load} 140 -20 0 0 0.2 0.2 {}
+T {16 fingers of 1.75 um, two a unit: gate under 1 ps} 25 34 0 0 0.12 0.12 {}
+T {16 fingers of 1.75 um, two a unit: gate under 1 ps} 25 234 0 0 0.12 0.12 {}
+T {16 fingers of 1.75 um, two a unit: gate under 1 ps} 25 434 0 0 0.12 0.12 {}
+T {16 fingers of 1.75 um, two a unit: gate under 1 ps} 25 634 0 0 0.12 0.12 {}

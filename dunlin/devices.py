@@ -1,4 +1,6 @@
+import math
 import os
+import re
 import subprocess
 import tempfile
 
@@ -73,6 +75,88 @@ def junctions(width, fingers):
     sources = int((fingers + 2) / 2)
     return dict(ad=drains * finger * 0.29, as_=sources * finger * 0.29,
                 pd=2 * drains * (finger + 0.29), ps=2 * sources * (finger + 0.29))
+
+
+class SizeError(ValueError):
+    """A device size that cannot be read, or that does not agree with another."""
+
+
+def number(text, what):
+    try:
+        value = float(text.strip("'\""))
+    except ValueError:
+        raise SizeError(f"{what} '{text}' is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise SizeError(f"{what} '{text}' is not positive")
+    return value
+
+
+def schematic_devices(schematic_text, symbol):
+    """Length, width and fingers of each instance of a kit symbol in an xschem schematic,
+    by instance name."""
+    found = {}
+    for symbol_name, body in re.findall(r"^C \{sky130_fd_pr/(\S+)\.sym\}[^{]*\{(.*?)\}\s*$",
+                                        schematic_text, re.S | re.M):
+        if symbol_name != symbol:
+            continue
+        values = dict(re.findall(r"^(\w+)=(\S+)", body, re.M))
+        if "name" not in values:
+            raise SizeError(f"an instance of {symbol} has no name")
+        missing = {"L", "W", "nf"} - set(values)
+        if missing:
+            raise SizeError(f"{values['name']} has no {', '.join(sorted(missing))}")
+        fingers = number(values["nf"], f"{values['name']} nf")
+        if fingers != int(fingers):
+            raise SizeError(f"{values['name']} has {fingers} fingers")
+        found[values["name"]] = dict(length=number(values["L"], f"{values['name']} L"),
+                                     width=number(values["W"], f"{values['name']} W"),
+                                     fingers=int(fingers))
+    return found
+
+
+def deck_device(deck_text, name):
+    """Model and parameters of one instance line of a SPICE deck, its continuation lines
+    joined."""
+    lines = []
+    for line in deck_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    matches = [line for line in lines if line.split()[0].lower() == name.lower()]
+    if len(matches) != 1:
+        raise SizeError(f"the deck has {len(matches)} instances {name}")
+    fields = matches[0].split()
+    models = [field for field in fields if field.startswith("sky130_fd_pr__")]
+    if len(models) != 1:
+        raise SizeError(f"{name} names no single kit model")
+    values = dict(re.findall(r"\b(\w+)=(\S+)", matches[0]))
+    return models[0], values
+
+
+def check_replica(deck_text, schematic_text, name="xreplica", symbol="nfet_01v8_lvt"):
+    """The switch replica against the mixer schematic's switches: all of one size, and the
+    replica of that model, length, width and fingers, with the kit symbol's junction areas
+    and perimeters for that finger count. Returns the size."""
+    switches = schematic_devices(schematic_text, symbol)
+    if not switches:
+        raise SizeError(f"the schematic has no {symbol} switch")
+    sizes = {tuple(size.items()) for size in switches.values()}
+    if len(sizes) != 1:
+        raise SizeError(f"the switches differ: {switches}")
+    size = dict(sizes.pop())
+    model, values = deck_device(deck_text, name)
+    if model != f"sky130_fd_pr__{symbol}":
+        raise SizeError(f"{name} is a {model}, the switches are {symbol}")
+    expected = dict(L=size["length"], W=size["width"], nf=size["fingers"])
+    expected.update(zip(["ad", "as", "pd", "ps"], junctions(size["width"], size["fingers"]).values()))
+    for key, value in expected.items():
+        if key not in values:
+            raise SizeError(f"{name} has no {key}")
+        read = number(values[key], f"{name} {key}")
+        if not math.isclose(read, value, rel_tol=1e-3):
+            raise SizeError(f"{name} {key}={read:g}, the drawn switch gives {value:g}")
+    return size
 
 
 def sweep_deck(kind, corner, length, drain_voltage, width=SWEEP_WIDTH, fingers=SWEEP_FINGERS):

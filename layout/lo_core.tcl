@@ -1,16 +1,21 @@
-# every non-supply terminal has its own metal2 column down or up to one
-# metal3 track of its net, so no two nets may share a column
+# every device is drawn in fingers of at most 2 um with shared diffusions,
+# each finger's gate contacted at one end only, from a poly bar beside its
+# row: each band in four rows about two gate bars; metal2 bridges carry
+# each strip over the bars; every non-supply pfet terminal has its own
+# metal2 column down to metal3 tracks of its net, and each nfet's gate and
+# its drain strips, joined by a metal2 strap, one metal4 column up, so the
+# two bands never share a column layer
 
 set output build/gds/lo_core.gds
-set pitch 1.32
-set strip 0.22
-set gate_column 0.66
+set pitch 0.48
+set bar 0.32
 
 # switch drain and the phase on its gate
 set switch_phase {bip p0 bqp p90 bin p180 bqn p270}
-# interdigitated switch units, common centroid, dummies at the ends
-set switch_order [concat dummy \
-    [lrepeat 2 bip bqp bin bqn bqn bin bqp bip bip bqp bin bqn bqn bin bqp bip] dummy]
+# two-finger switch units about shared rfmix strips, in the phases' order
+# and then back, common centroid, so that each phase's units lie beside the
+# next phase's about as often
+set switch_pattern {bip bqp bin bqn}
 
 drc off
 snap internal
@@ -36,6 +41,12 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.18}] [expr {$x + 0.19}] [expr {$y + 0.18}]
+    rect m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 # supply rail on metal1 over a tap strip
 proc rail {tap x1 x2 y} {
     rect ${tap}diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
@@ -45,296 +56,718 @@ proc rail {tap x1 x2 y} {
     rect m1 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
 }
 
-# one nf=1 device of the kit's generator, measured once: diffusion box and
-# gate contact centre, in um about the cell origin
-proc device_cell {model length width} {
+# one row of fingers from the kit's generator, without gate contacts: first
+# strip, strip step and diffusion box about the cell origin, in um; the
+# generator centres the row on the origin and spaces a lone finger's strips
+# 0.44 um apart, several fingers' 0.48 um, with the diffusion 0.145 um
+# beyond the end strips; the cell's box, which for a pfet holds its well,
+# must agree; the generator names a cell by a hash of its parameters' values
+# alone, which two sizes here share, so each cell is renamed at once
+proc finger_cell {model width fingers} {
     global cells
-    set key $model/$length/$width
+    set key $model/$width/$fingers
     if {[info exists cells($key)]} { return $cells($key) }
-    if {$length != 0.15} { error "$model: the columns are spaced for l = 0.15, not $length" }
-    if {[string match *pfet* $model]} {
-        set name [magic::gencell_makecell sky130::$model w $width l $length nf 1 \
-            guard 0 topc 0 botc 1]
-        set diffusion pdiff
-    } else {
-        set name [magic::gencell_makecell sky130::$model w $width l $length nf 1 \
-            guard 0 topc 1 botc 0]
-        set diffusion ndiff
-    }
+    set generated [magic::gencell_makecell sky130::$model w $width l 0.15 nf $fingers \
+        guard 0 topc 0 botc 0 min_allc 0]
+    set name [string map {. p} [string range $model 14 end]_w${width}_f$fingers]
+    cellname rename $generated $name
     load $name
     select top cell
-    box -100um -100um 100um 100um
-    select clear
-    select area $diffusion
-    set d [select bbox]
-    select clear
-    select area polycont
-    set g [select bbox]
+    lassign [lmap value [box values] {expr {$value / 200.0}}] x1 y1 x2 y2
     select clear
     load lo_core
-    set cells($key) [list $name \
-        [expr {[lindex $d 0] / 200.0}] [expr {[lindex $d 1] / 200.0}] \
-        [expr {[lindex $d 2] / 200.0}] [expr {[lindex $d 3] / 200.0}] \
-        [expr {([lindex $g 1] + [lindex $g 3]) / 400.0}]]
+    set step [expr {$fingers > 1 ? 0.48 : 0.44}]
+    set first [expr {-$fingers * $step / 2}]
+    set edge [expr {$fingers * $step / 2 + 0.145}]
+    if {abs($x1 + $x2) > 0.006 || abs($y1 + $y2) > 0.006} { error "$name is not centred on its origin" }
+    if {[string match *nfet* $model] && abs($x2 - $edge) > 0.006} { error "$name: strips are not $step um apart" }
+    if {$x2 < $edge - 0.006} { error "$name is narrower than its strips" }
+    set cells($key) [list $name $first $step [expr {-$edge}] [expr {-$width / 2}] $edge [expr {$width / 2}]]
     return $cells($key)
 }
 
-# units are placed in a list first and drawn once the tracks are known;
-# a unit: row (p, n or switch), centre x, model, length, width, the nets of its
-# strip at x - dir*strip and at x + dir*strip, gate net, gate column offset
-# (0 joins the gate bar of the unit before it)
-set units {}
-proc unit {row x model length width outer inner gate column} {
-    global units
-    lappend units [list $row $x $model $length $width $outer $inner $gate $column]
-}
-
-# model, length and total width of each schematic device, by instance name,
-# and of each switch, by drain; the script draws no size of its own
+# model, length, total width and fingers of each schematic device, by instance
+# name, and of each switch, by drain; the script draws no size of its own
 foreach {netlist key} {build/netlist/divider.spice name build/netlist/mixer.spice drain} {
     set file [open $netlist]
     foreach line [split [read $file] \n] {
-        if {[regexp {^X(\S+) (\S+) \S+ \S+ \S+ (sky130_fd_pr__\S+) L=(\S+) W=(\S+)} \
-                $line -> name drain model length width]} {
-            dict set sizes [set $key] [list $model $length $width]
+        if {[regexp {^X(\S+) (\S+) \S+ \S+ \S+ (sky130_fd_pr__\S+) L=(\S+) W=(\S+) nf=(\d+)} \
+                $line -> name drain model length width fingers]} {
+            if {$length != 0.15} { error "$name: the strips are spaced for l = 0.15, not $length" }
+            set each [expr {double($width) / $fingers}]
+            if {$each > 2.0 + 1e-9} { error "$name: fingers of $each um, over 2 um" }
+            if {abs($each * 100 - round($each * 100)) > 1e-6} {
+                error "$name: fingers of $each um are off the 10 nm grid"
+            }
+            dict set sizes [set $key] [list $model [expr {round($each * 100) / 100.0}] $fingers]
         }
     }
     close $file
 }
 
-# a schematic device as one or more parallel units, from slot x in direction dir
-proc device {row x dir name count outer inner gate} {
-    global pitch gate_column sizes
-    lassign [dict get $sizes $name] model length width
-    # widths on the 10 nm grid that the generator keeps, the last one makes up the sum
-    set each [expr {round(double($width) / $count * 100) / 100.0}]
-    for {set i 0} {$i < $count} {incr i} {
-        set column [expr {$i == 0 ? $dir * $gate_column : 0}]
-        if {$i == $count - 1} { set each [expr {round(($width - $each * $i) * 100) / 100.0}] }
-        unit $row [expr {$x + $dir * $i * $pitch}] $model $length $each \
-            [expr {$dir > 0 ? $outer : $inner}] [expr {$dir > 0 ? $inner : $outer}] \
-            $gate $column
+# row slots of each band from the channel outwards: the bar each row sits
+# on and its side of it, 1 towards the rail
+set slots(p) {{0 -1} {0 1} {1 -1} {1 1}}
+set slots(n) $slots(p)
+
+# a device: band (p or n), instance, source, drain and gate nets; its
+# fingers share the most rows of the band that leave two or more fingers a
+# row, the spare fingers on the rows nearest the channel; strips alternate
+# source and drain from strip 0, beside the gate column
+proc device {band name source drain gate} {
+    global sizes slots
+    lassign [dict get $sizes $name] model width fingers
+    for {set rows [llength $slots($band)]} {$rows > 1} {incr rows -1} {
+        if {$fingers / $rows >= 2} break
     }
+    set counts [lmap k [lsearch -all [lrepeat $rows 0] 0] {
+        expr {$fingers / $rows + ($k < $fingers % $rows)}
+    }]
+    set strips {}
+    for {set i 0} {$i <= [lindex $counts 0]} {incr i} { lappend strips [expr {$i % 2 ? $drain : $source}] }
+    set step [lindex [finger_cell $model $width [lindex $counts 0]] 2]
+    dict create band $band name $name model $model width $width counts $counts \
+        strips $strips gate $gate step $step
 }
 
-# slot positions: x of slot s on one half, mirrored about the centre;
-# two empty slots in the middle keep the two halves' gate columns apart
-set slots 48
-proc slot {s dir} {
-    global pitch slots
-    if {$dir > 0} { return [expr {$s * $pitch}] }
-    return [expr {($slots - 1 - $s) * $pitch}]
+# pitches from a device's end strip to its gate column: an nfet whose
+# drain column is its end strip keeps its metal4 0.96 um from the gate's
+proc gate_gap {d} {
+    expr {[dict get $d band] eq "n" && [llength [dict get $d strips]] == 2 ? 2 : 1}
 }
 
-# one inverting stage per line, driven from the other pin, so line_buffered
-# follows line
-proc buffer {s dir line other} {
-    device p [slot $s $dir] $dir MP_${line}_input 3 vdd ${line}_buffered $other
-    device n [slot $s $dir] $dir MN_${line}_input 2 vss ${line}_buffered $other
+# a group: the devices of each band placed left to right from the group's
+# edge, gate column first; returns the devices with strip 0, direction and
+# gate column in the group's frame, and each band's width; devices of unlike
+# finger width or threshold may not share a strip, and none here are alike
+proc group {devices} {
+    global pitch
+    set end(p) 0.0
+    set end(n) 0.0
+    set placed {}
+    foreach d $devices {
+        set band [dict get $d band]
+        set x0 [expr {$end($band) + $pitch}]
+        lappend placed [dict merge $d [dict create x0 $x0 direction 1 gate_x $end($band)]]
+        set last [expr {$x0 + [dict get $d step] * [lindex [dict get $d counts] 0]}]
+        set end($band) [expr {$last + $pitch * [gate_gap $d]}]
+    }
+    list $placed [dict create p [expr {max($end(p) - $pitch, 0)}] n [expr {max($end(n) - $pitch, 0)}]]
 }
 
-proc shared {s dir line} {
-    device p [slot $s $dir] $dir MP_shared_$line 5 vdd shared_$line ${line}_buffered
+# the input stage and the shared pfet, whose gate it drives
+proc input {line other} {
+    group [list \
+        [device p MP_${line}_input vdd ${line}_buffered $other] \
+        [device p MP_shared_$line vdd shared_$line ${line}_buffered] \
+        [device n MN_${line}_input vss ${line}_buffered $other]]
 }
 
-# nor gate and its two drivers, from slot s in steps of step (-1 mirrors it
-# within its half); the nor output feeds the latch
-proc phase_slice {s step dir phase line} {
-    set d [expr {$dir * $step}]
-    set x [lmap i {0 1 2 3} {slot [expr {$s + $step * $i}] $dir}]
-    device p [lindex $x 0] $d MP_nor${phase}_enable 2 shared_$line nor$phase e$phase
-    device n [lindex $x 0] $d MN_nor${phase}_enable 1 vss nor$phase e$phase
-    device n [lindex $x 1] $d MN_nor${phase}_lo 1 vss nor$phase ${line}_buffered
-    device p [lindex $x 2] $d MP_drive$phase 1 vdd drive$phase nor$phase
-    device n [lindex $x 2] $d MN_drive$phase 1 vss drive$phase nor$phase
-    device p [lindex $x 3] $d MP_phase$phase 2 vdd p$phase drive$phase
-    device n [lindex $x 3] $d MN_phase$phase 2 vss p$phase drive$phase
+# a nor gate and its two drivers, the nor at the end towards the centre
+proc phase_slice {phase line} {
+    group [list \
+        [device p MP_phase$phase vdd p$phase drive$phase] \
+        [device p MP_drive$phase vdd drive$phase nor$phase] \
+        [device p MP_nor${phase}_enable shared_$line nor$phase e$phase] \
+        [device n MN_phase$phase vss p$phase drive$phase] \
+        [device n MN_drive$phase vss drive$phase nor$phase] \
+        [device n MN_nor${phase}_lo vss nor$phase ${line}_buffered] \
+        [device n MN_nor${phase}_enable vss nor$phase e$phase]]
 }
 
 # one half of a nor sr latch: enable = nor(nor input, other enable)
-proc latch_half {s dir enable nor other} {
-    device p [slot $s $dir] $dir MP_${enable}_a 1 ${enable}_stack vdd $nor
-    device n [slot $s $dir] $dir MN_${enable}_a 1 vss $enable $nor
-    incr s
-    device p [slot $s $dir] $dir MP_${enable}_b 1 ${enable}_stack $enable $other
-    device n [slot $s $dir] $dir MN_${enable}_b 1 vss $enable $other
+proc latch_half {enable nor other} {
+    group [list \
+        [device p MP_${enable}_a vdd ${enable}_stack $nor] \
+        [device p MP_${enable}_b ${enable}_stack $enable $other] \
+        [device n MN_${enable}_a vss $enable $nor] \
+        [device n MN_${enable}_b vss $enable $other]]
 }
 
 # weak inverters from this line to the other; lop's names end in p, lon's in n
-proc skew {s dir line other} {
+proc skew {line other} {
     set end [string index $line end]
-    device p [slot $s $dir] $dir MP_skew_buffered_$end 1 vdd ${other}_buffered ${line}_buffered
-    device n [slot $s $dir] $dir MN_skew_buffered_$end 1 vss ${other}_buffered ${line}_buffered
+    group [list \
+        [device p MP_skew_buffered_$end vdd ${other}_buffered ${line}_buffered] \
+        [device n MN_skew_buffered_$end vss ${other}_buffered ${line}_buffered]]
 }
 
-# the lop half on the left, the lon half mirrored on the right; each latch
-# sits between the two slices whose nor outputs it takes
-foreach {dir line other outer inner latch} {
-    1 lop lon 270 90 {e0 nor270 e180 e180 nor90 e0}
-    -1 lon lop 0 180 {e90 nor0 e270 e270 nor180 e90}
-} {
-    buffer 0 $dir $line $other
-    shared 3 $dir $line
-    phase_slice 12 -1 $dir $outer $line
-    latch_half 13 $dir {*}[lrange $latch 0 2]
-    latch_half 15 $dir {*}[lrange $latch 3 5]
-    phase_slice 17 1 $dir $inner $line
-    skew 22 $dir $line $other
-}
-
-# switch row, offset so that its gate columns fall between the phase columns;
-# the dummies take the size of a bip unit
-set switch_x0 [expr {($slots - [llength $switch_order]) / 2 * $pitch}]
-foreach drain $switch_order {
-    lassign [dict get $sizes [expr {$drain eq "dummy" ? "bip" : $drain}]] model length width
-    set width [expr {double($width) / [llength [lsearch -all $switch_order bip]]}]
-    set gate [expr {$drain eq "dummy" ? "vss" : [dict get $switch_phase $drain]}]
-    unit switch $switch_x0 $model $length $width rfmix $drain $gate $gate_column
-    set switch_x0 [expr {$switch_x0 + $pitch}]
-}
-
-# terminal columns: net and x; supplies and rfmix go straight to their metal1
-set supplies {vdd vss rfmix}
-set terminals {}
-foreach u $units {
-    lassign $u row x model length width outer inner gate column
-    if {$gate eq "vss"} continue
-    foreach net [list $outer $inner] side {-1 1} {
-        if {$net ni $supplies} { lappend terminals [list $net [expr {$x + $side * $strip}]] }
-    }
-    if {$column != 0} { lappend terminals [list $gate [expr {$x + $column}]] }
-}
-
-# tracks: phases and drains on their own tracks of equal length, the rest
-# left-edge packed in the channel; phase tracks from the top, the q pair
-# outside and the i pair inside, the order whose extraction gives both pairs
-# the same capacitance within 0.2 fF
-set phase_nets {p270 p0 p180 p90}
-set phase_pitch 1.4
-set drain_nets {bip bqp bin bqn}
-foreach t $terminals {
-    lassign $t net x
-    if {![info exists low($net)]} { set low($net) $x; set high($net) $x }
-    set low($net) [expr {min($low($net), $x)}]
-    set high($net) [expr {max($high($net), $x)}]
-}
-set channel_nets {}
-foreach net [array names low] {
-    if {$net ni $phase_nets && $net ni $drain_nets} { lappend channel_nets [list $net $low($net)] }
-}
-set track_end {}
-foreach entry [lsort -real -index 1 $channel_nets] {
-    set net [lindex $entry 0]
-    set free -1
-    for {set i 0} {$i < [llength $track_end]} {incr i} {
-        if {[lindex $track_end $i] + 1.0 < $low($net)} { set free $i; break }
-    }
-    if {$free < 0} { set free [llength $track_end]; lappend track_end 0 }
-    lset track_end $free [expr {max($high($net), $low($net) + 0.6)}]
-    set track($net) $free
-}
-set tracks [llength $track_end]
-foreach group [list $phase_nets $drain_nets] {
-    set from [tcl::mathfunc::min {*}[lmap n $group {set low($n)}]]
-    set to [tcl::mathfunc::max {*}[lmap n $group {set high($n)}]]
-    foreach net $group { set low($net) $from; set high($net) $to }
-}
-
-proc row_height {row} {
-    global units
-    tcl::mathfunc::max {*}[lmap u $units {expr {[lindex $u 0] eq $row ? [lindex $u 4] : 0}}]
-}
-
-# heights, from the nfet row's diffusion top at 0
-set n_top 0.0
-set channel_low 0.9
-set p_bottom [expr {$channel_low + 0.8 * ($tracks - 1) + 0.9}]
-set vdd_y [expr {$p_bottom + [row_height p] + 0.65}]
-set vss_y [expr {$n_top - [row_height n] - 0.65}]
-set phase_y [expr {$vss_y - 1.2}]
-set switch_top [expr {$phase_y - $phase_pitch * 3 - 0.9}]
-set switch_bottom [expr {$switch_top - [row_height switch]}]
-set rfmix_y [expr {$switch_bottom - 0.8}]
-set drain_y [expr {$rfmix_y - 1.3}]
-foreach net [array names track] { set track_y($net) [expr {$channel_low + 0.8 * $track($net)}] }
-foreach net $phase_nets i {0 1 2 3} { set track_y($net) [expr {$phase_y - $phase_pitch * $i}] }
-foreach net $drain_nets i {0 1 2 3} { set track_y($net) [expr {$drain_y - 0.8 * $i}] }
-
-# draw the units, their supply straps, gate bars and terminal columns
-load lo_core
-set left [expr {-$pitch}]
-set right [expr {$slots * $pitch}]
-foreach u $units {
-    lassign $u row x model length width outer inner gate column
-    lassign [device_cell $model $length $width] name dx1 dy1 dx2 dy2 gate_y
-    set ox [expr {$x - ($dx1 + $dx2) / 2}]
-    if {$row eq "p"} {
-        set oy [expr {$p_bottom - $dy1}]
-        set rail $vdd_y
-    } elseif {$row eq "n"} {
-        set oy [expr {$n_top - $dy2}]
-        set rail $vss_y
-    } else {
-        set oy [expr {$switch_top - $dy2}]
-        set rail $rfmix_y
-    }
-    box 0 0 0 0
-    getcell $name child 0 0 parent [um $ox] [um $oy]
-    set bottom [expr {$oy + $dy1}]
-    set top [expr {$oy + $dy2}]
-    set middle [expr {($bottom + $top) / 2}]
-    set gy [expr {$oy + $gate_y}]
-    if {$gate eq "vss"} {
-        rect m1 [expr {$x - 0.335}] $bottom [expr {$x + 0.335}] $vss_y
-        continue
-    }
-    foreach net [list $outer $inner] side {-1 1} {
-        set sx [expr {$x + $side * $strip}]
-        if {$net in $supplies} {
-            rect m1 [expr {$sx - 0.115}] $middle [expr {$sx + 0.115}] $rail
+# placed devices: final x of strip 0 and of the gate column, and direction
+# of the strips; a group in direction -1 is the mirror image of itself
+# within each band's width, from that band's edge
+set placed {}
+proc place {group edges direction} {
+    global placed
+    lassign $group devices widths
+    foreach d $devices {
+        set band [dict get $d band]
+        set x [dict get $edges $band]
+        if {$direction > 0} {
+            dict set d x0 [expr {$x + [dict get $d x0]}]
+            dict set d gate_x [expr {$x + [dict get $d gate_x]}]
         } else {
-            # via at the strip's end towards the track
-            set vy [expr {$track_y($net) < $middle ? $bottom + 0.16 : $top - 0.16}]
-            via1 $sx $vy
-            rect m2 [expr {$sx - 0.13}] $vy [expr {$sx + 0.13}] $track_y($net)
-            via2 $sx $track_y($net)
+            set w [dict get $widths $band]
+            dict set d x0 [expr {$x + $w - [dict get $d x0]}]
+            dict set d gate_x [expr {$x + $w - [dict get $d gate_x]}]
+            dict set d direction [expr {-[dict get $d direction]}]
+        }
+        lappend placed $d
+    }
+}
+
+# one half from its outer edge: the input stage and shared pfet, the two
+# slices as copies of each other, then both latch halves, each taking the
+# nor output of the slice in its own order, and the deskew inverters at the
+# centre; the enables, which cross to the other half's slices, start at the
+# centre; groups start at the same x in both bands; the lon half is the
+# mirror image of the lop half
+set halves {
+    lop lon 270 90 {e0 nor270 e180} {e180 nor90 e0}
+    lon lop 0 180 {e90 nor0 e270} {e270 nor180 e90}
+}
+set spacing 0.96
+foreach {line other outer inner latch_outer latch_inner} $halves {
+    set parts($line) [list [input $line $other] [phase_slice $outer $line] \
+        [phase_slice $inner $line] [latch_half {*}$latch_outer] [latch_half {*}$latch_inner] \
+        [skew $line $other]]
+}
+proc widest {group} { tcl::mathfunc::max {*}[dict values [lindex $group 1]] }
+set edges {}
+set x 0.0
+foreach group $parts(lop) {
+    lappend edges $x
+    set x [expr {$x + [widest $group] + $spacing}]
+}
+set half [expr {$x - $spacing}]
+set total [expr {2 * $half + $spacing}]
+set centre [expr {$total / 2}]
+foreach line {lop lon} sign {1 -1} {
+    foreach group $parts($line) edge $edges {
+        if {$sign > 0} {
+            place $group [list p $edge n $edge] 1
+        } else {
+            set widths [lindex $group 1]
+            place $group [dict map {band width} $widths {expr {$total - $edge - $width}}] -1
         }
     }
-    # gate bar back to the previous unit's column, or out to its own column
-    if {$column == 0} {
-        set reach [expr {$x - $previous_x}]
-        rect m1 [expr {$x - 0.145}] [expr {$gy - 0.13}] [expr {$x - $reach}] [expr {$gy + 0.13}]
-    } else {
-        set gx [expr {$x + $column}]
-        rect m1 [expr {$x - 0.145 * ($column > 0 ? 1 : -1)}] [expr {$gy - 0.13}] \
-            [expr {$gx + 0.16 * ($column > 0 ? 1 : -1)}] [expr {$gy + 0.13}]
-        via1 $gx $gy
-        rect m2 [expr {$gx - 0.13}] $gy [expr {$gx + 0.13}] $track_y($gate)
-        via2 $gx $track_y($gate)
+}
+
+# columns: band, net, x, kind and height of the pad above the gate bar, of
+# each strip off the rails and of each gate; each phase drops to its switch
+# track from its nfet's middle drain strip
+proc device_columns {d} {
+    global pitch bar
+    dict with d {}
+    set out [expr {$band eq "p" ? 1 : -1}]
+    # pads at the channel-side end of the row nearest the channel
+    set height [expr {-$out * ($bar + $width - 0.16)}]
+    set list [list [list $band $gate $gate_x gate 0.0 {}]]
+    set xs {}
+    foreach net $strips i [lsearch -all $strips *] {
+        if {$net in {vdd vss}} continue
+        set x [expr {$x0 + $direction * $step * $i}]
+        if {$band eq "p"} {
+            lappend list [list $band $net $x strip $height {}]
+        } else {
+            lappend xs $x
+        }
     }
-    set previous_x $x
+    if {$band eq "n"} {
+        set net [lindex $strips 1]
+        set kind [expr {[string match MN_phase* $name] ? "drop" : "strip"}]
+        lappend list [list $band $net [lindex $xs 0] $kind $height $xs]
+    }
+    return $list
+}
+set columns [concat {*}[lmap d $placed {device_columns $d}]]
+
+# tracks: the lop half's own nets packed left edge first and the lon half's
+# nets on the mirror-image tracks; each buffered line on its half's
+# mirrored track, with a short stub across the centre to the other half's
+# deskew inverter; the enables, which cross from a latch to the other
+# half's slices, in pairs of near mirror images
+set enables {e0 e90 e180 e270}
+foreach c $columns {
+    lassign $c band net x kind
+    lappend terminals($net) $x
+}
+set stubs {}
+foreach net [array names terminals] {
+    if {$net in $enables} continue
+    set left [lmap x $terminals($net) {expr {$x < $centre ? $x : [continue]}}]
+    set right [lmap x $terminals($net) {expr {$x > $centre ? $x : [continue]}}]
+    if {[llength $left] && [llength $right]} {
+        # own half: the side with more terminals; the stub joins the other
+        # side's terminals to the own side's one nearest the centre
+        if {[llength $left] > [llength $right]} {
+            set own $left
+            set joint [tcl::mathfunc::max {*}$left]
+            set stub [concat $right $joint]
+        } else {
+            set own $right
+            set joint [tcl::mathfunc::min {*}$right]
+            set stub [concat $left $joint]
+        }
+        set span($net) [list [tcl::mathfunc::min {*}$own] [tcl::mathfunc::max {*}$own]]
+        set span($net/stub) [list [tcl::mathfunc::min {*}$stub] [tcl::mathfunc::max {*}$stub]]
+        set joints($net) $joint
+        lappend stubs $net
+    } else {
+        set span($net) [list [tcl::mathfunc::min {*}$terminals($net)] \
+            [tcl::mathfunc::max {*}$terminals($net)]]
+    }
 }
 
-foreach net [array names track_y] {
-    set x1 [expr {$low($net) - 0.3}]
-    set x2 [expr {max($high($net) + 0.3, $x1 + 1.0)}]
-    rect m3 $x1 [expr {$track_y($net) - 0.18}] $x2 [expr {$track_y($net) + 0.18}]
+# left edge packing of the lop half, mirrored; nets that only pfets reach
+# are packed on tracks of their own
+foreach c $columns {
+    lassign $c band net
+    if {$band eq "n"} { set mixed($net) 1 }
+}
+set track_end {}
+set track_kind {}
+foreach entry [lsort -real -index 1 [lmap net [array names span] {
+    expr {[string match */stub $net] || [lindex $span($net) 0] > $centre ? [continue] : \
+        [list $net [lindex $span($net) 0]]}
+}]] {
+    set net [lindex $entry 0]
+    set kind [info exists mixed($net)]
+    lassign $span($net) low high
+    set free -1
+    for {set i 0} {$i < [llength $track_end]} {incr i} {
+        if {[lindex $track_end $i] + 1.0 < $low && [lindex $track_kind $i] == $kind} { set free $i; break }
+    }
+    if {$free < 0} {
+        set free [llength $track_end]
+        lappend track_end 0
+        lappend track_kind $kind
+    }
+    lset track_end $free [expr {max($high, $low + 0.6)}]
+    set track($net) $free
+}
+set local [llength $track_end]
+foreach net [array names span] {
+    if {[string match */stub $net] || [info exists track($net)]} continue
+    lassign $span($net) low high
+    foreach other [array names track] {
+        lassign $span($other) other_low other_high
+        if {abs($other_low - ($total - $high)) < 0.001 && abs($other_high - ($total - $low)) < 0.001} {
+            set track($net) $track($other)
+        }
+    }
+    if {![info exists track($net)]} { error "$net has no mirror image in the lop half" }
 }
 
+# enables: each paired with its nearest mirror image, both stretched to
+# the union of their mirrored spans
+foreach net $enables {
+    set span($net) [list [tcl::mathfunc::min {*}$terminals($net)] [tcl::mathfunc::max {*}$terminals($net)]]
+}
+proc mirror_distance {net other} {
+    global span total
+    lassign $span($net) low high
+    lassign $span($other) other_low other_high
+    expr {abs($other_low - ($total - $high)) + abs($other_high - ($total - $low))}
+}
+set enable_order {}
+foreach net $enables {
+    if {$net in $enable_order} continue
+    set others [lmap other $enables {expr {$other eq $net || $other in $enable_order ? [continue] : $other}}]
+    set partner [lindex [lsort -real -index 1 [lmap other $others {list $other [mirror_distance $net $other]}]] 0 0]
+    lassign $span($net) low high
+    lassign $span($partner) other_low other_high
+    set low [expr {min($low, $total - $other_high)}]
+    set high [expr {max($high, $total - $other_low)}]
+    set span($net) [list $low $high]
+    set span($partner) [list [expr {$total - $high}] [expr {$total - $low}]]
+    lappend enable_order $net $partner
+}
+# the second pair reversed, so that each pair's tracks hold the same
+# neighbours in mirror image
+set enable_order [concat [lrange $enable_order 0 1] [lreverse [lrange $enable_order 2 3]]]
+# the order from the pfet band: stubs, the local tracks that only pfets
+# reach, the buffered lines' track, above every enable so that the columns
+# crossing it are mirror images, then the other local tracks with an enable
+# after each, in the order whose tracks beside the enables and below the
+# buffered lines run along them least
+set buffered [lindex [lsort [array names joints]] 0]
+set first $track($buffered)
+foreach c $columns {
+    lassign $c band net
+    if {$band eq "n" && [info exists track($net)]} { set reached($track($net)) 1 }
+}
+proc beside {net i} {
+    global span track enables
+    if {[string match local* $net]} {
+        set length 0.0
+        foreach other [array names track] {
+            if {![string match */stub $other] && $other ni $enables && $track($other) == [string range $net 5 end]} {
+                lassign $span($other) low high
+                set length [expr {$length + [beside_span $low $high $i]}]
+            }
+        }
+        return $length
+    }
+    lassign $span($net) low high
+    beside_span $low $high $i
+}
+proc beside_span {low high i} {
+    global span track enables
+    set length 0.0
+    foreach other [array names track] {
+        if {[string match */stub $other] || $other in $enables || $track($other) != $i} continue
+        lassign $span($other) other_low other_high
+        set length [expr {$length + max(0, min($high, $other_high) - max($low, $other_low))}]
+    }
+    return $length
+}
+proc permutations {list} {
+    if {[llength $list] < 2} { return [list $list] }
+    set all {}
+    foreach item $list {
+        foreach rest [permutations [lsearch -all -inline -not -exact $list $item]] {
+            lappend all [concat $item $rest]
+        }
+    }
+    return $all
+}
+set top [lmap i [lsearch -all [lrepeat $local 0] 0] {
+    expr {$i == $first || [info exists reached($i)] ? [continue] : $i}
+}]
+set others [lmap i [lsearch -all [lrepeat $local 0] 0] {
+    expr {$i == $first || $i in $top ? [continue] : $i}
+}]
+set best {}
+foreach candidate [permutations $others] {
+    set cost [beside local$first [lindex $candidate 0]]
+    foreach net $enable_order i {0 1 2 3} {
+        foreach neighbour [lrange $candidate $i [expr {$i + 1}]] {
+            set cost [expr {$cost + [beside $net $neighbour]}]
+        }
+    }
+    if {$best eq "" || $cost < $best_cost - 1e-6} {
+        set best $candidate
+        set best_cost $cost
+    }
+}
+set slot 0
+foreach net [lsort $stubs] {
+    set track($net/stub) $slot
+    incr slot
+}
+foreach i [concat $top $first] {
+    set position($i) $slot
+    incr slot
+}
+if {[llength $best] < 4} { error "[llength $best] local tracks cannot part the four enables" }
+foreach i $best net $enable_order {
+    set position($i) $slot
+    incr slot
+    if {$net ne ""} { set position($net) $slot; incr slot }
+}
+foreach net [array names track] {
+    if {[string match */stub $net] || $net in $enables} continue
+    set track($net) $position($track($net))
+}
+foreach net $enable_order { set track($net) $position($net) }
+set index $slot
+set tracks $index
+
+# the tracks a column lands on: its net's piece on its side, and the stub
+# where the column is the stub's or its joint
+proc landings {net x} {
+    global track span joints centre
+    set list {}
+    if {[info exists track($net/stub)]} {
+        lassign $span($net) low high
+        if {$x >= $low - 0.001 && $x <= $high + 0.001} { lappend list $track($net) }
+        if {$x < $low - 0.001 || $x > $high + 0.001 || abs($x - $joints($net)) < 0.001} {
+            lappend list $track($net/stub)
+        }
+    } else {
+        lappend list $track($net)
+    }
+    return $list
+}
+
+proc band_width {band} {
+    global placed
+    tcl::mathfunc::max {*}[lmap d $placed {
+        expr {[dict get $d band] eq $band ? [dict get $d width] : [continue]}
+    }]
+}
+
+# heights, from the nfet gate bar at 0; the pfet bars are bar(p,0) nearest
+# the channel and bar(p,1), with 0.5 um between their facing rows
+set n_width [band_width n]
+set p_width [band_width p]
+set bars(n) [list 0.0 [expr {-2 * ($bar + $n_width) - 0.5}]]
+set vss_y [expr {[lindex $bars(n) 1] - $bar - $n_width - 0.65}]
+set stack_y [expr {$bar + $n_width + 0.65}]
+set track_low [expr {$stack_y + 1.0}]
+proc track_y {index} {
+    global track_low tracks
+    expr {$track_low + 0.8 * ($tracks - 1 - $index)}
+}
+set p_low [expr {[track_y 0] + 0.7 + $bar + $p_width}]
+set bars(p) [list $p_low [expr {$p_low + 2 * ($bar + $p_width) + 0.5}]]
+set vdd_y [expr {[lindex $bars(p) 1] + $bar + $p_width + 0.65}]
+set rail(p) $vdd_y
+set rail(n) $vss_y
+# phase tracks from the top, the q pair outside and the i pair inside, so
+# that both pairs' columns have the same length, with a vss guard track
+# beside each, so that no phase runs beside another: one that falls as the
+# next rises would slow that rise
+set phase_pitch 0.8
+set phase_nets {p270 p0 p180 p90}
+set guard_y {}
+foreach i {0 1 2 3 4} { lappend guard_y [expr {$vss_y - 1.2 - 2 * $phase_pitch * $i}] }
+foreach net $phase_nets i {0 1 2 3} { set phase_track($net) [expr {[lindex $guard_y $i] - $phase_pitch}] }
+set switch_top [expr {[lindex $guard_y end] - 1.4}]
+
+# a device: its rows from the generator, the gate bars beside them, each
+# strip's rows joined over the bars and a supply strip on to its rail, and
+# the gate column; a rail lies in direction out from every bar
+load lo_core
+proc draw_device {d} {
+    global pitch bar bars slots rail
+    dict with d {}
+    set out [expr {$band eq "p" ? 1 : -1}]
+    set used {}
+    foreach fingers $counts slot [lrange $slots($band) 0 [expr {[llength $counts] - 1}]] {
+        lassign $slot index side
+        lassign [finger_cell $model $width $fingers] cell first step dx1 dy1 dx2 dy2
+        set y_bar [lindex $bars($band) $index]
+        set near [expr {$y_bar + $side * $out * $bar}]
+        set far [expr {$y_bar + $side * $out * ($bar + $width)}]
+        set x_left [expr {min($x0, $x0 + $direction * $step * $fingers)}]
+        box 0 0 0 0
+        getcell $cell child 0 0 parent [um [expr {$x_left - $first}]] [um [expr {min($near, $far) - $dy1}]]
+        # poly from each finger to its bar
+        for {set i 0} {$i < $fingers} {incr i} {
+            set fx [expr {$x_left + $step * ($i + 0.5)}]
+            rect poly [expr {$fx - 0.075}] $y_bar [expr {$fx + 0.075}] [expr {$near - $side * $out * 0.05}]
+        }
+        dict lappend reach $index $fingers
+        if {$index ni $used} { lappend used $index }
+    }
+    # each bar: poly with contacts between fingers, local interconnect and
+    # metal1 out to the gate column
+    foreach index $used {
+        set fingers [tcl::mathfunc::max {*}[dict get $reach $index]]
+        set y [lindex $bars($band) $index]
+        set x_left [expr {min($x0, $x0 + $direction * $step * $fingers)}]
+        set contacts {}
+        for {set i 1} {$i < $fingers} {incr i} { lappend contacts [expr {$x_left + $step * $i}] }
+        if {$fingers == 1} { set contacts [list [expr {$x_left + $step / 2}]] }
+        set c1 [lindex $contacts 0]
+        set c2 [lindex $contacts end]
+        rect poly [expr {min($c1 - 0.165, $x_left + 0.165)}] [expr {$y - 0.165}] \
+            [expr {max($c2 + 0.165, $x_left + $step * $fingers - 0.165)}] [expr {$y + 0.165}]
+        rect locali [expr {$c1 - 0.165}] [expr {$y - 0.085}] [expr {$c2 + 0.165}] [expr {$y + 0.085}]
+        foreach c $contacts {
+            rect polycont [expr {$c - 0.085}] [expr {$y - 0.085}] [expr {$c + 0.085}] [expr {$y + 0.085}]
+            rect viali [expr {$c - 0.085}] [expr {$y - 0.085}] [expr {$c + 0.085}] [expr {$y + 0.085}]
+        }
+        rect m1 [expr {min($c1 - 0.145, $gate_x)}] [expr {$y - 0.115}] \
+            [expr {max($c2 + 0.145, $gate_x)}] [expr {$y + 0.115}]
+    }
+    set ys [lmap index $used {lindex $bars($band) $index}]
+    rect m1 [expr {$gate_x - 0.115}] [tcl::mathfunc::min {*}$ys] [expr {$gate_x + 0.115}] [tcl::mathfunc::max {*}$ys]
+    via1 $gate_x [lindex $bars($band) 0]
+    # strips: from the centre of the row nearest the channel out to the
+    # farthest row that holds the strip, or to the rail for a supply
+    foreach net $strips i [lsearch -all $strips *] {
+        set x [expr {$x0 + $direction * $step * $i}]
+        set rows [llength [lmap fingers $counts {expr {$i <= $fingers ? 1 : [continue]}}]]
+        set from [row_centre $band $width 0]
+        set to [expr {$net in {vdd vss} ? $rail($band) : [row_centre $band $width [expr {$rows - 1}]]}]
+        set y $from
+        foreach index $used {
+            set y_bar [lindex $bars($band) $index]
+            if {($y_bar - $from) * ($y_bar - $to) >= 0} continue
+            rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$y_bar - $out * $bar}]
+            via1 $x [expr {$y_bar - $out * 0.48}]
+            via1 $x [expr {$y_bar + $out * 0.48}]
+            rect m2 [expr {$x - 0.13}] [expr {$y_bar - $out * 0.48}] [expr {$x + 0.13}] [expr {$y_bar + $out * 0.48}]
+            set y [expr {$y_bar + $out * $bar}]
+        }
+        rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $to
+        if {$net ni {vdd vss}} { via1 $x [expr {[lindex $bars($band) 0] - $out * ($bar + $width - 0.16)}] }
+    }
+}
+
+proc row_centre {band width slot} {
+    global slots bars bar
+    lassign [lindex $slots($band) $slot] index side
+    set out [expr {$band eq "p" ? 1 : -1}]
+    expr {[lindex $bars($band) $index] + $side * $out * ($bar + $width / 2)}
+}
+
+# a column from its pad to its tracks: metal2 down from the pfet band; for
+# the nfet band, metal2 up from each pad to a strap, and metal4 from the
+# stack over the strap
+proc draw_column {band net x from drop pads} {
+    global stack_y phase_track
+    set ys [lmap index [landings $net $x] {track_y $index}]
+    if {$band eq "p"} {
+        set low [tcl::mathfunc::min {*}$ys]
+        rect m2 [expr {$x - 0.13}] $from [expr {$x + 0.13}] $low
+        foreach y $ys { via2 $x $y }
+        return
+    }
+    set strap [expr {$stack_y - 0.25}]
+    if {![llength $pads]} { set pads [list $x] }
+    foreach pad $pads {
+        rect m2 [expr {$pad - 0.13}] $from [expr {$pad + 0.13}] $strap
+    }
+    rect m2 [expr {[tcl::mathfunc::min {*}$pads] - 0.13}] [expr {$strap - 0.13}] \
+        [expr {[tcl::mathfunc::max {*}$pads] + 0.13}] [expr {$strap + 0.13}]
+    via2 $x $strap
+    rect m3 [expr {$x - 0.19}] [expr {$stack_y - 0.5}] [expr {$x + 0.19}] [expr {$stack_y + 0.5}]
+    via3 $x [expr {$stack_y + 0.25}]
+    set bottom [expr {$stack_y + 0.25}]
+    if {$drop} {
+        set bottom $phase_track($net)
+        via3 $x $bottom
+    }
+    rect m4 [expr {$x - 0.17}] $bottom [expr {$x + 0.17}] [tcl::mathfunc::max {*}$ys]
+    foreach y $ys { via3 $x $y }
+}
+
+foreach d $placed { draw_device $d }
+foreach c $columns {
+    lassign $c band net x kind height pads
+    draw_column $band $net $x [expr {[lindex $bars($band) 0] + $height}] [expr {$kind eq "drop"}] $pads
+}
+
+foreach net [array names track] {
+    lassign $span($net) low high
+    set x1 [expr {$low - 0.3}]
+    set x2 [expr {max($high + 0.3, $x1 + 1.0)}]
+    set y [track_y $track($net)]
+    rect m3 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
+}
+
+set left -0.6
+set right [expr {$total + 0.6}]
 rail nsub $left $right $vdd_y
 rail psub $left $right $vss_y
-rect nwell [expr {$left - 0.3}] [expr {$p_bottom - 0.5}] [expr {$right + 0.3}] [expr {$vdd_y + 0.6}]
-set switch_left [expr {[lindex $units end-[expr {[llength $switch_order] - 1}] 1] - 0.6}]
-set switch_right [expr {[lindex $units end 1] + 0.6}]
+rect nwell [expr {$left - 0.3}] [expr {[lindex $bars(p) 0] - $bar - $p_width - 0.3}] \
+    [expr {$right + 0.3}] [expr {$vdd_y + 0.6}]
+
+# switch row: two-finger units of the pattern, each unit's drain between
+# two rfmix strips that it shares with its neighbours, and a dummy finger at
+# each end
+lassign [dict get $sizes bip] model width fingers
+set units [expr {$fingers / 2}]
+if {$fingers % 4} { error "switches of $fingers fingers do not fill the pattern" }
+set switch_order [concat [lrepeat [expr {$units / 2}] {*}$switch_pattern] \
+    [lrepeat [expr {$units / 2}] {*}[lreverse $switch_pattern]]]
+lassign [finger_cell $model $width 2] unit_cell unit_first unit_step dx1 dy1 dx2 dy2
+lassign [finger_cell $model $width 1] dummy_cell dummy_first dummy_step
+set last [expr {2 * [llength $switch_order]}]
+set switch_x0 [expr {$centre - $unit_step * $last / 2}]
+proc switch_strip {j} {
+    global switch_x0 unit_step
+    expr {$switch_x0 + $unit_step * $j}
+}
+set switch_bottom [expr {$switch_top - $width}]
+set switch_bar [expr {$switch_top + $bar}]
+set rfmix_y [expr {$switch_bottom - 0.8}]
+set drain_y [expr {$rfmix_y - 1.3}]
+set drain_nets {bip bqp bin bqn}
+foreach net $drain_nets i {0 1 2 3} { set drain_track($net) [expr {$drain_y - 0.8 * $i}] }
+
+proc switch_gate {x} {
+    global switch_top switch_bar
+    rect poly [expr {$x - 0.165}] [expr {$switch_bar - 0.165}] [expr {$x + 0.165}] [expr {$switch_bar + 0.165}]
+    rect locali [expr {$x - 0.165}] [expr {$switch_bar - 0.085}] [expr {$x + 0.165}] [expr {$switch_bar + 0.085}]
+    rect polycont [expr {$x - 0.085}] [expr {$switch_bar - 0.085}] [expr {$x + 0.085}] [expr {$switch_bar + 0.085}]
+    rect viali [expr {$x - 0.085}] [expr {$switch_bar - 0.085}] [expr {$x + 0.085}] [expr {$switch_bar + 0.085}]
+}
+
+set switch_gates {}
+set middle [expr {($switch_top + $switch_bottom) / 2}]
+foreach drain $switch_order i [lsearch -all $switch_order *] {
+    set x [switch_strip [expr {2 * $i + 1}]]
+    box 0 0 0 0
+    getcell $unit_cell child 0 0 parent [um [expr {$x - $unit_step - $unit_first}]] [um [expr {$switch_bottom - $dy1}]]
+    set phase [dict get $switch_phase $drain]
+    foreach fx [list [expr {$x - $unit_step / 2}] [expr {$x + $unit_step / 2}]] {
+        rect poly [expr {$fx - 0.075}] [expr {$switch_top - 0.05}] [expr {$fx + 0.075}] $switch_bar
+    }
+    rect poly [expr {$x - $unit_step / 2 - 0.075}] [expr {$switch_bar - 0.165}] \
+        [expr {$x + $unit_step / 2 + 0.075}] [expr {$switch_bar + 0.165}]
+    switch_gate $x
+    # gate up to its phase track, beside the contact; drain down to its track
+    rect m1 [expr {$x - 0.145}] [expr {$switch_bar - 0.115}] [expr {$x + 0.145}] [expr {$switch_bar + 0.56}]
+    via1 $x [expr {$switch_bar + 0.4}]
+    rect m2 [expr {$x - 0.13}] [expr {$switch_bar + 0.4}] [expr {$x + 0.13}] $phase_track($phase)
+    via2 $x $phase_track($phase)
+    lappend switch_gates $x
+    via1 $x $middle
+    rect m2 [expr {$x - 0.13}] $middle [expr {$x + 0.13}] $drain_track($drain)
+    via2 $x $drain_track($drain)
+}
+# rfmix strips down to the rfmix rail
+for {set j 0} {$j <= $last} {incr j 2} {
+    set x [switch_strip $j]
+    rect m1 [expr {$x - 0.115}] $switch_bottom [expr {$x + 0.115}] $rfmix_y
+}
+# end dummies: strips and gate on rfmix, which drops them from the
+# comparison; the substrate tap beside each
+set riser 0.5
+set taps {}
+set switch_left [expr {[switch_strip 0] - $dummy_step - $riser - 0.115}]
+set switch_right [expr {[switch_strip $last] + $dummy_step + $riser + 0.115}]
+foreach x [list [switch_strip 0] [switch_strip $last]] side {-1 1} {
+    set outer [expr {$x + $side * $dummy_step}]
+    set fx [expr {$x + $side * $dummy_step / 2}]
+    box 0 0 0 0
+    getcell $dummy_cell child 0 0 parent [um [expr {min($x, $outer) - $dummy_first}]] \
+        [um [expr {$switch_bottom - $dy1}]]
+    rect m1 [expr {$outer - 0.115}] $switch_bottom [expr {$outer + 0.115}] $rfmix_y
+    rect poly [expr {$fx - 0.075}] [expr {$switch_top - 0.05}] [expr {$fx + 0.075}] $switch_bar
+    switch_gate $fx
+    set gx [expr {$outer + $side * $riser}]
+    rect m1 [expr {$fx - 0.145 * $side}] [expr {$switch_bar - 0.115}] [expr {$gx + 0.115 * $side}] [expr {$switch_bar + 0.115}]
+    rect m1 [expr {$gx - 0.115}] $rfmix_y [expr {$gx + 0.115}] [expr {$switch_bar + 0.115}]
+    set tap [expr {$outer + $side * 1.2}]
+    lappend taps $tap
+    rect psubdiff [expr {$tap - 0.25}] $switch_bottom [expr {$tap + 0.25}] $switch_top
+    rect locali [expr {$tap - 0.2}] $switch_bottom [expr {$tap + 0.2}] $switch_top
+    rect psubdiffcont [expr {$tap - 0.085}] [expr {$switch_bottom + 0.2}] [expr {$tap + 0.085}] [expr {$switch_top - 0.2}]
+    rect viali [expr {$tap - 0.085}] [expr {$switch_bottom + 0.3}] [expr {$tap + 0.085}] [expr {$switch_top - 0.3}]
+    rect m1 [expr {$tap - 0.25}] $switch_bottom [expr {$tap + 0.25}] $vss_y
+}
 rect m1 $switch_left [expr {$rfmix_y - 0.4}] $switch_right [expr {$rfmix_y + 0.4}]
 
-# substrate taps beside the end dummies of the switch row
-foreach x [list [expr {$switch_left - 0.3}] [expr {$switch_right + 0.3}]] {
-    rect psubdiff [expr {$x - 0.25}] $switch_bottom [expr {$x + 0.25}] $switch_top
-    rect locali [expr {$x - 0.2}] $switch_bottom [expr {$x + 0.2}] $switch_top
-    rect psubdiffcont [expr {$x - 0.085}] [expr {$switch_bottom + 0.2}] [expr {$x + 0.085}] [expr {$switch_top - 0.2}]
-    rect viali [expr {$x - 0.085}] [expr {$switch_bottom + 0.3}] [expr {$x + 0.085}] [expr {$switch_top - 0.3}]
-    rect m1 [expr {$x - 0.25}] $switch_bottom [expr {$x + 0.25}] $vss_y
+# phase and drain tracks of equal length over the switches and drops
+set drops [lmap c $columns {expr {[lindex $c 3] eq "drop" ? [lindex $c 2] : [continue]}}]
+set phase_low [tcl::mathfunc::min {*}$switch_gates {*}$drops]
+set phase_high [tcl::mathfunc::max {*}$switch_gates {*}$drops]
+foreach y [concat [lmap net $phase_nets {set phase_track($net)}] $guard_y] {
+    rect m3 [expr {$phase_low - 0.3}] [expr {$y - 0.18}] [expr {$phase_high + 0.3}] [expr {$y + 0.18}]
+}
+# the upper guard up to the vss rail at its ends, the lower one on the
+# taps, the others joined to them at their ends
+foreach x [list [expr {$phase_low - 0.1}] [expr {$phase_high + 0.1}]] {
+    via2 $x [lindex $guard_y 0]
+    rect m2 [expr {$x - 0.13}] [lindex $guard_y 0] [expr {$x + 0.13}] $vss_y
+    via1 $x $vss_y
+}
+foreach x $taps {
+    via2 $x [lindex $guard_y end]
+    via1 $x [lindex $guard_y end]
+}
+foreach x [list [expr {$phase_low - 0.1}] [expr {$phase_high + 0.1}]] {
+    rect m2 [expr {$x - 0.13}] [lindex $guard_y end] [expr {$x + 0.13}] [lindex $guard_y 0]
+    foreach y $guard_y { via2 $x $y }
+}
+foreach net $drain_nets {
+    rect m3 [expr {[switch_strip 1] - 0.3}] [expr {$drain_track($net) - 0.18}] \
+        [expr {[switch_strip [expr {$last - 1}]] + 0.3}] [expr {$drain_track($net) + 0.18}]
 }
 
 # ports and the nets that benches probe, labelled on metal
@@ -346,14 +779,21 @@ proc pin {name layer x1 y1 x2 y2} {
 pin vdd m1 $left [expr {$vdd_y - 0.4}] [expr {$left + 1.0}] [expr {$vdd_y + 0.4}]
 pin vss m1 $left [expr {$vss_y - 0.4}] [expr {$left + 1.0}] [expr {$vss_y + 0.4}]
 pin rfmix m1 $switch_left [expr {$rfmix_y - 0.4}] [expr {$switch_left + 1.0}] [expr {$rfmix_y + 0.4}]
-foreach net {lop lon bip bqp bin bqn e0 e90 e180 e270 nor0 nor90 nor180 nor270
+foreach net $drain_nets {
+    set y $drain_track($net)
+    pin $net m3 [expr {[switch_strip 1] - 0.3}] [expr {$y - 0.18}] \
+        [expr {[switch_strip 1] + 0.3}] [expr {$y + 0.18}]
+}
+foreach net {lop lon e0 e90 e180 e270 nor0 nor90 nor180 nor270
         lop_buffered lon_buffered p0 p90 p180 p270} {
-    pin $net m3 [expr {$low($net) - 0.3}] [expr {$track_y($net) - 0.18}] \
-        [expr {$low($net) + 0.3}] [expr {$track_y($net) + 0.18}]
+    set low [lindex $span($net) 0]
+    set y [track_y $track($net)]
+    pin $net m3 [expr {$low - 0.3}] [expr {$y - 0.18}] [expr {$low + 0.3}] [expr {$y + 0.18}]
 }
 
 select top cell
-puts "lo_core: [llength $units] units, $tracks channel tracks, bbox [box values]"
+puts "lo_core: [llength $placed] divider devices, [llength $switch_order] switch units,\
+    $tracks channel tracks, bbox [box values]"
 file mkdir [file dirname $output]
 gds write $output
 quit -noprompt
