@@ -192,6 +192,36 @@ Every run gave one pulse of each phase per period, in order. Over 20 fixed-seed 
 
 The divider draws 8.57 mA at tt and 4.88 GHz, over its 8.0 mA budget. Of the first resize's 9.2 mA, the LO stages drew 2.66 mA, within their 3 mA budget, the shared PFETs with the NOR outputs and the crowbar of the wrong pulse 2.62 mA, the second drivers 1.55, the latches 1.34 and the first drivers 1.15 mA (a plain ngspice run of the bench's deck with the PMOS supplies split by group). The whole front end draws 19.39 mW at tt in the tran bench with the TIA second stages at 6 units (clean-clone CI run). Each LO pin drives 36.5 um of gate where it drove 5.2 um, and its capacitance and drive power are not measured yet.
 
+Gate resistance
+---------------
+
+The kit's MOS models set rgatemod = 0 and the extraction is C only, so no sign-off run sees a finger's poly gate resistance. The duty_gate bench (``dunlin.duty_gate``, a command bench) takes the extracted lo_core from the netlist that signoff hands it, puts each extracted device's gate resistance in series with its gate, and runs the duty deck with that lo_core as its only definition: the deck's include of the schematic lo_core is removed and the assembled deck, with every file it includes, must hold exactly one lo_core, since ngspice keeps the first definition of a name and only warns about a second. A finger of width W and length L fed at one end acts as R = Rs W / (3 L), and fed at both ends as R / 12, with Rs = 48.2 ohm per square, the poly resistance of the default extraction style in the kit's Magic technology file, which the bench reads. The bench reads the fed ends from the generator calls of the Magic script. Where the extraction merges fingers into one device wider than 2 um, it takes the finger count from the schematic's nf and prints a note. It prints the resistors it inserted (gate_resistors) against lo_core's MOS lines (mos_lines) and the largest (gate_resistance_max_ohm), and fails when the two counts differ. The technology file gives 55.8 ohm per square for its high-resistance variants and 42.2 for the low ones. The bench takes 48.2 at every corner, which is 14 % high at ff_cold (low passives). The rows duty_gate and overlap_gate hold its duty and gap at tt and ff_cold at both LO ends.
+
+**The first drawing.** Every device was drawn as nf=1 units of 2.8 to 13.4 um, each gate fed at one end. From ``signoff sim`` of duty_gate on that extraction (114 resistors for 114 MOS lines, the largest 1435 ohm on a 13.4 um finger of a shared PFET):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, LO
+     - duty_gate
+     - duty bench, no gate resistance
+   * - tt, 4.80 GHz
+     - phase order lost (p0 p180 p90 p270)
+     - 22.09 to 22.31 %, gap 10.08 ps
+   * - tt, 4.97 GHz
+     - phase order lost (p0 p90 p180 p90)
+     - 21.79 to 22.02 %, gap 10.36 ps
+   * - ff_cold, 4.80 GHz
+     - 20.50 to 20.85 %, gap 17.10 ps
+     - 23.55 to 23.88 %, gap 4.54 ps
+   * - ff_cold, 4.97 GHz
+     - 19.95 to 20.28 %, gap 18.76 ps (under the limit)
+     - 23.43 to 23.77 %, gap 4.79 ps
+
+The held phase was reached in every run, so the order is lost in the transient. With each of the 114 resistors set to 1 mohm in a copy of the tt runs' netlists, the duty, gap and divider current equal the plain duty bench's to the printed digits, which checks the bench.
+
+**The LNTA.** The model's LNTA deck puts each device's gate resistance in series with its gate, from its W, L and nf, with every finger fed at both ends, as the LNTA's drawing will be: 5.36 ohm for the NMOS (20 fingers of 4 um) and 1.07 ohm for the PMOS (100 fingers of 4 um). The model prints the resistors' share of the noise factor (nf_gate_share), their output noise over the source's at 290 K: 0.029 at tt and 0.027 at ff_cold, under 0.1, so the fingers stay. Counting the gain that the resistors take, which raises the later shares, F rises by 0.067 at tt. The estimate rose from 5.38 to 5.46 dB at tt and from 3.77 to 3.85 dB at ff_cold (``signoff sim`` of the model bench before and after). Fed at one end, the same fingers give a share of 0.119 and 5.71 dB at tt, so the drawing must feed both ends. Lg's 14 ohm loss gives 0.29 of the source's noise, ten times the gate resistors.
+
 LNTA
 ----
 

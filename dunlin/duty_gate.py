@@ -84,12 +84,16 @@ def technology_file():
 
 
 def contact_ends(text):
-    """Gate contacts of each finger, from every device generator call of the layout
-    script: topc and botc are 0 or 1, and all calls must agree."""
+    """Fed ends of each finger's gate, from the layout script: its gate_ends setting
+    where it draws its own gate bars (every generator call then draws no gate
+    contact), else topc and botc of every generator call, which must agree."""
     text = text.replace("\\\n", " ")
     calls = re.findall(r"gencell_makecell\b([^\]]*)\]", text)
     if not calls:
         raise GateError("the layout script calls no device generator")
+    declared = re.findall(r"^\s*set\s+gate_ends\s+(\S+)\s*$", text, re.M)
+    if len(declared) > 1:
+        raise GateError(f"the layout script sets gate_ends {len(declared)} times")
     ends = set()
     for call in calls:
         contacts = []
@@ -99,6 +103,12 @@ def contact_ends(text):
                 raise GateError(f"a generator call gives {side} no 0 or 1: {call.strip()}")
             contacts.append(int(match.group(1)))
         ends.add(sum(contacts))
+    if declared:
+        if ends != {0}:
+            raise GateError("the layout script sets gate_ends but a generator call draws gate contacts too")
+        if declared[0] not in ("1", "2"):
+            raise GateError(f"gate_ends is {declared[0]}, not 1 or 2")
+        return int(declared[0])
     if len(ends) != 1 or not ends <= set(CONTACT_FACTORS):
         raise GateError(f"fingers contacted at {sorted(ends)} ends; the bench takes one count for all")
     return ends.pop()

@@ -7,6 +7,8 @@
 # two bands never share a column layer
 
 set output build/gds/lo_core.gds
+# the gate bars feed one end of each finger; dunlin.duty_gate reads this
+set gate_ends 1
 set pitch 0.48
 set bar 0.32
 

@@ -121,7 +121,14 @@ def test_contacts_of_the_drawn_layout_are_one_end():
     assert duty_gate.contact_ends(case("layout_both_ends.tcl")) == 2
 
 
-@pytest.mark.parametrize("name", ["layout_mixed.tcl", "layout_variable.tcl", "layout_no_generator.tcl"])
+def test_gate_bars_of_the_script_set_the_ends():
+    assert duty_gate.contact_ends(case("layout_gate_bars.tcl")) == 1
+    assert duty_gate.contact_ends(case("layout_gate_bars_both.tcl")) == 2
+
+
+@pytest.mark.parametrize("name", ["layout_mixed.tcl", "layout_variable.tcl", "layout_no_generator.tcl",
+                                  "layout_gate_bars_and_contacts.tcl", "layout_gate_bars_twice.tcl",
+                                  "layout_gate_bars_three.tcl"])
 def test_unreadable_contacts_fail(name):
     with pytest.raises(duty_gate.GateError):
         duty_gate.contact_ends(case(name))
