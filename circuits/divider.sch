@@ -584,7 +584,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN_phase0
 L=0.15
-W=8.5
+W=7.5
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -598,7 +598,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 800 130 0 0 {name=MP_phase0
 L=0.15
-W=14
+W=12
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -640,7 +640,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MN_phase90
 L=0.15
-W=8.5
+W=7.5
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -654,7 +654,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 800 1230 0 0 {name=MP_phase90
 L=0.15
-W=14
+W=12
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -696,7 +696,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MN_phase180
 L=0.15
-W=8.5
+W=7.5
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -710,7 +710,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 800 730 0 0 {name=MP_phase180
 L=0.15
-W=14
+W=12
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -752,7 +752,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 800 1900 0 0 {name=MN_phase270
 L=0.15
-W=8.5
+W=7.5
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -766,7 +766,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 800 1730 0 0 {name=MP_phase270
 L=0.15
-W=14
+W=12
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1198,17 +1198,17 @@ T {6 fingers of 1.82 um: gate under 1 ps} -575 1804 0 0 0.12 0.12 {}
 T {6 fingers of 2 um: gate under 1 ps} -575 1924 0 0 0.12 0.12 {}
 T {2 fingers of 1.4 um: gate under 1 ps} 605 334 0 0 0.12 0.12 {}
 T {6 fingers of 1.5 um: gate under 1 ps} 605 164 0 0 0.12 0.12 {}
-T {5 fingers of 1.7 um: gate under 1 ps} 825 334 0 0 0.12 0.12 {}
-T {8 fingers of 1.75 um: gate under 1 ps} 825 164 0 0 0.12 0.12 {}
+T {5 fingers of 1.5 um: gate under 1 ps} 825 334 0 0 0.12 0.12 {}
+T {8 fingers of 1.5 um: gate under 1 ps} 825 164 0 0 0.12 0.12 {}
 T {2 fingers of 1.4 um: gate under 1 ps} 605 1434 0 0 0.12 0.12 {}
 T {6 fingers of 1.5 um: gate under 1 ps} 605 1264 0 0 0.12 0.12 {}
-T {5 fingers of 1.7 um: gate under 1 ps} 825 1434 0 0 0.12 0.12 {}
-T {8 fingers of 1.75 um: gate under 1 ps} 825 1264 0 0 0.12 0.12 {}
+T {5 fingers of 1.5 um: gate under 1 ps} 825 1434 0 0 0.12 0.12 {}
+T {8 fingers of 1.5 um: gate under 1 ps} 825 1264 0 0 0.12 0.12 {}
 T {2 fingers of 1.4 um: gate under 1 ps} 605 934 0 0 0.12 0.12 {}
 T {6 fingers of 1.5 um: gate under 1 ps} 605 764 0 0 0.12 0.12 {}
-T {5 fingers of 1.7 um: gate under 1 ps} 825 934 0 0 0.12 0.12 {}
-T {8 fingers of 1.75 um: gate under 1 ps} 825 764 0 0 0.12 0.12 {}
+T {5 fingers of 1.5 um: gate under 1 ps} 825 934 0 0 0.12 0.12 {}
+T {8 fingers of 1.5 um: gate under 1 ps} 825 764 0 0 0.12 0.12 {}
 T {2 fingers of 1.4 um: gate under 1 ps} 605 1934 0 0 0.12 0.12 {}
 T {6 fingers of 1.5 um: gate under 1 ps} 605 1764 0 0 0.12 0.12 {}
-T {5 fingers of 1.7 um: gate under 1 ps} 825 1934 0 0 0.12 0.12 {}
-T {8 fingers of 1.75 um: gate under 1 ps} 825 1764 0 0 0.12 0.12 {}
+T {5 fingers of 1.5 um: gate under 1 ps} 825 1934 0 0 0.12 0.12 {}
+T {8 fingers of 1.5 um: gate under 1 ps} 825 1764 0 0 0.12 0.12 {}
