@@ -114,16 +114,22 @@ def schematic_devices(schematic_text, symbol):
     return found
 
 
-def deck_device(deck_text, name):
-    """Model and parameters of one instance line of a SPICE deck, its continuation lines
-    joined."""
+def joined_lines(text):
+    """Lines of a SPICE text with their continuation lines joined, comments and blanks
+    left out."""
     lines = []
-    for line in deck_text.splitlines():
+    for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.startswith("*"):
             lines.append(line)
-    matches = [line for line in lines if line.split()[0].lower() == name.lower()]
+    return lines
+
+
+def deck_device(deck_text, name):
+    """Model and parameters of one instance line of a SPICE deck, its continuation lines
+    joined."""
+    matches = [line for line in joined_lines(deck_text) if line.split()[0].lower() == name.lower()]
     if len(matches) != 1:
         raise SizeError(f"the deck has {len(matches)} instances {name}")
     fields = matches[0].split()

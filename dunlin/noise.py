@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from dunlin import devices, measure, post
+from dunlin.devices import joined_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
@@ -327,16 +328,6 @@ def combine(blocks):
 def subcircuit(text, name):
     match = re.search(rf"^\.subckt\s+{name}\s+(.*?)^\.ends", text, re.S | re.M | re.I)
     return match.group(1) if match else None
-
-
-def joined_lines(body):
-    lines = []
-    for line in body.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    return lines
 
 
 def switch_geometry(netlist_text):
