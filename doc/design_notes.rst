@@ -95,9 +95,146 @@ Closing the loop needs a change of form, not of sizes. One candidate is the NAND
 Drawn core
 ----------
 
-lo_core is drawn by layout/lo_core.tcl (``make gds``), which reads every device's model, W and L from the divider and mixer netlists by instance name, so a resize redraws itself. PFETs sit in a row over the NFETs. The lop half is on the left and the lon half is its mirror on the right, and each phase slice (NOR gate, first and second driver) is identical. Each latch sits between the two slices whose NOR outputs it takes, and the shared PFETs and LO stages are mirror pairs. Every device is drawn as nf=1 units in parallel. The switches are 32 units of 4.5 um in common centroid under the divider, with a shorted dummy and a substrate tap at each end, their sources on a common rfmix strip. The four phase tracks have equal length, in the order p270 p0 p180 p90, which balances the I and Q pairs within 0.2 fF. The nine ports and the nets that benches probe or set (e0 to e270, nor0 to nor270, p0 to p270, lop_buffered, lon_buffered) are labelled on metal.
+lo_core is drawn by layout/lo_core.tcl (``make gds``), which reads every device's model, W, L and finger count from the divider and mixer netlists by instance name, so a resize redraws itself, and refuses a finger over 2 um or off the 10 nm grid. Every device is one or more cells of the kit's generator with several fingers on shared diffusions, 1.15 to 2.0 um each (the table below), so each finger's gate time constant stays under 1 ps. The script draws its own gate bars, one beside each row of fingers, so every finger's gate is fed at one end. Each band (PFETs over the channel, NFETs under it) holds up to four rows of fingers about two gate bars, with metal2 bridges carrying each strip over the bars. The lop half is on the left and the lon half is its mirror on the right, with mirror-image routing tracks: each half runs its input stage and shared PFET, two identical phase slices (NOR gate, first and second driver) and both halves of one latch, with the deskew pair at the centre. The switches are 8 units of two 1.75 um fingers per phase on shared rfmix strips, in the order p0 p90 p180 p270 four times and then back, common centroid, with a dummy finger at each end on rfmix and a substrate tap beyond it. The four phase tracks run to the switches parted by vss guards, in the order p270 p0 p180 p90. The nine ports and the nets that benches probe or set (e0 to e270, nor0 to nor270, p0 to p270, lop_buffered, lon_buffered) are labelled on metal. The drawing before this one placed every device as nf=1 units of 2.8 to 13.4 um (see Gate resistance), 2884 um2 with 503 fF of wiring.
 
 DRC (KLayout deck and Magic's full rules) and LVS pass in ``signoff run signoff/lo_core.toml``. The first drawing, with the first-cut sizes, was 2184 um2 with 374 fF of extracted wiring, 12 to 13 fF on each NOR output, 15 to 18 fF on each enable, 21 fF on each buffered LO line and phase. On that extraction the divider did not divide at tt at 4.80, 4.88 or 4.97 GHz (no phase crossed half supply), where the schematic gave 23.3 to 24 %. Without its capacitors the same extraction divided and drew 3.40 mA. On the schematic, 5 fF on the four NOR outputs alone cut the duty at tt from 23.8 to 20.8 %, and 10 fF to 13.9 %. The first-cut sizes had no margin for wiring, so the divider was sized again with the extracted loads in the loop.
+
+**Narrow fingers.** The present drawing covers 3665 um2 with 561 fF of extracted wiring (``signoff run signoff/lo_core.toml``, DRC, LVS and the layout fault clean). The mirrored tracks give the pairs of the two halves nearly equal wiring: lop_buffered 36.78 and lon_buffered 36.98 fF (25.9 and 27.3 before), the shared nodes 32.09 fF each, nor0 22.26 against nor270 22.41 and nor90 23.21 against nor180 23.17 fF. The enables are mirror pairs by route, e0 with e270 (24.72, 24.66 fF) and e180 with e90 (23.11, 22.43 fF), but not by device, since the placement mirror takes latch A's enables to latch B's while their routes end at different slices. The phases carry 27.2 to 30.5 fF (p270 30.45, p0 29.84, p180 28.73, p90 27.17). Each drawing step was extracted and run through the duty bench at tt:
+
+#. PFETs in two rows, 114 um wide with 558 fF of wiring: no division at tt (order p0 p180 p270 p90).
+#. PFETs in four rows, 90 um wide: still no division; the half-supply loop slack at 1.98 V was -120 ps against -90 ps before.
+#. Enables beside each other took up to 7.2 fF of coupling each, so they are interleaved with local nets. Quarters of the latch facing the same way lengthened the enables and were undone.
+#. Latches at the centre, NFETs in four rows with drain straps, fingers near 2 um.
+#. PFET-only nets on the top tracks and a searched order of the enables' neighbours: tt divided at 4.80 GHz only.
+#. Phase tracks with guards only at the ends left the I and Q pairs 2.3 fF apart, and full shields made each phase's load follow its column length. Guards between the tracks with the cyclic switch order were kept.
+
+The narrow fingers with their shared diffusions carry less junction capacitance, but the longer rows carry more wiring (lop_buffered 36.8 against 25.9 fF), and a finger near 2 um drives about 3 % less per micron than the old wide fingers (PFET 185.5 against 191.5 uA/um). On the wide-finger sizes the new drawing overlapped at ff_cold and did not divide at 4.97 GHz at tt, so the divider was trimmed again on the new extraction (``signoff sim`` of the duty bench, 1.80 V at tt and 1.98 V at ff_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Change from the wide-finger sizes
+     - tt duty %, 4.80 / 4.97 GHz
+     - ff_cold duty %, gap ps
+   * - 0
+     - none
+     - 21.96 to 23.24 / no division
+     - 24.78 to 25.36, -1.28 (fails)
+   * - 1
+     - latch PFETs 10.92 and 12 um (about 10 % up)
+     - 21.35 to 21.97 / 21.31 to 22.42
+     - 24.38 to 24.81, 1.09
+   * - 2
+     - trial 1 and input PMOS 25.5 um
+     - 13.5 to 16.7 (fails)
+     - 22.4 to 23.0, 8.6
+   * - 3
+     - trial 1 and input stage 11.9 / 23.25 um
+     - 19.9 to 21.1 (fails)
+     - 24.1 to 24.6, 2.1
+   * - 4
+     - trial 1 and NOR LO NMOS 8.5 um
+     - 16.4 to 18.4 (fails)
+     - 22.9 to 23.5
+   * - 5
+     - trial 4 and first driver NMOS 3.4 um
+     - 20.9 to 22.0
+     - 25.05 to 25.44, overlap (fails)
+   * - 6
+     - trial 1 and NOR enable PFET 16.47 um
+     - 26.2 to 26.9 / no division (fails)
+     - 25.9 to 26.2, overlap (fails)
+   * - 7
+     - trial 1 and every width 3 % up
+     - 21.7 to 22.2 / no division (fails)
+     - 24.4 to 24.8
+   * - 8
+     - trial 1 and enable NMOS 8 um
+     - 20.66 to 21.79
+     - 24.27 to 24.72, 1.47
+   * - 9
+     - trial 1 and second driver PMOS 12 um
+     - 19.45 to 20.49 (fails)
+     - 22.99 to 23.60, 6.25
+   * - 10
+     - trial 1 and second driver NMOS 7.5 um
+     - 22.66 to 24.04
+     - 25.24 to 25.62, -2.27 (fails)
+   * - 11
+     - trial 1 and second driver 7.5 / 12 um (present)
+     - 20.86 to 21.93
+     - 23.86 to 24.41, 2.87
+
+Every width moves tt 1.5 to 3.3 times as far as ff_cold, so no trim closes the spread between them, about 3.5 % of duty against 1.6 % on the wide-finger drawing. The second driver's NMOS moves tt about twice as far as ff_cold and its PMOS about 1.5 times, so both together narrow the spread the most, and the present sizes leave 0.86 % of margin at tt and 0.59 % at ff_cold against 0.19 % at ff_cold for trial 1. From ``signoff sim`` of the duty bench on the present extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, LO
+     - Duty %
+     - Gap ps
+     - Loop slack at half supply, ps
+     - Wrong pulse mV
+     - Divider mA
+   * - tt, 4.80 GHz
+     - 20.86 to 21.49
+     - 15.54
+     - -85.1
+     - 857
+     - 8.21
+   * - tt, 4.97 GHz
+     - 20.87 to 21.93
+     - 13.42
+     - -87.9
+     - 942
+     - 8.39
+   * - ff_cold, 4.80 GHz
+     - 24.06 to 24.41
+     - 2.87
+     - -40.6
+     - 170
+     - 9.50
+   * - ff_cold, 4.97 GHz
+     - 23.86 to 24.24
+     - 3.45
+     - -43.7
+     - 230
+     - 9.78
+   * - ss_hot, 1.98 V, 4.80 GHz
+     - 18.39 to 19.41
+     - 24.41
+     - -82.0
+     - 1025
+     - 9.31
+   * - ss_hot, 1.98 V, 4.97 GHz
+     - 16.25 to 17.76
+     - 30.49
+     - -85.7
+     - 1140
+     - 9.65
+
+The duty at tt and the gap at ff_cold are outside the budgets of 21.5 to 24 % and 3 ps, and the tt phases peak at 1.53 to 1.59 V. At tt and 4.97 GHz the disabled NOR's wrong pulse reaches 942 mV, over half supply, and the first driver still filters it. At ss_hot and 1.98 V the project row overlap_high_supply holds with 24 ps of gap, but the phases are narrower (16 to 19 %) than on the wide-finger drawing (20.6 to 21.5 %). Each of these comes from the same late enable loop as before.
+
+**I/Q error of the present drawing.** The iq bench over its 25 fixed-seed samples at tt (``signoff sim``) gives a sigma of 0.87 deg and a mean of +0.85 deg, from -1.03 to +2.65 deg. Trial 1 gave 1.22 deg of sigma with +0.70 deg of mean, and the wide-finger drawing 0.53 and -0.95 deg. The mean is systematic: the same bench without mismatch (``--samples 0``) gives +0.81 deg, and its pulse centres at 4.88 GHz put both Q phases (p90 and p270, the NOR gates on lop_buffered) 0.92 ps late against the I phases. The buffered lines are now within 0.2 fF, which would give about -0.1 deg, so the lines no longer explain it. The cause was found on copies of that run's deck with capacitors added to the extracted lo_core (plain ngspice under the same start-up, the same measurement):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added to the extraction
+     - I/Q error, no mismatch
+   * - nothing
+     - +0.75 deg
+   * - 2.29 fF from e90 and 1.55 fF from e180 to vss, so that each enable carries the ground capacitance of its mirror (e0, e270)
+     - +0.77 and +0.71 deg
+   * - 1.56 fF on p90 and 0.61 fF on p0, so that the phases carry equal ground capacitance in mirror pairs
+     - +0.85 deg
+   * - 1.13 fF from e90 to lop_buffered, the excess of e0's coupling to lon_buffered
+     - +1.23 deg
+   * - six capacitors of 0.57 to 1.37 fF that make each enable's coupling to each NOR output equal to its mirror's, and 0.50 fF from e90 to lon_buffered, the excess of e0's coupling to lop_buffered
+     - +0.03 deg
+
+Four orders of the phase tracks gave +0.55 to +1.06 deg (``signoff sim`` of the iq bench without mismatch on redrawn cells). So the mean comes from the coupling between the enables and the NOR outputs, up to 1.4 fF apart between mirror pairs. It cannot be mirrored away: the enable of phase k is made from the NOR output of phase k - 90, so the latches follow the Windmill's rotation, which takes p0 to p90, while the placement mirror takes p0 to p270. An enable track whose neighbours are the same under the rotation, by shields or by a track plan that follows the rotation, is the next drawing's work. The mean stays over the 0.3 deg aim and is listed as lo_core_iq_offset. The sigma meets the 1.0 deg budget with the present second drivers and missed it with trial 1; why the second drivers move it was not run.
 
 **Sizing on the extraction.** Scaling every divider width by 1.5 to 3 made tt worse (loop slack -107 to -119 ps, no division or 6 to 18 % duty) and overlapped at ff_cold, so the sizes were found group by group on the redrawn and re-extracted cell (``signoff sim`` of the duty bench with lo_core extracted). Two stages of LO buffering gave 60 to 90 ps edges at tt with the extracted wiring whatever their size, so each LO line now has one inverting stage whose gate is on the other pin (lop_buffered follows lop), as the architecture's section on the slow corners proposes. The form is otherwise unchanged.
 
@@ -107,47 +244,56 @@ DRC (KLayout deck and Magic's full rules) and LVS pass in ``signoff run signoff/
    * - Devices (L 0.15 um)
      - First cut, W um
      - First drawing, W um
-     - Present, W um
+     - Wide-finger drawing, W um
+     - Present, W um in fingers
      - Reason
    * - LO input stage, NMOS lvt / PMOS
      - 1.49 / 3.73, then 3.73 / 9.33
      - 13 / 23.5, one stage
      - 11.5 / 22.5
+     - 11.5 in 10 / 22.5 in 15
      - 20 to 25 ps edges into the NOR gates; the PMOS sets the duty balance between tt and ff_cold
    * - Deskew pair on the buffered lines
      - 0.42 / 0.84
      - 0.42 / 0.84
      - 0.42 / 0.84
+     - 0.42 / 0.84, one finger each
      - the pair on the inner lines went with the first stage
    * - Shared PFET
      - 19.68
      - 67
      - 67
+     - 66.98 in 34
      - the shared node sags less while a late enable lets the other gate draw
    * - NOR enable PFET, LO NMOS, enable NMOS
      - 6, 2, 1.1
      - 14.3, 7.5, 7
      - 14.3, 7.5, 7
+     - 14.32 in 8, 7.5 in 5, 7 in 4
      - NOR edges against their wiring; the enable NMOS holds the wrong pulse down
    * - Latch phase NMOS, phase-gated PFET, enable-gated PFET
      - 3.65, 4.44, 3
      - 7.8, 9.9, 11
      - 7.8, 9.9, 11
+     - 7.8 in 4, 10.92 in 6, 12 in 6
      - enable edges against 19 fF of wiring
    * - First driver, NMOS lvt / PMOS
      - 2 / 4
      - 2.8 / 9
      - 2.8 / 9
+     - 2.8 in 2 / 9 in 6
      - phases fall on time at tt
    * - Second driver, NMOS / PMOS
      - 7.5 / 9.5
      - 9.5 / 16
      - 8.5 / 14
+     - 7.5 in 5 / 12 in 8
      - regular-Vt NMOS slows the fall more at tt than at ff_cold; the PMOS sets the gap
-   * - Mixer switches, nfet_01v8_lvt, 8 fingers
+   * - Mixer switches, nfet_01v8_lvt
      - 36
      - 28
      - 28
+     - 28 in 16
      - lighter load on the drivers; 79.7 ohm at ss_hot, above the plan's 70 ohm, with a lower noise estimate
 
 The present sizes are the power trim of the section on the slow corners. The first resize (shared PFET 67 um, enable NMOS 8 um, latch enable-gated PFET 13.5 um, drivers 3.5 / 11 and 12 / 20 um, 36 um switches) divided at tt and ff_cold on the extraction, but drew 9.22 mA at tt and 4.88 GHz, and the whole front end 21.38 mW in the tran bench at tt. The drivers, the latch's enable-gated PFET and the enable NMOS were then trimmed and the switches cut to 28 um, and the TIA second stages went from 11 to 6 units (see TIA).
@@ -219,6 +365,29 @@ The kit's MOS models set rgatemod = 0 and the extraction is C only, so no sign-o
      - 23.43 to 23.77 %, gap 4.79 ps
 
 The held phase was reached in every run, so the order is lost in the transient. With each of the 114 resistors set to 1 mohm in a copy of the tt runs' netlists, the duty, gap and divider current equal the plain duty bench's to the printed digits, which checks the bench.
+
+**The present drawing.** Every finger is 2 um or less and fed at one end from its gate bar, so the largest resistor is 214 ohm (a 2.0 um finger). From ``signoff sim`` of duty_gate on the present extraction (408 resistors for 408 MOS lines):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, LO
+     - duty_gate
+     - duty bench, no gate resistance
+   * - tt, 4.80 GHz
+     - 20.61 to 21.28 %, gap 16.47 ps
+     - 20.86 to 21.49 %, gap 15.54 ps
+   * - tt, 4.97 GHz
+     - 20.51 to 21.62 %, gap 14.67 ps
+     - 20.87 to 21.93 %, gap 13.42 ps
+   * - ff_cold, 4.80 GHz
+     - 23.99 to 24.35 %, gap 3.10 ps
+     - 24.06 to 24.41 %, gap 2.87 ps
+   * - ff_cold, 4.97 GHz
+     - 23.78 to 24.17 %, gap 3.76 ps
+     - 23.86 to 24.24 %, gap 3.45 ps
+
+The gate resistance now narrows the phases by 0.1 to 0.4 % of duty, where it cost the wide-finger drawing its division at tt. The resistors leave out the poly between each finger and its bar and the bar itself between contacts, both short beside the finger.
 
 **The LNTA.** The model's LNTA deck puts each device's gate resistance in series with its gate, from its W, L and nf, with every finger fed at both ends, as the LNTA's drawing will be: 5.36 ohm for the NMOS (20 fingers of 4 um) and 1.07 ohm for the PMOS (100 fingers of 4 um). The model prints the resistors' share of the noise factor (nf_gate_share), their output noise over the source's at 290 K: 0.029 at tt and 0.027 at ff_cold, under 0.1, so the fingers stay. Counting the gain that the resistors take, which raises the later shares, F rises by 0.067 at tt. The estimate rose from 5.38 to 5.46 dB at tt and from 3.77 to 3.85 dB at ff_cold (``signoff sim`` of the model bench before and after). Fed at one end, the same fingers give a share of 0.119 and 5.71 dB at tt, so the drawing must feed both ends. Lg's 14 ohm loss gives 0.29 of the source's noise, ten times the gate resistors.
 
@@ -416,7 +585,7 @@ The model bench (``dunlin.model``, bench ``model``) takes every parameter from b
      - none; each phase waveform mapped through the conductance curve over its value at the pulse top, the last two output periods averaged on 4096 points
      - s_k(t), the window of each switch
    * - LNTA
-     - LNTA with the external network and the 50 ohm source, four switches off, .ac at f_bb and at n f_LO plus and minus f_bb to the 40th harmonic
+     - LNTA with each device's gate resistance (see Gate resistance), the external network and the 50 ohm source, four switches off, .ac at f_bb and at n f_LO plus and minus f_bb to the 40th harmonic
      - Z_rf at every harmonic, the Norton current J into rfmix, the transfers to the current through Cc
    * - Commutator
      - none; the rfmix node solved in harmonics of the LO with the windows, R_sw and Z_rf
@@ -426,7 +595,7 @@ The model bench (``dunlin.model``, bench ``model``) takes every parameter from b
      - own input impedance Z_in and transimpedance Z_T0, output noise
    * - Noise
      - the LNTA again, loaded by the running mixer's resistance, .noise at f_LO, 3 f_LO and 5 f_LO
-     - LNTA noise, with the source taken at 290 K
+     - LNTA noise with its gate resistors, the source taken at 290 K; the gate resistors' share (nf_gate_share)
 
 The gain follows from i_TIA = -(1 + Y Z_in)\ :sup:`-1` c J and v_out = Z_T0 i_TIA for both TIAs at once, so the other TIA's coupling through rfmix is in it, and the outputs go through the same rotating-phasor fit as the tran bench. The windows carry the finite edges and the switch threshold, and the switches' thermal noise enters through sqrt(s_k), since a time-varying conductance g makes current noise of density 4kTg.
 
@@ -1521,3 +1690,35 @@ Each entry gives what failed, its cause and the fix.
      - The first LO drive power read 0.36 mW for both pins at tt.
      - It was the power that the 50 ohm sources deliver, and their 25 ps ramps charge the pins almost without loss.
      - The pin capacitance comes from the charge on each rising edge, and the drive power is that of a CMOS buffer, c vdd^2 f.
+   * - lo_core, drawn
+     - With each finger's poly gate resistance in series with its gate, the wide-finger drawing lost its phase order at tt at both LO ends and gave 19.95 % duty at ff_cold and 4.97 GHz.
+     - Single fingers of 2.8 to 13.4 um, each fed at one end, up to 1.4 kohm against about 23 fF of gate; the kit's models (rgatemod = 0) and the C-only extraction hide it from every other run.
+     - Every device redrawn in fingers of at most 2 um on shared diffusions (214 ohm at most), and the duty_gate bench with its rows at tt and ff_cold.
+   * - layout script
+     - Two device cells of different sizes corrupted each other in the redrawn core.
+     - Magic's generator names a cell by a hash of its parameter values alone, and w = 1.15 um in 3 fingers and w = 1.95 um in one shared a name.
+     - Each generated cell is renamed at once by its model, width and finger count.
+   * - layout script
+     - Strips were placed off their diffusions.
+     - select bbox kept the extent of an earlier selection.
+     - Strip positions come from the generator's geometry (0.44 um apart for one finger, 0.48 um for several), checked against the cell's box.
+   * - layout script
+     - Devices abutted on a shared strip failed DRC (poly.4, lvtn.3a and lvtn.3b).
+     - Neighbours of unlike finger width or threshold type cannot share a diffusion edge.
+     - No abutment between devices.
+   * - lo_core, drawn
+     - The first two narrow-finger drawings did not divide at tt; the fifth divided at 4.80 GHz only.
+     - Longer rows and enables side by side: up to 7.2 fF of coupling between enables, and the buffered lines at 36.8 fF against 25.9 fF.
+     - Four-row bands about two gate bars, enables interleaved with local nets, PFET-only nets on the top tracks (see Drawn core).
+   * - divider, drawn
+     - On the narrow-finger drawing the wide-finger sizes overlapped at ff_cold (25.36 %, gap -1.28 ps) and did not divide at tt and 4.97 GHz.
+     - Heavier buffered lines and enables, and narrow fingers with about 3 % less drive per micron; every width moves tt more than ff_cold.
+     - Latch PFETs 10.92 and 12 um and second drivers 7.5 / 12 um, eleven trials recorded in Drawn core; the duty at tt and the gap at ff_cold stay outside their budgets.
+   * - duty_gate
+     - On the redrawn core the bench refused every run: fingers contacted at 0 ends.
+     - It read the fed ends from the generator's topc and botc, which the new script turns off because it draws its own gate bars.
+     - The script declares gate_ends beside its gate bars; the bench reads it and refuses a declaration beside generator contacts.
+   * - lo_core, drawn
+     - The narrow-finger drawing keeps +0.75 deg of systematic I/Q error without mismatch (+0.85 deg mean over 25 samples).
+     - The enables' couplings to the NOR outputs differ by up to 1.4 fF between mirror pairs; the latches follow the Windmill's rotation, which the placement mirror does not.
+     - Not fixed: listed as lo_core_iq_offset for a track plan that follows the rotation, or shields on the enable tracks.

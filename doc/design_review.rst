@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who saw only the specification, the architecture and the locked limits. Each finding below was shown with a failing case. The figures in the failing cases are first-order estimates, since the review ran no simulation. A second review of the architecture added findings S1 and S2. A review of the first cut, which read its netlists, benches, sign-off run and waveforms, added T1 to T8, a review of the revised plan added V1 to V5, and a review of the plan for the slow corners added W1 to W4.
+The architecture was reviewed before design work by reviewers who saw only the specification, the architecture and the locked limits. Each finding below was shown with a failing case. The figures in the failing cases are first-order estimates, since the review ran no simulation. A second review of the architecture added findings S1 and S2. A review of the first cut, which read its netlists, benches, sign-off run and waveforms, added T1 to T8, a review of the revised plan added V1 to V5, a review of the plan for the slow corners added W1 to W4, and a review of the drawn core, the model and the slow-corner work added X1 to X12. The table holds X1, X2, X3, X7, X10 and X12, which the redrawn core answers; X4, X5, X6, X8, X9 and X11 belong to the release and to the drawing of the TIA.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,36 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - moderate
      - The duty bench measures each pin's capacitance from the charge of its source, its 10 to 90 % edge and the drive power of a CMOS buffer for that load.
      - lo_pin_ff, lo_edge_ps and lo_drive_mw from the duty bench at every corner, a run at tt with 50 ps LO edges, in the design notes and the datasheet.
+   * - X1
+     - The drawn core divides at tt only because no run sees its gate resistance: with each finger's poly resistance (48.2 ohm per square, one contact, R = 48.2 W / (3 L)) in series with its gate on the extraction, the wide-finger drawing (nf=1 units of 2.8 to 13.4 um) loses its phase order at tt at both LO ends.
+     - serious
+     - Every lo_core device is drawn in fingers of at most 2 um on shared diffusions, fed at one end from a gate bar, and the schematics give each device's finger count with its reason. A command bench, duty_gate, puts each extracted finger's gate resistance in series with its gate and runs the duty deck.
+     - duty_gate on the wide-finger drawing (order lost at tt, 19.95 % at ff_cold and 4.97 GHz) and on the present one (20.51 to 24.35 %, gap 3.1 ps or more), in the design notes, Gate resistance; its rows duty_gate and overlap_gate at tt and ff_cold in the sign-off.
+   * - X2
+     - The noise estimate leaves out the LNTA's gate resistance, about 21 and 4 ohm with one contact per 4 um finger, which may add 0.2 to 0.4 to the noise factor.
+     - moderate
+     - The model's LNTA deck puts each device's gate resistance in series with its gate, from W, L and nf with both finger ends fed, as the LNTA's drawing will be (5.36 and 1.07 ohm), and prints its share of the noise factor. The share is 0.029 at tt, under 0.1, so the fingers stay; fed at one end it would be 0.119.
+     - nf_gate_share printed by the model at every corner; the nf and nf_dividing rows; the estimate before and after in the design notes, Gate resistance.
+   * - X3
+     - Rows pending for the slow corners hide regressions at tt and ff_cold: a divider broken at tt fails duty there, but the row is pending, so CI passes.
+     - serious
+     - Project rows cg_dividing, nf_dividing, duty_dividing, overlap_dividing, function_dividing and agreement_dividing, and lo_core's duty_dividing, hold those rows at tt and ff_cold on the same benches and conditions; none is pending. The ripple row follows with the repair of its held phase.
+     - the project rows in both sign-off runs.
+   * - X7
+     - The wide-finger drawing adds about -1 deg of I/Q error (mean -0.95 deg over 25 samples), since lon_buffered carried 1.4 fF more wiring than lop_buffered.
+     - moderate
+     - The two halves take mirror-image routing tracks, and the buffered lines now carry 36.78 and 36.98 fF. The mean is +0.85 deg with 0.87 deg of sigma: the enables and phase tracks of the two halves still differ by up to 2.3 fF, and the mean stays listed over its 0.3 deg aim.
+     - the iq bench's mean and sigma on the present drawing, in the design notes, Drawn core.
+   * - X10
+     - ngspice keeps the first .subckt of a name and only warns about a second, so a gate-resistance bench that appends its lo_core after the deck's include of the schematic one simulates the plain lo_core.
+     - moderate
+     - duty_gate removes the deck's include of lo_core, checks that the assembled deck with every file it includes holds exactly one lo_core, and prints gate_resistors against mos_lines and the largest resistance, failing when the counts differ.
+     - the bench's tests (two definitions, a garbled line, a device left without its resistor, merged fingers); gate_resistors and mos_lines printed in every run.
+   * - X12
+     - The switch replica of the tran and ripple benches kept W = 28 um in 8 fingers while the redrawn mixer has 16.
+     - minor
+     - The replica takes the mixer's 16 fingers with their junction areas, and a test holds its W, L and nf equal to the mixer's.
+     - tests/test_switch_replica.py, which fails on a replica of other size.
 
 Checked and left unchanged
 --------------------------
