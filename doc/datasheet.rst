@@ -29,7 +29,7 @@ Lg, Lsn and Lsp are external inductors (Q of 10 at 2.44 GHz), and Cpad (100 fF) 
    * - lnta
      - nfet_01v8 and pfet_01v8 common-source pair, gates AC-coupled from rfg, drains tied, output AC-coupled to rfmix by Cc (2 pF)
    * - mixer
-     - four nfet_01v8_lvt switches of 28 um, p0 to bip, p90 to bqp, p180 to bin, p270 to bqn
+     - four nfet_01v8_lvt switches of 28 um in 16 fingers, p0 to bip, p90 to bqp, p180 to bin, p270 to bqn
    * - divider
      - one inverting LO input stage per line, four NOR gates with shared top PFETs and two-inverter drivers, two NOR SR latches for the enables
    * - tia
@@ -49,7 +49,7 @@ Pins
      - RF input from the 50 ohm antenna, 2.400 to 2.4835 GHz
    * - lop, lon
      - input
-     - differential LO at twice the RF, 4.80 to 4.97 GHz, 0 V to vdd, about 42 fF each (see LO input)
+     - differential LO at twice the RF, 4.80 to 4.97 GHz, 0 V to vdd, about 45 fF each (see LO input)
    * - bbip, bbin
      - output
      - I baseband, differential, common mode at vcm
@@ -89,7 +89,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from one whole sign-off run, the clean-clone CI run of this release (``bash .ci/run``, that is ``make test``, with both ``signoff run`` configurations ending SIGNOFF OPEN). The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics. The Source column says whether a figure comes from the model, whose parameters come from block simulations of the same run, or from transistors (schematic blocks with the extracted lo_core). A blank limit marks a figure that the specification does not bound, and a blank corner one where it does not ask for the figure. "No division" marks the ss corners, where the divider does not divide at 1.62 V (see Divider envelope), so every figure that needs the LO running is missing there.
+Every figure in this table comes from one whole sign-off run, the clean-clone CI run of this release (``bash .ci/run``, that is ``make test``), except the agreement and the 20 MHz gain at ff_cold, which come from a separate ``signoff sim`` of the agree bench, because that run's agree at ff_cold passed its time limit. The IIP3 run passed its 90-minute limit and gave no figure. The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics. The Source column says whether a figure comes from the model, whose parameters come from block simulations of the same run, or from transistors (schematic blocks with the extracted lo_core). A blank limit marks a figure that the specification does not bound, and a blank corner one where it does not ask for the figure. "No division" marks the ss corners, where the divider does not divide at 1.62 V (see Divider envelope): every figure that needs the LO running has no value there, and the specification's rows for them are recorded as out of reach, with their best figures from the envelope.
 
 .. list-table::
    :header-rows: 1
@@ -104,87 +104,87 @@ Every figure in this table comes from one whole sign-off run, the clean-clone CI
      - Source
    * - Conversion gain, 2.44 GHz to 1 MHz
      - 28 dB min
-     - 38.6 dB
-     - no division
-     - no division
-     - 40.6 dB
-     - model
-   * - Conversion gain, 2.44 GHz to 1 MHz
-     - 28 dB min
-     - 38.4 dB
+     - 36.6 dB
      - no division
      - no division
      - 40.2 dB
+     - model
+   * - Conversion gain, 2.44 GHz to 1 MHz
+     - 28 dB min
+     - 36.7 dB
+     - no division
+     - no division
+     - 40.0 dB
      - transistors, transient
    * - Conversion gain, 2.44 GHz to 20 MHz
      -
-     - 18.7 dB
+     - 17.4 dB
      - no division
      - no division
-     - 23.9 dB
+     - @AGREEFFT@ dB
      - transistors, transient
    * - Model against transistors at 20 MHz
      - 1.5 dB max
-     - 0.20 dB
+     - 0.01 dB
      - no division
      - no division
-     - 0.37 dB
+     - @AGREEFF@ dB
      - model and transistors
    * - DSB noise figure, 290 K source, estimate
      - 8 dB max
-     - 5.38 dB
+     - 5.76 dB
      - no division
      - no division
-     - 3.77 dB
+     - 3.81 dB
      - model
    * - S11, worst over 2.400 to 2.4835 GHz
      - -10 dB max
-     - -14.0 dB
-     - -16.4 dB
-     - -15.2 dB
+     - -14.1 dB
+     - -16.7 dB
+     - -15.4 dB
      - -12.8 dB
      - transistors, .ac, held phase
    * - Duty at half supply, 4.80 and 4.97 GHz
      - 20 to 25 %
-     - 21.8 to 22.3 %
+     - 20.9 to 21.9 %
      - no division
      - no division
-     - 23.4 to 23.9 %
+     - 23.9 to 24.4 %
      - transistors, extracted lo_core
    * - Least gap between phases
      - 0 ps min
-     - 10.1 ps
+     - 13.4 ps
      - no division
      - no division
-     - 4.5 ps
+     - 2.9 ps
      - transistors, extracted lo_core
    * - Least gap at 1.98 V, ss silicon, 85 C
      - 0 ps min
      -
      -
-     - 13.3 ps
+     - 24.4 ps
      -
      - transistors, extracted lo_core
    * - I/Q phase error sigma, 25 mismatch samples
      - 1.5 deg max
-     - 0.53 deg
+     - 0.87 deg (mean +0.85 deg)
      -
      -
      -
      - transistors, extracted lo_core
    * - I/Q phase error, no mismatch
      -
-     - -1.16 deg
+     - +0.75 deg
      - no division
      - no division
-     - -0.53 deg
+     - +0.18 deg
      - model (phase waveforms)
    * - Ripple ratio, worst mismatch sample
      - 45 dB min
-     - 60.2 dB
+     - 58.6 dB
      - no division
      - no division
-     - 65.3 dB (19 of 20 samples)
+     - 65.2 dB
      - transistors, .ac, and gain equation
    * - Gain from vdd to the baseband, 1 MHz, held phase
      -
@@ -195,14 +195,14 @@ Every figure in this table comes from one whole sign-off run, the clean-clone CI
      - model (block .ac)
    * - Supply power, LO running
      - 20 mW max
-     - 19.0 mW
+     - 18.9 mW
      - no division
      - no division
-     - 24.2 mW
+     - 24.3 mW
      - transistors, transient
    * - Out-of-band IIP3, tones at 10 and 19 MHz offset, -24 dBm each (stretch)
      - -12 dBm min
-     - -9.7 dBm
+     - not measured (time limit)
      -
      -
      -
@@ -217,8 +217,8 @@ Every figure in this table comes from one whole sign-off run, the clean-clone CI
    * - TIA phase margin, common mode
      - 45 deg min
      - 78.3 deg
-     - 77.7 deg
-     - 77.4 deg
+     - 77.6 deg
+     - 77.3 deg
      - 79.1 deg
      - transistors, .ac
    * - Bias current after a 100 ns or 100 us supply ramp, over its operating point
@@ -251,31 +251,34 @@ The noise figure is an estimate. ngspice has no periodic noise analysis and its 
    * - Share of the noise factor
      - tt
      - ff_cold
-   * - LNTA
-     - 0.724
-     - 0.567
+   * - LNTA, with its gate resistance
+     - 0.759
+     - 0.598
+   * - of which the LNTA's poly gate resistance (both finger ends fed)
+     - 0.030
+     - 0.027
    * - LNTA noise folded from 3 and 5 times the LO
-     - 0.083
-     - 0.045
+     - 0.107
+     - 0.050
    * - Mixer switches
-     - 0.167
-     - 0.059
-   * - TIA OTA, through its noise gain (5.20 and 4.89)
-     - 1.227
-     - 0.546
+     - 0.234
+     - 0.061
+   * - TIA OTA, through its noise gain (4.44 and 4.71)
+     - 1.462
+     - 0.549
    * - TIA feedback resistors
-     - 0.054
-     - 0.026
+     - 0.090
+     - 0.028
    * - Other TIA, through rfmix
-     - 0.194
-     - 0.136
+     - 0.117
+     - 0.117
    * - DSB noise figure, estimate
-     - 5.38 dB
-     - 3.77 dB
+     - 5.76 dB
+     - 3.81 dB
 
-The OTA's first-stage loads and input pair dominate. A first estimate with ideal 0.20 windows, made before the drawn core, read 6.38 dB at ss_hot, where the model has no figure yet.
+The OTA's first-stage loads and input pair dominate. The narrow-finger drawing's phases peak lower at tt (1.53 to 1.59 V), so the switches conduct for a shorter window (effective duty 0.084) and at 75 ohm, which raised the estimate from 5.46 to 5.76 dB and took 1.9 dB of gain. A first estimate with ideal 0.20 windows, made before the drawn core, read 6.38 dB at ss_hot, where the model has no figure yet.
 
-The I/Q error of the drawn core without mismatch is about -1 deg at tt (the model's -1.16 deg, and a mean of -0.95 deg over the iq bench's 25 samples), against 0 to 0.5 deg on the lo_core schematic. It comes from the layout: the buffered lon line carries 1.4 fF more wiring than the lop line, which alone gives about -0.7 deg. The iq row judges the sigma, not this error, and it is listed for the next drawing.
+The I/Q error of the drawn core without mismatch is +0.75 deg at tt (the model's phase waveforms; a mean of +0.85 deg over the iq bench's 25 samples), against 0.00 deg on the lo_core schematic. It comes from the layout: the enables of the two halves couple unequally to the NOR outputs, because the latches follow the Windmill's rotation, which the drawing's mirror symmetry cannot follow, and capacitors that equalise those couplings bring it to +0.03 deg on a copy of the extraction. The iq row judges the sigma, not this error, and it is listed for the next drawing.
 
 Conversion gain against baseband frequency
 ------------------------------------------
@@ -327,7 +330,7 @@ The highest LO that divides and the duty at both LO ends against supply at each 
 LO input
 ~~~~~~~~
 
-Each LO pin drives one inverting input stage (11.5 um nfet_01v8_lvt and 22.5 um pfet_01v8). The figures below come from the duty bench on the extracted lo_core (``signoff sim``), with 50 ohm sources and 25 ps ramps. The capacitance is the charge into a pin on each rising edge over the supply, so it includes the Miller charge of the stage, and the drive power is what a CMOS buffer needs to swing both pins (c vdd^2 f each).
+Each LO pin drives one inverting input stage (11.5 um nfet_01v8_lvt in 10 fingers and 22.5 um pfet_01v8 in 15). The figures below come from the duty bench on the extracted lo_core in the clean-clone CI run, with 50 ohm sources and 25 ps ramps. The capacitance is the charge into a pin on each rising edge over the supply, so it includes the Miller charge of the stage, and the drive power is what a CMOS buffer needs to swing both pins (c vdd^2 f each).
 
 .. list-table::
    :header-rows: 1
@@ -337,39 +340,39 @@ Each LO pin drives one inverting input stage (11.5 um nfet_01v8_lvt and 22.5 um 
      - Edge at the pin, 10 to 90 %
      - Drive power, both pins
    * - tt, 4.80 GHz
-     - 42.3 fF
+     - 45.5 fF
      - 20.5 ps
-     - 1.31 mW
+     - 1.41 mW
    * - tt, 4.97 GHz
-     - 42.0 fF
+     - 45.2 fF
      - 20.5 ps
-     - 1.35 mW
+     - 1.46 mW
    * - ff_cold, 4.80 GHz
-     - 45.0 fF
+     - 47.9 fF
      - 20.5 ps
-     - 1.69 mW
+     - 1.80 mW
    * - ff_cold, 4.97 GHz
-     - 44.7 fF
+     - 47.6 fF
      - 20.5 ps
-     - 1.74 mW
+     - 1.86 mW
 
-The phases depend on the LO edges. With 50 ps ramps (40 ps at the pins) at tt and 4.88 GHz the duty rises to 24.3 to 25.2 % and two phases overlap by 2.2 ps, so the LO must reach the pins with edges of 20 ps or less.
+The phases depend on the LO edges. On the wide-finger drawing, with 50 ps ramps (40 ps at the pins) at tt and 4.88 GHz the duty rose to 24.3 to 25.2 % and two phases overlapped by 2.2 ps, so the LO must reach the pins with edges of 20 ps or less.
 
 Layout
 ------
 
 .. image:: lo_core_layout.png
 
-lo_core, drawn by one Magic script with the kit's device generators (``make gds``, plot by ``make layout-plot``). It is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 2884 um2, with 503 fF of wiring in its C-only extraction. The four phase slices are mirrored, the latches, shared PFETs and input stages are mirror pairs, and the switches sit in common centroid with dummies at the row ends.
+lo_core, drawn by one Magic script with the kit's device generators (``make gds``, plot by ``make layout-plot``). It is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 3665 um2, with 561 fF of wiring in its C-only extraction. Every device is drawn in fingers of 1.15 to 2.0 um on shared diffusions, each gate fed at one end from a gate bar, so no finger's poly carries more than 214 ohm. The lop half and the lon half are mirror images with mirror-image routing tracks, each phase slice is identical, and the switches sit in common centroid with dummies at the row ends.
 
 Porting from 22 nm FDSOI
 ------------------------
 
-**1.8 V instead of 0.7 V.** SKY130's 1.8 V devices have thresholds of about 0.4 to 0.7 V (the mixer switch's is 0.67 V at tt with its channel at vcm), so a 0.7 V supply leaves no overdrive for a switch, a stack or a divider gate. At 1.8 V the LNTA stacks its NMOS and PMOS between the rails, the TIA keeps at least 182 mV of margin on every signal-path device at ss_hot, and the switches have about 0.5 V of overdrive at the top of their phase. The price is power. The article's front end draws 370 uW and its divider 41 uW (Section VI-D). Here the divider and its LO input stages draw 8.35 mA at tt, 4.88 GHz (design notes, Slow corners), and the front end 19.0 mW.
+**1.8 V instead of 0.7 V.** SKY130's 1.8 V devices have thresholds of about 0.4 to 0.7 V (the mixer switch's is 0.67 V at tt with its channel at vcm), so a 0.7 V supply leaves no overdrive for a switch, a stack or a divider gate. At 1.8 V the LNTA stacks its NMOS and PMOS between the rails, the TIA keeps at least 182 mV of margin on every signal-path device at ss_hot, and the switches have about 0.5 V of overdrive at the top of their phase. The price is power. The article's front end draws 370 uW and its divider 41 uW (Section VI-D). Here the divider and its LO input stages draw 8.2 to 8.4 mA at tt from 4.80 to 4.97 GHz (design notes, Drawn core), and the front end 18.9 mW.
 
-**PFETs far weaker than NFETs.** The Windmill's NOR gate makes each rising edge through two series PFETs, which the article chose because NFETs and PFETs of modern processes are nearly equal in strength (Section IV-B). SKY130's pfet_01v8 gives about a third of the current of an nfet_01v8_lvt per micron at ss_hot, which undoes that case. The cost here has three parts. Each NOR drives its switch through two inverters, because a NOR driving its switch directly could not form the phase at ss_hot, and each LO line needs its own input stage, so the phase path has three stages where the article has one. The divider draws 8.35 mA at 4.88 GHz against a budget of 8.0 mA, most of the front end's power. And the divider does not divide at 1.62 V on ss silicon, where the enable loop with its two series-PFET rises takes 170 to 240 ps against the 100.6 ps of half an LO period at 4.97 GHz, and no sizing brings it under about 110 ps (design notes, Slow corners).
+**PFETs far weaker than NFETs.** The Windmill's NOR gate makes each rising edge through two series PFETs, which the article chose because NFETs and PFETs of modern processes are nearly equal in strength (Section IV-B). SKY130's pfet_01v8 gives about a third of the current of an nfet_01v8_lvt per micron at ss_hot, which undoes that case. The cost here has three parts. Each NOR drives its switch through two inverters, because a NOR driving its switch directly could not form the phase at ss_hot, and each LO line needs its own input stage, so the phase path has three stages where the article has one. The divider draws 8.2 to 8.4 mA at tt against a budget of 8.0 mA, most of the front end's power. And the divider does not divide at 1.62 V on ss silicon, where the enable loop with its two series-PFET rises takes 170 to 240 ps against the 100.6 ps of half an LO period at 4.97 GHz, and no sizing brings it under about 110 ps (design notes, Slow corners).
 
-**Larger mismatch.** A 40-sample mismatch run of single devices at tt (W 1 um, L 0.15 um, design notes, Mismatch of the kit) gives a threshold sigma of 16.1 mV for nfet_01v8_lvt and 17.8 mV for pfet_01v8, that is about 6.2 and 6.9 mV um. The divider's devices and the switches are sized for speed and drive, several microns wide, and the I/Q phase error sigma over 25 mismatch samples is 0.53 deg at tt, within the 1.5 deg limit. The article reports a simulated I/Q mismatch sigma of 0.60 % for its divider (Section IV-C, Table I).
+**Larger mismatch.** A 40-sample mismatch run of single devices at tt (W 1 um, L 0.15 um, design notes, Mismatch of the kit) gives a threshold sigma of 16.1 mV for nfet_01v8_lvt and 17.8 mV for pfet_01v8, that is about 6.2 and 6.9 mV um. The divider's devices and the switches are sized for speed and drive, several microns wide, and the I/Q phase error sigma over 25 mismatch samples is 0.87 deg at tt, within the 1.5 deg limit. The article reports a simulated I/Q mismatch sigma of 0.60 % for its divider (Section IV-C, Table I).
 
 Open rows
 ---------
@@ -386,14 +389,12 @@ Nothing that the specification asks for is waived. The rows and parts below are 
    * - Divider at 1.62 V on ss silicon
      - open: no sizing of the NOR form divides there (design notes, Slow corners); a change of form needs a design review
    * - Divider at the crossed corners (tt below 1.80 V, sf and fs at 1.62 V, ss transistors with low passives below 1.98 V)
-     - open: no division there; 19.98 % duty on fs transistors at 85 C, 1.80 V and 4.97 GHz, and 19.66 % at ss_hot, 1.89 V and 4.80 GHz
+     - open: no division there; on the wide-finger drawing 19.98 % duty on fs transistors at 85 C, 1.80 V and 4.97 GHz; not run again on the narrow-finger drawing
    * - .ac benches at three cold crossed corners
      - open: the held phase is not reached, so S11 and stability were not measured there
-   * - Ripple ratio at ff_cold
-     - one of 20 mismatch samples misses the held phase at its operating point and gives no value
    * - Divider budgets of the plan
-     - not met: enable loop slack, wrong pulse, enable and phase levels, and 8.35 mA against 8.0 mA (see the design notes, Slow corners)
+     - not met: duty at tt under 21.5 %, gap at ff_cold under 3 ps, enable loop slack, wrong pulse, enable and phase levels, and 8.2 to 8.4 mA against 8.0 mA (see the design notes, Drawn core)
    * - I/Q error of the drawn core without mismatch
-     - about -1 deg at tt (mean of the 25 iq samples -0.95 deg), against 0 to 0.5 deg on the schematic; the unequal wiring of the two buffered LO lines explains most of it
+     - +0.75 deg at tt (mean of the 25 iq samples +0.85 deg), against 0.00 deg on the schematic; the enables' couplings to the NOR outputs differ between the two halves
    * - IIP3 over input level
      - the level sweep finds no linear region at tt, so it gives no intercept (see the design notes)

@@ -599,7 +599,7 @@ The model bench (``dunlin.model``, bench ``model``) takes every parameter from b
 
 The gain follows from i_TIA = -(1 + Y Z_in)\ :sup:`-1` c J and v_out = Z_T0 i_TIA for both TIAs at once, so the other TIA's coupling through rfmix is in it, and the outputs go through the same rotating-phasor fit as the tran bench. The windows carry the finite edges and the switch threshold, and the switches' thermal noise enters through sqrt(s_k), since a time-varying conductance g makes current noise of density 4kTg.
 
-Figures of the model bench in the clean-clone CI run of this release (extracted lo_core, other blocks schematic):
+Figures of the model bench in the clean-clone CI run of this release (narrow-finger lo_core extracted, other blocks schematic):
 
 .. list-table::
    :header-rows: 1
@@ -608,38 +608,41 @@ Figures of the model bench in the clean-clone CI run of this release (extracted 
      - tt
      - ff_cold
    * - Conversion gain at 1 MHz (cg_db)
-     - 38.91 dB
-     - 40.63 dB
+     - 36.60 dB
+     - 40.23 dB
    * - DSB noise figure, estimate (nf_db)
-     - 5.33 dB
-     - 3.76 dB
+     - 5.76 dB
+     - 3.81 dB
    * - LNTA alone (nf_lnta_db)
-     - 2.37 dB
-     - 1.95 dB
+     - 2.45 dB
+     - 2.04 dB
+   * - LNTA gate resistors' share of the noise factor (nf_gate_share)
+     - 0.030
+     - 0.027
    * - Current through Cc, running mixer, per available volt (gm_ms)
-     - 39.2 mS
-     - 56.1 mS
+     - 30.4 mS
+     - 53.3 mS
    * - Current into the held switch (gm_held_ms)
-     - 45.5 mS
+     - 45.4 mS
      - 56.6 mS
    * - LNTA Norton current into rfmix (norton_ms)
-     - 53.7 mS
-     - 65.0 mS
+     - 53.3 mS
+     - 64.5 mS
    * - Port current per unit J (mixer_factor)
-     - 0.168
-     - 0.196
+     - 0.130
+     - 0.189
    * - Window fundamental, 2 abs(a_1) (window_factor)
-     - 0.221
-     - 0.282
+     - 0.166
+     - 0.252
    * - Mean of the window (effective_duty)
-     - 0.114
-     - 0.148
+     - 0.084
+     - 0.131
    * - Pulse top
-     - 1.755 V
-     - 2.030 V
+     - 1.575 V
+     - 1.961 V
    * - Switch resistance at the pulse top
-     - 50.0 ohm
-     - 30.5 ohm
+     - 74.6 ohm
+     - 33.1 ohm
    * - TIA transimpedance Z_T0 at 1 MHz
      - 10.1 kohm
      - 8.66 kohm
@@ -647,23 +650,25 @@ Figures of the model bench in the clean-clone CI run of this release (extracted 
      - 185 ohm
      - 128 ohm
    * - Commutated source resistance, 1 / Re(Y_II)
-     - 2292 ohm
-     - 2169 ohm
+     - 2989 ohm
+     - 2307 ohm
    * - Coupling from the other TIA, abs(Y_QI)
-     - 237 uS
-     - 302 uS
+     - 130 uS
+     - 262 uS
    * - OTA noise gain
-     - 5.31
-     - 4.92
+     - 4.44
+     - 4.71
    * - Wiring at rfmix inside the drawn core, read from its extraction
-     - 43.5 fF
-     - 43.5 fF
+     - 31.0 fF
+     - 31.0 fF
    * - Gain from vdd to the baseband, held phase
      - -23.4 dB
      - -26.2 dB
    * - I/Q phase error, no mismatch
-     - -1.13 deg
-     - -0.50 deg
+     - +0.75 deg
+     - +0.18 deg
+
+The narrow-finger drawing's phases peak lower at tt (1.575 V against 1.755 V), so the switch windows are shorter and the switches conduct at 74.6 ohm against 50.0 ohm, and the gain at tt fell by 1.9 dB against the wide-finger drawing with the LNTA's gate resistance (38.48 dB, ``signoff sim`` of the model bench), and the estimate rose from 5.46 to 5.76 dB. The agree bench at tt reads 17.34 dB on the model and 17.35 dB on transistors at 20 MHz.
 
 At ss_cold and ss_hot the model stops at its first step, because the divider does not divide there, so cg and nf stay pending at those corners. The first estimate at ss_hot, with ideal 0.20 windows, read 6.38 dB.
 
@@ -1267,7 +1272,7 @@ The drive power is what a CMOS buffer would draw to swing both pins rail to rail
 
 The divider needs fast LO edges. One run at tt and 4.88 GHz with 50 ps ramps in place of 25 ps (``signoff sim`` with ``--at tedge=50p``, 40.4 ps at the pins) gave 24.34 to 25.17 % duty and 2.23 ps of overlap, against 21.8 to 22.3 % and 10 ps of gap with 25 ps ramps. The input stage switches later on a slower edge, the skew between the buffered lines grows, and every phase widens. The LO source must therefore give edges of 20 ps or less from 10 to 90 % at the pins.
 
-**Mismatch.** Over 20 fixed-seed samples of the duty bench on the extracted lo_core (a scratch configuration with one sampled row, ``signoff sim --samples 20``), every sample divides at ff_cold at both LO ends, with 23.09 to 24.15 % duty and a least gap of 3.98 ps. At ss_cold no sample divides at either end (40 of 40 runs give no phase pulse), as in the nominal run. The iq bench's 25 samples at tt all divide, with an I/Q sigma of 0.53 deg and a mean of -0.95 deg. The mean is the drawn core's systematic I/Q error. The extraction gives lon_buffered 27.3 fF of wiring against 25.9 fF on lop_buffered, and on the stand-in 1.4 fF added to lon_buffered alone moves the I/Q error from 0 to -0.69 deg, so the unequal LO lines explain most of it. They come from the channel router of the Magic script, which puts lop_buffered on the lowest track and lon_buffered on the next, and packs the other nets of the two halves onto tracks that are not mirror images (the enables on tracks 2 to 5, and the NOR outputs of one half on tracks 3 and 6, of the other on 2 and 6). A mirrored track assignment is listed for the next drawing.
+**Mismatch.** Over 20 fixed-seed samples of the duty bench on the extracted lo_core (a scratch configuration with one sampled row, ``signoff sim --samples 20``), every sample divides at ff_cold at both LO ends, with 23.09 to 24.15 % duty and a least gap of 3.98 ps. At ss_cold no sample divides at either end (40 of 40 runs give no phase pulse), as in the nominal run. On the wide-finger drawing the iq bench's 25 samples at tt all divide, with an I/Q sigma of 0.53 deg and a mean of -0.95 deg. The mean is the drawn core's systematic I/Q error. The extraction gives lon_buffered 27.3 fF of wiring against 25.9 fF on lop_buffered, and on the stand-in 1.4 fF added to lon_buffered alone moves the I/Q error from 0 to -0.69 deg, so the unequal LO lines explain most of it. They come from the channel router of the Magic script, which puts lop_buffered on the lowest track and lon_buffered on the next, and packs the other nets of the two halves onto tracks that are not mirror images (the enables on tracks 2 to 5, and the NOR outputs of one half on tracks 3 and 6, of the other on 2 and 6). The narrow-finger drawing has mirrored tracks (see Drawn core).
 
 Set-up
 ------
@@ -1347,7 +1352,7 @@ The run took 40.7 minutes of wall time for six runs of 19 to 21 minutes each. No
 Verification cost
 -----------------
 
-Wall time of each run in the clean-clone CI run of this release (``bash .ci/run`` with an empty HOME, 8 cores), from the run folders' file times. The two configurations run side by side. Every ngspice run is single-threaded, so a run's wall time is close to its CPU time, lengthened a little by the runs that share the machine. The whole run took 23.7 minutes of wall time and about 127 CPU minutes. The spec check of dunlin_quad took 23.1 minutes, its faults check 19 s. lo_core took 1.7 minutes in all (DRC 22 s, its duty runs 67 s).
+Wall time of each run in the clean-clone CI run of the narrow-finger drawing (``bash .ci/run`` with an empty HOME, 8 cores), from the run folders' file times. ``make envelope`` ran beside it for most of the run (8 and then 6 cores of duty runs), so every figure here is longer than the run alone would take, by up to about 1.8 times. The whole run took 103.8 minutes of wall time and 535 CPU minutes. lo_core's configuration took 4 minutes in all.
 
 .. list-table::
    :header-rows: 1
@@ -1358,42 +1363,48 @@ Wall time of each run in the clean-clone CI run of this release (``bash .ci/run`
      - Sum
    * - iip3
      - 1 (tt)
-     - 19.9 min
-     - 19.9 min
+     - stopped at its 90-minute limit
+     - 90 min
    * - tran
      - 4 corners
-     - 14.5 min
-     - 52.0 min
+     - 88.6 min (ff_cold)
+     - 304 min
    * - agree
      - 4 corners
-     - 6.9 min
-     - 24.9 min
+     - 34.3 min (tt); ff_cold stopped at its 45-minute limit
+     - 136 min
    * - ripple
      - 20 samples at 4 corners
-     - 25 s
-     - 9.2 min
+     - 0.7 min
+     - 37.6 min
    * - iq
      - 25 samples at tt
-     - 23 s
-     - 8.8 min
+     - 1.7 min
+     - 34.8 min
    * - duty
      - 10
-     - 55 s
-     - 6.7 min
+     - 3.4 min
+     - 27.8 min
    * - startup
      - 8
-     - 23 s
-     - 2.8 min
+     - 1.4 min
+     - 10.3 min
+   * - duty_gate
+     - 4
+     - 2.1 min
+     - 7.4 min
    * - model
      - 4 corners
-     - 35 s
-     - 1.9 min
+     - 1.6 min
+     - 5.3 min
    * - s11, stability
      - 4 each
-     - under 6 s
-     - under 20 s
+     - under 0.2 min
+     - 1.2 min
 
-In the previous release every bench ran about twice as long as in the landing before it on the same kind of machine (tran at tt 14 against 6.8 minutes, iip3 20.6 against 9.2 minutes), with the same decks. The iip3 run sets the critical path. In those runs signoff started the benches in the order of the rows, as the run folders' times show, and iip3 waited 3.3 to 3.6 minutes behind the iq and ripple samples. The three clean-clone runs of the previous release took 24.3, 25.5 and 24.2 minutes and this release's 23.7 minutes, so the run sits near its 25 minute budget with little margin. The duty bench now writes its NOR outputs, enables and LO pins as well, which adds about a minute of CPU time over its ten runs. The plan is to shorten the iip3 record once its floor at 1 MHz is understood (see Out-of-band IIP3 over tone level), since a shorter window raises that floor.
+The narrow-finger extraction has 408 transistors where the wide-finger one had 114, and a duty run takes about 2.3 times as long (110 against 48 s at tt beside one other run). The tran and iip3 transients, 14.5 and 19.9 minutes a run before, now set a run of about 90 minutes, far over the plan's 25 minutes and close to CI's limit. agree at ff_cold passed its 45-minute limit in this run, so the limits of agree, tran and iip3 are now 90 minutes. A faster whole-circuit run is the first work after this drawing: an extraction of lo_core with each device's fingers merged (signoff takes the project's own extracted netlist where it matches the schematic and holds Magic's capacitance), which keeps the wiring, the junctions and, since a device's threshold spread falls as one over the root of its area, the mismatch of its fingers, and a shorter iip3 record.
+
+On the wide-finger drawing, the previous release's run took 23.7 minutes. In the release before that every bench ran about twice as long as in the landing before it on the same kind of machine (tran at tt 14 against 6.8 minutes, iip3 20.6 against 9.2 minutes), with the same decks. The iip3 run sets the critical path. In those runs signoff started the benches in the order of the rows, as the run folders' times show, and iip3 waited 3.3 to 3.6 minutes behind the iq and ripple samples. The three clean-clone runs of the previous release took 24.3, 25.5 and 24.2 minutes and this release's 23.7 minutes, so the run sits near its 25 minute budget with little margin. The duty bench now writes its NOR outputs, enables and LO pins as well, which adds about a minute of CPU time over its ten runs. The plan is to shorten the iip3 record once its floor at 1 MHz is understood (see Out-of-band IIP3 over tone level), since a shorter window raises that floor.
 
 An earlier landing's whole run took 10.6 minutes of wall time and 43 CPU minutes, with tran at 6.8 minutes a run and iip3 at 9.2 minutes.
 

@@ -13,33 +13,34 @@ rfin -+- Lg -- rfg -- [lnta] -- Cc -- rfmix -- [mixer] - bip,bin - [tia I] - bbi
 
 ## Results
 
-Every figure below comes from one whole `make test` on a clean clone (`bash .ci/run` with an empty HOME, 23.7 minutes of wall time on 8 cores), whose two `signoff run`s both ended SIGNOFF OPEN: every unmet row is on the pending list. The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics (signoff prints these rows as "met on the schematic" because of the cells that stay schematic). Model figures come from the model bench, whose parameters come from block simulations of the same run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C). The datasheet, doc/datasheet.rst, describes the part for its users.
+Every figure below comes from one whole `make test` on a clean clone (`bash .ci/run` with an empty HOME, 103.8 minutes of wall time on 8 cores, with `make envelope` running beside it for most of that time). Its lo_core run ended SIGNOFF OPEN. Its dunlin_quad run ended SIGNOFF FAIL for one item alone: the agree bench at ff_cold passed its 45-minute time limit, so the project row agreement_dividing had no value there; every other unmet row is on the pending list. The time limits of agree, tran and iip3 are now 90 minutes, and that whole run was not repeated. The agreement figure at ff_cold comes from a separate `signoff sim` of the agree bench, and the IIP3 run passed its 90-minute limit (a stretch row, which gates nothing). The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics (signoff prints these rows as "met on the schematic" because of the cells that stay schematic). Model figures come from the model bench, whose parameters come from block simulations of the same run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C). The datasheet describes the part for its users.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|---|
-| Conversion gain, 1 MHz | 28 dB min | 38.6 | no division | no division | 40.6 | model |
-| DSB noise figure, estimate | 8 dB max | 5.38 | no division | no division | 3.77 | model, .noise of the blocks |
-| Model against transistors, 20 MHz | 1.5 dB max | 0.20 | no division | no division | 0.37 | agree, extracted lo_core and model |
-| Conversion gain on transistors, 1 MHz | 28 dB min | 38.4 | no division | no division | 40.2 | tran |
-| S11, worst over 2.400 to 2.4835 GHz | -10 dB max | -14.0 | -16.4 | -15.2 | -12.8 | s11, held in one phase |
-| Duty at half supply, 4.80 and 4.97 GHz | 20 to 25 % | 21.8 to 22.3 | no division | no division | 23.4 to 23.9 | duty (also the lo_core row) |
-| Least gap between phases | 0 ps min | 10.1 | no division | no division | 4.5 | duty |
-| Least gap at 1.98 V on ss silicon at 85 C (project row) | 0 ps min | | | 13.3 | | duty |
-| I/Q phase error sigma, 25 samples | 1.5 deg max | 0.53 | | | | iq |
-| Ripple ratio, worst sample | 45 dB min | 60.2 (20 samples) | no division | no division | 65.3 (19 of 20 samples) | ripple, gain equation on same-run .ac and transient |
-| Supply power | 20 mW max | 19.0 | | | | tran |
-| Out-of-band IIP3 (stretch), tones at -24 dBm | -12 dBm min | -9.7 | | | | iip3 |
+| Conversion gain, 1 MHz | 28 dB min | 36.6 | out of reach | out of reach | 40.2 | model |
+| DSB noise figure, estimate, with the LNTA's gate resistance | 8 dB max | 5.76 | out of reach | out of reach | 3.81 | model, .noise of the blocks |
+| Model against transistors, 20 MHz | 1.5 dB max | 0.01 | out of reach | out of reach | @AGREEFF@ | agree, extracted lo_core and model |
+| Conversion gain on transistors, 1 MHz | 28 dB min | 36.7 | out of reach | out of reach | 40.0 | tran |
+| S11, worst over 2.400 to 2.4835 GHz | -10 dB max | -14.1 | -16.7 | -15.4 | -12.8 | s11, held in one phase |
+| Duty at half supply, 4.80 and 4.97 GHz | 20 to 25 % | 20.9 to 21.9 | out of reach | out of reach | 23.9 to 24.4 | duty (also the lo_core row) |
+| Least gap between phases | 0 ps min | 13.4 | out of reach | out of reach | 2.9 | duty |
+| Duty with each finger's gate resistance (project row) | 20 to 25 % | 20.5 to 21.6 | | | 23.8 to 24.4 | duty_gate |
+| Least gap with each finger's gate resistance (project row) | 0 ps min | 14.7 | | | 3.1 | duty_gate |
+| Least gap at 1.98 V on ss silicon at 85 C (project row) | 0 ps min | | | 24.4 | | duty |
+| I/Q phase error sigma, 25 samples | 1.5 deg max | 0.87 (mean +0.85) | | | | iq |
+| Ripple ratio, worst of 20 samples | 45 dB min | 58.6 | out of reach | out of reach | 65.2 | ripple, gain equation on same-run .ac and transient |
+| Supply power | 20 mW max | 18.9 | | | | tran |
+| Out-of-band IIP3 (stretch), tones at -24 dBm | -12 dBm min | not measured: the run passed its 90-minute limit | | | | iip3 |
 | TIA phase margin, differential | 60 deg min | 82.0 | 80.0 | 82.2 | 82.7 | stability |
-| TIA phase margin, common mode | 45 deg min | 78.3 | 77.7 | 77.4 | 79.1 | stability |
+| TIA phase margin, common mode | 45 deg min | 78.3 | 77.6 | 77.3 | 79.1 | stability |
 | Reference current after a 100 ns and a 100 us ramp | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | startup |
 | TIA outputs from vcm after start-up, also from outputs at vdd (project row) | 100 mV max | 12.0 | 14.7 | 16.9 | 11.8 | startup |
-| Model conversion gain at typical (project row) | 28 dB min | 38.6 | | | | model |
 
-The duty bench also prints the divider's own figures: 8.26 to 8.45 mA at tt, the enable loop's slack at half supply (-77 to -80 ps at tt), the disabled NOR's wrong pulse (0.73 to 0.79 V at tt), and the LO pins' capacitance (about 42 fF) and drive power (1.31 to 1.35 mW for both pins at tt).
+"Out of reach" marks the rows that need the LO running at ss_cold and ss_hot, where the Windmill divider does not divide at 4.80 or 4.97 GHz at 1.62 V. The locked limits record them as out of reach with three attempt records (Slow corners: single large input stage; NOR pairs driven from the pins; searches over all thirteen widths), and they stay on the pending list with their best figures. At 1.62 V the divider divides up to @ENVSS@ (see the divider's envelope in the datasheet). Project rows hold each of those rows at tt and ff_cold (cg, nf, duty, overlap, function and agreement, and lo_core's duty), so a regression where a row is met fails CI. The model's conversion gain at typical (project row cg_tt) is the first row above.
 
-"No division" marks the ss corners, where the Windmill divider does not divide at 4.80 or 4.97 GHz at 1.62 V (see the envelope in doc/envelope.rst and the design notes), so every row that needs the LO running is open there. The divider's form cannot divide there in SKY130 (design notes, Slow corners). At ff_cold one of the 20 ripple samples did not reach the held phase at its operating point and gave no value. signoff/pending lists each open item with its reason.
+The duty bench also prints the divider's own figures: 8.21 to 8.39 mA at tt, the enable loop's slack at half supply (-85 to -88 ps at tt), the disabled NOR's wrong pulse (0.86 to 0.94 V at tt), and the LO pins' capacitance (about 45 fF) and drive power (1.41 to 1.46 mW for both pins at tt). The duty at tt (under 21.5 %) and the gap at ff_cold (under 3 ps) are outside the plan's budgets, and the I/Q error's mean of +0.85 deg over its 0.3 deg aim; both are on the pending list with their causes.
 
-The drawn lo_core (layout/lo_core.tcl) is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 2884 um2, with 503 fF of extracted wiring. Its configuration, signoff/lo_core.toml, holds the duty row on lo_core alone. Three planted faults are caught: the TIA Miller capacitors at a tenth of their area fail the stability row, Cc drawn as one small MIM unit fails the model's gain row at typical, and two phase wires exchanged at the switches in the layout script fail LVS.
+The drawn lo_core (layout/lo_core.tcl) draws every device in fingers of 2 um or less on shared diffusions, with mirror-image routing tracks for its two halves. It is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 3665 um2, with 561 fF of extracted wiring. The kit's MOS models and the C-only extraction leave out each finger's poly gate resistance, so the command bench duty_gate puts it back (408 resistors, 214 ohm at most) and runs the duty deck at tt and ff_cold. Its configuration, signoff/lo_core.toml, holds the duty row on lo_core alone. Three planted faults are caught: the TIA Miller capacitors at a tenth of their area fail the stability row, Cc drawn as one small MIM unit fails the model's gain row at typical, and two phase wires exchanged at the switches in the layout script fail LVS.
 
 ![lo_core layout](doc/lo_core_layout.png)
 
@@ -48,7 +49,7 @@ The drawn lo_core (layout/lo_core.tcl) is clean in the kit's KLayout deck and Ma
 | Port | Direction | Function |
 |---|---|---|
 | rfin | in | RF input from the 50 ohm antenna, 2.400 to 2.4835 GHz |
-| lop, lon | in | differential LO at twice the RF, 4.80 to 4.97 GHz, rail to rail, about 42 fF each, edges of 20 ps or less from 10 to 90 % |
+| lop, lon | in | differential LO at twice the RF, 4.80 to 4.97 GHz, rail to rail, about 45 fF each, edges of 20 ps or less from 10 to 90 % |
 | bbip, bbin | out | I baseband, differential, common mode at vcm |
 | bbqp, bbqn | out | Q baseband, differential, common mode at vcm |
 | vdd, vss | supply | 1.62 to 1.98 V, shared with the baseband logic |
