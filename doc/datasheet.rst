@@ -74,7 +74,7 @@ Operating conditions
    * - Condition
      - Value
    * - Supply
-     - 1.62 to 1.98 V, 1.8 V nominal
+     - 1.62 to 1.98 V, 1.8 V nominal; the divider divides at 4.80 and 4.97 GHz from 1.80 V at tt, from 1.71 V at ff_cold and only at 1.98 V on ss silicon (see Divider envelope)
    * - Temperature
      - -20 to 85 C
    * - RF source
@@ -285,47 +285,49 @@ Conversion gain against baseband frequency
 
 .. image:: gain_curve.png
 
-The model's conversion gain at tt against the baseband offset, with the LNTA, switch windows and transimpedance of one model run at 1 MHz (``make plots``). The TIA's feedback pole near 3 MHz sets the fall, which prefilters the FIR filter's alias at 16 MHz.
+The model's conversion gain at tt against the baseband offset, with the LNTA, switch windows and transimpedance of the model run at tt in the clean-clone CI run, drawn by doc/plots.py as ``make plots`` does. The TIA's feedback pole near 3 MHz sets the fall, which prefilters the FIR filter's alias at 16 MHz.
 
 S11
 ---
 
 .. image:: s11.png
 
-S11 over the band at each corner, mixer held in one phase (s11 bench, ``make plots``). The worst value sits at the bottom of the band at every corner.
+S11 over the band at each corner, mixer held in one phase (s11 bench of the clean-clone CI run, drawn by doc/plots.py). The worst value sits at the bottom of the band at every corner.
 
 Divider
 -------
 
 .. image:: phases.png
 
-The four phases at tt, 4.88 GHz LO, extracted lo_core under its switch and TIA load (duty bench, ``make plots``). Each phase rises more slowly than it falls, so that no two phases overlap.
+The four phases at tt, 4.80 GHz LO, extracted narrow-finger lo_core under its switch and TIA load (duty bench of the clean-clone CI run, drawn by doc/plots.py). Each phase rises more slowly than it falls, so that no two phases overlap.
 
 Divider envelope
 ~~~~~~~~~~~~~~~~
 
 .. image:: envelope.png
 
-The highest LO that divides and the duty at both LO ends against supply at each corner, extracted lo_core (``make envelope``, duty bench). The divider divides up to 5.00 GHz from 1.80 V at tt and from 1.62 V at ff_cold. On ss silicon it divides at 4.80 GHz only from 1.89 V and at 4.97 GHz only at 1.98 V, and at 1.62 V only up to 3.50 GHz (ss_cold, the bottom of the sweep) and 3.75 GHz (ss_hot). Where it divides at 4.80 or 4.97 GHz, the duty lies between 20.6 and 23.9 %, except 19.7 % at ss_hot, 1.89 V and 4.80 GHz.
+The highest LO that divides and the duty at both LO ends against supply at each corner, extracted lo_core (``make envelope``, duty bench). The divider divides at 4.80 and 4.97 GHz from 1.80 V at tt and from 1.71 V at ff_cold, and on ss silicon only at 1.98 V. At 1.62 V it divides up to 4.00 GHz at tt, 4.50 GHz at ff_cold and 3.50 GHz at ss_hot, and not down to 3.50 GHz at ss_cold. Where it divides at 4.80 or 4.97 GHz, the duty lies between 20.9 and 24.4 %, except 16.3 to 19.4 % at ss_hot and 1.98 V.
+
+The divider therefore divides at both LO ends over these supplies:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Supply where it divides at 4.80 and 4.97 GHz
      - Highest dividing LO at 1.62 V
-     - Lowest supply dividing at 4.97 GHz
    * - tt
-     - 4.25 GHz
-     - 1.80 V
+     - 1.80 to 1.98 V
+     - 4.00 GHz
    * - ss_cold
-     - 3.50 GHz
-     - 1.98 V
+     - 1.98 V only
+     - none from 3.50 GHz
    * - ss_hot
-     - 3.75 GHz
-     - 1.98 V
+     - 1.98 V only, with 16.3 to 19.4 % duty
+     - 3.50 GHz
    * - ff_cold
-     - 5.00 GHz
-     - 1.62 V
+     - 1.71 to 1.98 V
+     - 4.50 GHz
 
 LO input
 ~~~~~~~~

@@ -1105,7 +1105,7 @@ The case of T2 now meets its limits, and the project's row overlap_high_supply (
 Envelope
 --------
 
-``make envelope`` runs the duty bench on the extracted lo_core over supply and LO at the process and temperature of each locked corner (180 runs, about 20 minutes on 4 cores beside other runs) and writes doc/envelope.csv and doc/envelope.rst. The present tables come from the sizes of the power trim (see Slow corners). Every grid point reached its held phase. At 1.80 V the divider divides up to 5.00 GHz at tt and ff_cold, but only to 4.50 GHz at both ss corners (4.25 GHz at ss_hot before the trim). At 1.62 V it divides to 4.25 GHz at tt, 5.00 GHz at ff_cold, 3.50 GHz (the bottom of the sweep) at ss_cold and 3.75 GHz at ss_hot. Both LO ends are reached on ss silicon from 1.98 V, and 4.80 GHz from 1.89 V, where ss_hot gives 19.66 to 20.21 % duty, under the limit. A first run of the generator on the first-cut schematic stopped at ss_cold and 1.89 V, where the duty bench did not reach its held phase, and it also found the phase-order check refusing records that began with a partial period. Both were mended before this run (see the design failures).
+``make envelope`` runs the duty bench on the extracted lo_core over supply and LO at the process and temperature of each locked corner (180 runs) and writes doc/envelope.csv and doc/envelope.rst. The present tables come from the narrow-finger drawing (``python3 -m dunlin.envelope -j 6``, 63 minutes beside the CI run). Every grid point reached its held phase. The divider divides at 4.80 and 4.97 GHz from 1.80 V at tt, from 1.71 V at ff_cold and only at 1.98 V on ss silicon, where ss_hot gives 16.3 to 19.4 % duty. At 1.62 V it divides up to 4.00 GHz at tt, 4.50 GHz at ff_cold, 3.50 GHz at ss_hot and not down to 3.50 GHz at ss_cold. The wide-finger drawing divided a little further at low supply (4.25 GHz at tt and 5.00 GHz at ff_cold at 1.62 V, 3.75 GHz at ss_hot, from 1.89 V at 4.80 GHz on ss silicon), because the narrow-finger sizes were trimmed for the balance between tt and ff_cold at their own supplies.
 
 Slow corners
 ------------

@@ -36,7 +36,7 @@ Every figure below comes from one whole `make test` on a clean clone (`bash .ci/
 | Reference current after a 100 ns and a 100 us ramp | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | startup |
 | TIA outputs from vcm after start-up, also from outputs at vdd (project row) | 100 mV max | 12.0 | 14.7 | 16.9 | 11.8 | startup |
 
-"Out of reach" marks the rows that need the LO running at ss_cold and ss_hot, where the Windmill divider does not divide at 4.80 or 4.97 GHz at 1.62 V. The locked limits record them as out of reach with three attempt records (Slow corners: single large input stage; NOR pairs driven from the pins; searches over all thirteen widths), and they stay on the pending list with their best figures. At 1.62 V the divider divides up to @ENVSS@ (see the divider's envelope in the datasheet). Project rows hold each of those rows at tt and ff_cold (cg, nf, duty, overlap, function and agreement, and lo_core's duty), so a regression where a row is met fails CI. The model's conversion gain at typical (project row cg_tt) is the first row above.
+"Out of reach" marks the rows that need the LO running at ss_cold and ss_hot, where the Windmill divider does not divide at 4.80 or 4.97 GHz at 1.62 V. The locked limits record them as out of reach with three attempt records (Slow corners: single large input stage; NOR pairs driven from the pins; searches over all thirteen widths), and they stay on the pending list with their best figures. At 1.62 V the narrow-finger divider divides up to 3.50 GHz at ss_hot and not at all down to 3.50 GHz at ss_cold, and on ss silicon it divides at 4.80 and 4.97 GHz only at 1.98 V (see the divider's envelope in the datasheet). Project rows hold each of those rows at tt and ff_cold (cg, nf, duty, overlap, function and agreement, and lo_core's duty), so a regression where a row is met fails CI. The model's conversion gain at typical (project row cg_tt) is the first row above.
 
 The duty bench also prints the divider's own figures: 8.21 to 8.39 mA at tt, the enable loop's slack at half supply (-85 to -88 ps at tt), the disabled NOR's wrong pulse (0.86 to 0.94 V at tt), and the LO pins' capacitance (about 45 fF) and drive power (1.41 to 1.46 mW for both pins at tt). The duty at tt (under 21.5 %) and the gap at ff_cold (under 3 ps) are outside the plan's budgets, and the I/Q error's mean of +0.85 deg over its 0.3 deg aim; both are on the pending list with their causes.
 
@@ -67,7 +67,7 @@ The drawn lo_core (layout/lo_core.tcl) draws every device in fingers of 2 um or 
 | `make model CORNER=tt` | the model bench alone: gain, noise estimate, I/Q error, supply coupling and their parameters |
 | `make iip3-sweep` | the out-of-band IIP3 over input levels at tt, the intercept from fitted slopes (outside CI) |
 | `make plots` | the datasheet's plots in doc/ from fresh model, s11 and duty runs and doc/envelope.csv (outside CI) |
-| `make envelope` | the divider's envelope over supply, LO and corner, into doc/envelope.csv and doc/envelope.rst (180 runs, about 20 minutes on 4 cores, outside CI) |
+| `make envelope` | the divider's envelope over supply, LO and corner, into doc/envelope.csv and doc/envelope.rst (180 runs, about 63 minutes on 6 to 8 cores beside other runs, outside CI) |
 
 `signoff sim benches/crossed.toml BENCH --corner sf` runs a bench at the crossed corners that no locked corner covers (ss transistors with low passives, ff with high passives, sf and fs).
 
