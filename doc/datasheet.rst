@@ -121,14 +121,14 @@ Every figure in this table comes from one whole sign-off run, the clean-clone CI
      - 17.4 dB
      - no division
      - no division
-     - @AGREEFFT@ dB
+     - 23.8 dB
      - transistors, transient
    * - Model against transistors at 20 MHz
      - 1.5 dB max
      - 0.01 dB
      - no division
      - no division
-     - @AGREEFF@ dB
+     - 0.26 dB
      - model and transistors
    * - DSB noise figure, 290 K source, estimate
      - 8 dB max

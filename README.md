@@ -19,7 +19,7 @@ Every figure below comes from one whole `make test` on a clean clone (`bash .ci/
 |---|---|---|---|---|---|---|
 | Conversion gain, 1 MHz | 28 dB min | 36.6 | out of reach | out of reach | 40.2 | model |
 | DSB noise figure, estimate, with the LNTA's gate resistance | 8 dB max | 5.76 | out of reach | out of reach | 3.81 | model, .noise of the blocks |
-| Model against transistors, 20 MHz | 1.5 dB max | 0.01 | out of reach | out of reach | @AGREEFF@ | agree, extracted lo_core and model |
+| Model against transistors, 20 MHz | 1.5 dB max | 0.01 | out of reach | out of reach | 0.26 | agree, extracted lo_core and model |
 | Conversion gain on transistors, 1 MHz | 28 dB min | 36.7 | out of reach | out of reach | 40.0 | tran |
 | S11, worst over 2.400 to 2.4835 GHz | -10 dB max | -14.1 | -16.7 | -15.4 | -12.8 | s11, held in one phase |
 | Duty at half supply, 4.80 and 4.97 GHz | 20 to 25 % | 20.9 to 21.9 | out of reach | out of reach | 23.9 to 24.4 | duty (also the lo_core row) |
