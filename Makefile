@@ -128,6 +128,22 @@ plot-images:
 		--duty $(PLOT_RUNS)/duty/spec/duty/tt_flo_4880000000.0 \
 		--envelope doc/envelope.csv --out doc
 
+# outside ci: the start bench after a 1 us supply ramp with the lo running, at
+# tt, ff_cold and two mismatch samples at tt, each on one core; a run that does
+# not divide is printed as a miss and does not stop the others
+.PHONY: restart
+RESTART_RUNS := build/restart
+restart: deps netlist build/gds/lo_core.gds build/netlist/lo_core.spice
+	rm -rf $(RESTART_RUNS); mkdir -p $(RESTART_RUNS); pids=""; \
+	for corner in tt ff_cold; do \
+		signoff sim signoff/dunlin_quad.toml start --corner $$corner --at tramp=1e-6 --at flo=4.97e9 --at pause=0 -j 1 \
+			--out $(RESTART_RUNS)/$$corner > $(RESTART_RUNS)/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff sim signoff/dunlin_quad.toml start --corner tt --samples 2 --at tramp=1e-6 --at flo=4.97e9 --at pause=0 -j 2 \
+		--out $(RESTART_RUNS)/tt_sample > $(RESTART_RUNS)/tt_sample.log 2>&1 & pids="$$pids $$!"; \
+	for pid in $$pids; do wait $$pid; done; \
+	for run in tt ff_cold tt_sample; do echo "$$run:"; grep -E "^(start|row)" $(RESTART_RUNS)/$$run.log; done
+
 # outside ci: iip3 over tone level at tt, three single-core runs at a time
 .PHONY: iip3-sweep
 iip3-sweep: deps netlist build/gds/lo_core.gds build/netlist/lo_core.spice

@@ -28,6 +28,7 @@ cload_in bbin 0 1p
 cload_qp bbqp 0 1p
 cload_qn bbqn 0 1p
 
+.include $ROOT/benches/front_nodesets.spice
 .include $ROOT/benches/held_phase.spice
 
 * start in the held phase so the divider cannot stay symmetric

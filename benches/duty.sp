@@ -30,6 +30,7 @@ cbbqn bbqn 0 1p
 
 * the first newton solve must hold the latches, hence the shared held-phase
 * nodesets
+.include $ROOT/benches/front_nodesets.spice
 .include $ROOT/benches/held_phase.spice
 
 .control

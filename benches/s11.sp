@@ -15,6 +15,7 @@ cbin bbin 0 1p
 cbqp bbqp 0 1p
 cbqn bbqn 0 1p
 
+.include $ROOT/benches/front_nodesets.spice
 .include $ROOT/benches/held_phase.spice
 
 .control

@@ -29,6 +29,7 @@ iinject_in 0 bbin dc 0 ac 0
 iinject_qp 0 bbqp dc 0 ac 0
 iinject_qn 0 bbqn dc 0 ac 0
 
+.include $ROOT/benches/front_nodesets.spice
 .include $ROOT/benches/held_phase.spice
 
 .control

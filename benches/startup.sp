@@ -23,6 +23,7 @@ cbqp bbqp 0 1p
 cbqn bbqn 0 1p
 
 * intended state for the reference operating point
+.include $ROOT/benches/front_nodesets.spice
 .include $ROOT/benches/held_phase.spice
 
 * tia start state. the ramp run starts every node at zero with the supply.

@@ -150,7 +150,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 300 0 0 {name=MN_nor0_enable
 L=0.15
-W=7
+W=5.2
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -192,7 +192,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 900 0 0 {name=MN_nor180_enable
 L=0.15
-W=7
+W=5.2
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -234,7 +234,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1400 0 0 {name=MN_nor90_enable
 L=0.15
-W=7
+W=5.2
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -276,7 +276,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1900 0 0 {name=MN_nor270_enable
 L=0.15
-W=7
+W=5.2
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -778,6 +778,62 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -450 1200 0 0 {name=MN_e0_lift
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1150 1200 0 0 {name=MN_e180_lift
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1150 1820 0 0 {name=MN_e90_lift
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -450 1820 0 0 {name=MN_e270_lift
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
 N -1280 130 -1280 100 {}
 N -1280 300 -1280 330 {}
 N -1280 100 -1280 0 {}
@@ -1140,13 +1196,29 @@ C {lab_pin.sym} 30 1840 0 0 {name=l49 sig_type=std_logic lab=e270}
 C {lab_wire.sym} 750 1840 0 0 {name=l50 sig_type=std_logic lab=drive270}
 C {lab_pin.sym} 820 1600 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 1980 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -430 1170 0 1 {name=l_e0_lift_d sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -470 1200 0 0 {name=l_e0_lift_g sig_type=std_logic lab=nor90}
+C {lab_pin.sym} -430 1230 0 1 {name=l_e0_lift_s sig_type=std_logic lab=e0}
+C {lab_pin.sym} -430 1200 0 1 {name=l_e0_lift_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1130 1170 0 1 {name=l_e180_lift_d sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1170 1200 0 0 {name=l_e180_lift_g sig_type=std_logic lab=nor270}
+C {lab_pin.sym} -1130 1230 0 1 {name=l_e180_lift_s sig_type=std_logic lab=e180}
+C {lab_pin.sym} -1130 1200 0 1 {name=l_e180_lift_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1130 1790 0 1 {name=l_e90_lift_d sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1170 1820 0 0 {name=l_e90_lift_g sig_type=std_logic lab=nor180}
+C {lab_pin.sym} -1130 1850 0 1 {name=l_e90_lift_s sig_type=std_logic lab=e90}
+C {lab_pin.sym} -1130 1820 0 1 {name=l_e90_lift_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} -430 1790 0 1 {name=l_e270_lift_d sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -470 1820 0 0 {name=l_e270_lift_g sig_type=std_logic lab=nor0}
+C {lab_pin.sym} -430 1850 0 1 {name=l_e270_lift_s sig_type=std_logic lab=e270}
+C {lab_pin.sym} -430 1820 0 1 {name=l_e270_lift_b sig_type=std_logic lab=vss}
 T {lo input stages} -1450 -100 0 0 0.2 0.2 {}
 T {one inverting stage per line from the other pin, so lop_buffered follows lop; pfet width balances duty between tt and ff_cold} -1450 410 0 0 0.2 0.2 {}
 T {cross-coupled deskew inverters} -1120 -100 0 0 0.2 0.2 {}
 T {weak cross-coupled pair, pulls lop and lon edges together} -1120 910 0 0 0.2 0.2 {}
 T {output nor gates, top pfet shared by opposite phases} 0 -110 0 0 0.2 0.2 {}
 T {lo nmos ends each pulse against the nor wire; wider narrows tt more than ff_cold} 400 415 0 0 0.2 0.2 {}
-T {enable nmos holds the late wrong pulse down, so the latches keep count at tt; 7 um still holds it under mismatch} 120 395 0 0 0.2 0.2 {}
+T {enable nmos holds the late wrong pulse down, so the latches keep count at tt; narrower widens tt more than ff_cold, as the lift shortens the wrong pulse} 120 395 0 0 0.2 0.2 {}
 T {enable pfet wide for the nor rise against its wire, at the cost of enable load} 120 -60 0 0 0.2 0.2 {}
 T {one pfet makes two rising edges, wide so the shared node sags little while a late enable lets the other gate draw} 120 -80 0 0 0.2 0.2 {}
 T {enable latches} -1370 1000 0 0 0.2 0.2 {}
@@ -1167,16 +1239,16 @@ T {one finger: gate under 1 ps} -1150 664 0 0 0.12 0.12 {}
 T {one finger: gate under 1 ps} -1150 334 0 0 0.12 0.12 {}
 T {one finger: gate under 1 ps} -1150 164 0 0 0.12 0.12 {}
 T {5 fingers of 1.5 um: gate under 1 ps} 405 334 0 0 0.12 0.12 {}
-T {4 fingers of 1.75 um: gate under 1 ps} 125 334 0 0 0.12 0.12 {}
+T {4 fingers of 1.3 um: gate under 1 ps} 125 334 0 0 0.12 0.12 {}
 T {8 fingers of 1.79 um: gate under 1 ps} 125 204 0 0 0.12 0.12 {}
 T {5 fingers of 1.5 um: gate under 1 ps} 405 934 0 0 0.12 0.12 {}
-T {4 fingers of 1.75 um: gate under 1 ps} 125 934 0 0 0.12 0.12 {}
+T {4 fingers of 1.3 um: gate under 1 ps} 125 934 0 0 0.12 0.12 {}
 T {8 fingers of 1.79 um: gate under 1 ps} 125 804 0 0 0.12 0.12 {}
 T {5 fingers of 1.5 um: gate under 1 ps} 405 1434 0 0 0.12 0.12 {}
-T {4 fingers of 1.75 um: gate under 1 ps} 125 1434 0 0 0.12 0.12 {}
+T {4 fingers of 1.3 um: gate under 1 ps} 125 1434 0 0 0.12 0.12 {}
 T {8 fingers of 1.79 um: gate under 1 ps} 125 1304 0 0 0.12 0.12 {}
 T {5 fingers of 1.5 um: gate under 1 ps} 405 1934 0 0 0.12 0.12 {}
-T {4 fingers of 1.75 um: gate under 1 ps} 125 1934 0 0 0.12 0.12 {}
+T {4 fingers of 1.3 um: gate under 1 ps} 125 1934 0 0 0.12 0.12 {}
 T {8 fingers of 1.79 um: gate under 1 ps} 125 1804 0 0 0.12 0.12 {}
 T {34 fingers of 1.97 um: gate under 1 ps} 125 84 0 0 0.12 0.12 {}
 T {34 fingers of 1.97 um: gate under 1 ps} 125 1184 0 0 0.12 0.12 {}
@@ -1212,3 +1284,8 @@ T {2 fingers of 1.4 um: gate under 1 ps} 605 1934 0 0 0.12 0.12 {}
 T {6 fingers of 1.5 um: gate under 1 ps} 605 1764 0 0 0.12 0.12 {}
 T {5 fingers of 1.5 um: gate under 1 ps} 825 1934 0 0 0.12 0.12 {}
 T {8 fingers of 1.5 um: gate under 1 ps} 825 1764 0 0 0.12 0.12 {}
+T {lift: follows the setting nor from vdd, so a latch whose two nors are high together is not held at ground; it stops near 1 V} -650 1245 0 0 0.12 0.12 {}
+T {one finger: gate under 1 ps} -425 1235 0 0 0.12 0.12 {}
+T {one finger: gate under 1 ps} -1125 1235 0 0 0.12 0.12 {}
+T {one finger: gate under 1 ps} -1125 1855 0 0 0.12 0.12 {}
+T {one finger: gate under 1 ps} -425 1855 0 0 0.12 0.12 {}

@@ -31,7 +31,7 @@ Lg, Lsn and Lsp are external inductors (Q of 10 at 2.44 GHz), and Cpad (100 fF) 
    * - mixer
      - four nfet_01v8_lvt switches of 28 um in 16 fingers, p0 to bip, p90 to bqp, p180 to bin, p270 to bqn
    * - divider
-     - one inverting LO input stage per line, four NOR gates with shared top PFETs and two-inverter drivers, two NOR SR latches for the enables
+     - one inverting LO input stage per line, four NOR gates with shared top PFETs and two-inverter drivers, two NOR SR latches for the enables, each enable lifted from vdd by an NMOS gated by the NOR output that sets it
    * - tia
      - two-stage Miller OTA with PMOS input pair, 5.2 kohm and 9 pF feedback, 20 pF across the inputs, continuous-time CMFB
 
@@ -301,12 +301,14 @@ Divider
 
 The four phases at tt, 4.80 GHz LO, extracted narrow-finger lo_core under its switch and TIA load (duty bench of the clean-clone CI run, drawn by doc/plots.py). Each phase rises more slowly than it falls, so that no two phases overlap.
 
+**Start.** The divider leaves every state of its enables. Each enable has an NMOS from vdd gated by the NOR output that sets it, so a latch whose two NOR outputs are high together, as they are with every enable low or after the LO pins are both held high, is no longer held at ground (design notes, Start state). From every enable low with the LO running from the first instant, and after a 2 ns pause with both LO pins high, the divider divides in order at tt and ff_cold at both LO ends with the duty and gap of the held phase (start bench, rows start_duty, start_gap, pause_duty and pause_gap). RAMP_DATASHEET At ss_cold and ss_hot it does not divide at 1.62 V from any start.
+
 Divider envelope
 ~~~~~~~~~~~~~~~~
 
 .. image:: envelope.png
 
-The highest LO that divides and the duty at both LO ends against supply at each corner, extracted lo_core (``make envelope``, duty bench). The divider divides at 4.80 and 4.97 GHz from 1.80 V at tt and from 1.71 V at ff_cold, and on ss silicon only at 1.98 V. At 1.62 V it divides up to 4.00 GHz at tt, 4.50 GHz at ff_cold and 3.50 GHz at ss_hot, and not down to 3.50 GHz at ss_cold. Where it divides at 4.80 or 4.97 GHz, the duty lies between 20.9 and 24.4 %, except 16.3 to 19.4 % at ss_hot and 1.98 V.
+The highest LO that divides and the duty at both LO ends against supply at each corner, extracted lo_core (``make envelope``, duty bench). The divider divides at 4.80 and 4.97 GHz from 1.80 V at tt and from 1.71 V at ff_cold, and on ss silicon only at 1.98 V. At 1.62 V it divides up to 4.00 GHz at tt, 4.50 GHz at ff_cold and 3.50 GHz at ss_hot, and not down to 3.50 GHz at ss_cold. Where it divides at 4.80 or 4.97 GHz, the duty lies between 20.9 and 24.4 %, except 16.3 to 19.4 % at ss_hot and 1.98 V. These runs were made on the drawing before the lift NMOS and not again on the present one, whose duty at the sign-off corners lies 0.1 to 0.9 % higher at tt and 0.2 to 0.4 % higher at ff_cold (duty bench). They cover the four sign-off corners only: at tt, 85 C and 1.80 V the present drawing gives 17.4 to 19.3 % at 4.97 GHz and 19.5 to 21.0 % at 4.80 GHz, under the 20 % limit (duty bench at 85 C, ``signoff sim``).
 
 The divider therefore divides at both LO ends over these supplies:
 
@@ -365,7 +367,7 @@ Layout
 
 .. image:: lo_core_layout.png
 
-lo_core, drawn by one Magic script with the kit's device generators (``make gds``, plot by ``make layout-plot``). It is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 3665 um2, with 561 fF of wiring in its C-only extraction. Every device is drawn in fingers of 1.15 to 2.0 um on shared diffusions, each gate fed at one end from a gate bar, so no finger's poly carries more than 214 ohm. The lop half and the lon half are mirror images with mirror-image routing tracks, each phase slice is identical, and the switches sit in common centroid with dummies at the row ends.
+lo_core, drawn by one Magic script with the kit's device generators (``make gds``, plot by ``make layout-plot``). It is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 4101 um2, with 602 fF of wiring in its C-only extraction. Every device is drawn in fingers of 1.15 to 2.0 um on shared diffusions, each gate fed at one end from a gate bar, so no finger's poly carries more than 214 ohm. The lop half and the lon half are mirror images with mirror-image routing tracks, each phase slice is identical, and the switches sit in common centroid with dummies at the row ends.
 
 Porting from 22 nm FDSOI
 ------------------------
@@ -390,12 +392,14 @@ Nothing that the specification asks for is waived. The rows and parts below are 
      - open: the divider does not divide at 1.62 V on ss silicon; its envelope gives the best figures
    * - Divider at 1.62 V on ss silicon
      - open: no sizing of the NOR form divides there (design notes, Slow corners); a change of form needs a design review
-   * - Divider at the crossed corners (tt below 1.80 V, sf and fs at 1.62 V, ss transistors with low passives below 1.98 V)
-     - open: no division there; on the wide-finger drawing 19.98 % duty on fs transistors at 85 C, 1.80 V and 4.97 GHz; not run again on the narrow-finger drawing
+   * - Divider at the crossed corners (tt at 85 C, tt below 1.80 V, sf and fs at 1.62 V, ss transistors with low passives below 1.98 V)
+     - open: 17.4 to 19.3 % duty at tt, 85 C, 1.80 V and 4.97 GHz on the present drawing; the others, on the wide-finger drawing, no division and 19.98 % duty on fs transistors at 85 C, 1.80 V and 4.97 GHz, not run again since
+   * - Divider envelope on the present drawing
+     - not run again since the lift NMOS was added; the envelope above is the drawing's before it
    * - .ac benches at three cold crossed corners
      - open: the held phase is not reached, so S11 and stability were not measured there
    * - Divider budgets of the plan
-     - not met: duty at tt under 21.5 %, gap at ff_cold under 3 ps, enable loop slack, wrong pulse, enable and phase levels, and 8.2 to 8.4 mA against 8.0 mA (see the design notes, Drawn core)
+     - not met: duty at tt under 21.5 %, gap at ff_cold under 3 ps, enable loop slack, wrong pulse, enable and phase levels, and 8.0 to 8.2 mA against 8.0 mA (see the design notes, Drawn core and Start state)
    * - I/Q error of the drawn core without mismatch
      - +0.75 deg at tt (mean of the 25 iq samples +0.85 deg), against 0.00 deg on the schematic; the enables' couplings to the NOR outputs differ between the two halves
    * - IIP3 over input level

@@ -99,7 +99,7 @@ lo_core is drawn by layout/lo_core.tcl (``make gds``), which reads every device'
 
 DRC (KLayout deck and Magic's full rules) and LVS pass in ``signoff run signoff/lo_core.toml``. The first drawing, with the first-cut sizes, was 2184 um2 with 374 fF of extracted wiring, 12 to 13 fF on each NOR output, 15 to 18 fF on each enable, 21 fF on each buffered LO line and phase. On that extraction the divider did not divide at tt at 4.80, 4.88 or 4.97 GHz (no phase crossed half supply), where the schematic gave 23.3 to 24 %. Without its capacitors the same extraction divided and drew 3.40 mA. On the schematic, 5 fF on the four NOR outputs alone cut the duty at tt from 23.8 to 20.8 %, and 10 fF to 13.9 %. The first-cut sizes had no margin for wiring, so the divider was sized again with the extracted loads in the loop.
 
-**Narrow fingers.** The present drawing covers 3665 um2 with 561 fF of extracted wiring (``signoff run signoff/lo_core.toml``, DRC, LVS and the layout fault clean). The mirrored tracks give the pairs of the two halves nearly equal wiring: lop_buffered 36.78 and lon_buffered 36.98 fF (25.9 and 27.3 before), the shared nodes 32.09 fF each, nor0 22.26 against nor270 22.41 and nor90 23.21 against nor180 23.17 fF. The enables are mirror pairs by route, e0 with e270 (24.72, 24.66 fF) and e180 with e90 (23.11, 22.43 fF), but not by device, since the placement mirror takes latch A's enables to latch B's while their routes end at different slices. The phases carry 27.2 to 30.5 fF (p270 30.45, p0 29.84, p180 28.73, p90 27.17). Each drawing step was extracted and run through the duty bench at tt:
+**Narrow fingers.** The narrow-finger drawing, before the lift NMOS of the section Start state, covered 3665 um2 with 561 fF of extracted wiring (``signoff run signoff/lo_core.toml``, DRC, LVS and the layout fault clean). The mirrored tracks gave the pairs of the two halves nearly equal wiring: lop_buffered 36.78 and lon_buffered 36.98 fF (25.9 and 27.3 before), the shared nodes 32.09 fF each, nor0 22.26 against nor270 22.41 and nor90 23.21 against nor180 23.17 fF. The enables are mirror pairs by route, e0 with e270 (24.72, 24.66 fF) and e180 with e90 (23.11, 22.43 fF), but not by device, since the placement mirror takes latch A's enables to latch B's while their routes end at different slices. The phases carry 27.2 to 30.5 fF (p270 30.45, p0 29.84, p180 28.73, p90 27.17). Each drawing step was extracted and run through the duty bench at tt:
 
 #. PFETs in two rows, 114 um wide with 558 fF of wiring: no division at tt (order p0 p180 p270 p90).
 #. PFETs in four rows, 90 um wide: still no division; the half-supply loop slack at 1.98 V was -120 ps against -90 ps before.
@@ -166,7 +166,7 @@ The narrow fingers with their shared diffusions carry less junction capacitance,
      - 20.86 to 21.93
      - 23.86 to 24.41, 2.87
 
-Every width moves tt 1.5 to 3.3 times as far as ff_cold, so no trim closes the spread between them, about 3.5 % of duty against 1.6 % on the wide-finger drawing. The second driver's NMOS moves tt about twice as far as ff_cold and its PMOS about 1.5 times, so both together narrow the spread the most, and the present sizes leave 0.86 % of margin at tt and 0.59 % at ff_cold against 0.19 % at ff_cold for trial 1. From ``signoff sim`` of the duty bench on the present extraction:
+Every width moves tt 1.5 to 3.3 times as far as ff_cold, so no trim closes the spread between them, about 3.5 % of duty against 1.6 % on the wide-finger drawing. The second driver's NMOS moves tt about twice as far as ff_cold and its PMOS about 1.5 times, so both together narrow the spread the most, and the present sizes leave 0.86 % of margin at tt and 0.59 % at ff_cold against 0.19 % at ff_cold for trial 1. From ``signoff sim`` of the duty bench on that extraction:
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +216,7 @@ Every width moves tt 1.5 to 3.3 times as far as ff_cold, so no trim closes the s
 
 The duty at tt and the gap at ff_cold are outside the budgets of 21.5 to 24 % and 3 ps, and the tt phases peak at 1.53 to 1.59 V. At tt and 4.97 GHz the disabled NOR's wrong pulse reaches 942 mV, over half supply, and the first driver still filters it. At ss_hot and 1.98 V the project row overlap_high_supply holds with 24 ps of gap, but the phases are narrower (16 to 19 %) than on the wide-finger drawing (20.6 to 21.5 %). Each of these comes from the same late enable loop as before.
 
-**I/Q error of the present drawing.** The iq bench over its 25 fixed-seed samples at tt (``signoff sim``) gives a sigma of 0.87 deg and a mean of +0.85 deg, from -1.03 to +2.65 deg. Trial 1 gave 1.22 deg of sigma with +0.70 deg of mean, and the wide-finger drawing 0.53 and -0.95 deg. The mean is systematic: the same bench without mismatch (``--samples 0``) gives +0.81 deg, and its pulse centres at 4.88 GHz put both Q phases (p90 and p270, the NOR gates on lop_buffered) 0.92 ps late against the I phases. The buffered lines are now within 0.2 fF, which would give about -0.1 deg, so the lines no longer explain it. The cause was found on copies of that run's deck with capacitors added to the extracted lo_core (plain ngspice under the same start-up, the same measurement):
+**I/Q error of the narrow-finger drawing.** The iq bench over its 25 fixed-seed samples at tt (``signoff sim``) gives a sigma of 0.87 deg and a mean of +0.85 deg, from -1.03 to +2.65 deg. Trial 1 gave 1.22 deg of sigma with +0.70 deg of mean, and the wide-finger drawing 0.53 and -0.95 deg. The mean is systematic: the same bench without mismatch (``--samples 0``) gives +0.81 deg, and its pulse centres at 4.88 GHz put both Q phases (p90 and p270, the NOR gates on lop_buffered) 0.92 ps late against the I phases. The buffered lines are now within 0.2 fF, which would give about -0.1 deg, so the lines no longer explain it. The cause was found on copies of that run's deck with capacitors added to the extracted lo_core (plain ngspice under the same start-up, the same measurement):
 
 .. list-table::
    :header-rows: 1
@@ -269,14 +269,20 @@ Four orders of the phase tracks gave +0.55 to +1.06 deg (``signoff sim`` of the 
      - 6, 2, 1.1
      - 14.3, 7.5, 7
      - 14.3, 7.5, 7
-     - 14.32 in 8, 7.5 in 5, 7 in 4
-     - NOR edges against their wiring; the enable NMOS holds the wrong pulse down
+     - 14.32 in 8, 7.5 in 5, 5.2 in 4
+     - NOR edges against their wiring; the enable NMOS holds the wrong pulse down, and narrower widens tt more than ff_cold
    * - Latch phase NMOS, phase-gated PFET, enable-gated PFET
      - 3.65, 4.44, 3
      - 7.8, 9.9, 11
      - 7.8, 9.9, 11
      - 7.8 in 4, 10.92 in 6, 12 in 6
      - enable edges against 19 fF of wiring
+   * - Latch lift NMOS lvt, from vdd, gated by the setting NOR
+     -
+     -
+     -
+     - 2 in 1
+     - leaves the state with every enable low (Start state)
    * - First driver, NMOS lvt / PMOS
      - 2 / 4
      - 2.8 / 9
@@ -366,7 +372,7 @@ The kit's MOS models set rgatemod = 0 and the extraction is C only, so no sign-o
 
 The held phase was reached in every run, so the order is lost in the transient. With each of the 114 resistors set to 1 mohm in a copy of the tt runs' netlists, the duty, gap and divider current equal the plain duty bench's to the printed digits, which checks the bench.
 
-**The present drawing.** Every finger is 2 um or less and fed at one end from its gate bar, so the largest resistor is 214 ohm (a 2.0 um finger). From ``signoff sim`` of duty_gate on the present extraction (408 resistors for 408 MOS lines):
+**The present drawing.** Every finger is 2 um or less and fed at one end from its gate bar, so the largest resistor is 214 ohm (a 2.0 um finger). From ``signoff sim`` of duty_gate on the present extraction (412 resistors for 412 MOS lines):
 
 .. list-table::
    :header-rows: 1
@@ -375,21 +381,107 @@ The held phase was reached in every run, so the order is lost in the transient. 
      - duty_gate
      - duty bench, no gate resistance
    * - tt, 4.80 GHz
-     - 20.61 to 21.28 %, gap 16.47 ps
-     - 20.86 to 21.49 %, gap 15.54 ps
+     - 20.82 to 22.18 %, gap 12.43 ps
+     - 21.06 to 22.37 %, gap 11.64 ps
    * - tt, 4.97 GHz
-     - 20.51 to 21.62 %, gap 14.67 ps
-     - 20.87 to 21.93 %, gap 13.42 ps
+     - 20.61 to 22.58 %, gap 10.35 ps
+     - 20.98 to 22.87 %, gap 9.21 ps
    * - ff_cold, 4.80 GHz
-     - 23.99 to 24.35 %, gap 3.10 ps
-     - 24.06 to 24.41 %, gap 2.87 ps
+     - 24.20 to 24.69 %, gap 1.78 ps
+     - 24.23 to 24.71 %, gap 1.69 ps
    * - ff_cold, 4.97 GHz
-     - 23.78 to 24.17 %, gap 3.76 ps
-     - 23.86 to 24.24 %, gap 3.45 ps
+     - 24.08 to 24.60 %, gap 2.10 ps
+     - 24.13 to 24.63 %, gap 1.95 ps
 
-The gate resistance now narrows the phases by 0.1 to 0.4 % of duty, where it cost the wide-finger drawing its division at tt. The resistors leave out the poly between each finger and its bar and the bar itself between contacts, both short beside the finger.
+The gate resistance narrows the phases by up to 0.4 % of duty, where it cost the wide-finger drawing its division at tt. The resistors leave out the poly between each finger and its bar and the bar itself between contacts, both short beside the finger.
 
 **The LNTA.** The model's LNTA deck puts each device's gate resistance in series with its gate, from its W, L and nf, with every finger fed at both ends, as the LNTA's drawing will be: 5.36 ohm for the NMOS (20 fingers of 4 um) and 1.07 ohm for the PMOS (100 fingers of 4 um). The model prints the resistors' share of the noise factor (nf_gate_share), their output noise over the source's at 290 K: 0.029 at tt and 0.027 at ff_cold, under 0.1, so the fingers stay. Counting the gain that the resistors take, which raises the later shares, F rises by 0.067 at tt. The estimate rose from 5.38 to 5.46 dB at tt and from 3.77 to 3.85 dB at ff_cold (``signoff sim`` of the model bench before and after). Fed at one end, the same fingers give a share of 0.119 and 5.71 dB at tt, so the drawing must feed both ends. Lg's 14 ohm loss gives 0.29 of the source's noise, ten times the gate resistors.
+
+Start state
+-----------
+
+**The fault.** With every enable low and the LO running, each NOR output is the inverse of its own enable while its LO line is low, so in every half period two NOR outputs rise together (nor0 with nor180, nor90 with nor270). They drive one latch's set and reset at once and pull both its enables to ground, while the other latch is released; half a period later the roles swap. On the narrow-finger drawing at tt the released enables reached only 0.60 to 0.66 V before they were pulled down again, under the level where the NOR enable devices begin to cut the next pulses, so no difference between the two sides of a latch outlived a period: p0 pulsed with p180 and p90 with p270 on every LO cycle (plain ngspice run of the duty deck on that extraction at tt, 4.97 GHz, enables set low by .ic, LO running from the first instant). The same deck with 200 ps of static LO before the first edge divided, because latch A resolved in that time. At ff_cold the enables rise fast enough, and every start divided. An LO pause with both pins high makes every NOR output the inverse of its enable and leads to the same state.
+
+**The bench.** The start bench (benches/start.sp) starts the whole circuit with every enable low by .ic and the LO running from the first instant, runs 16 ns, and takes the phases of the last 8 ns through the order check and duty measure of the post step (``python3 -m dunlin.post start``), which refuses a record without one pulse of each phase per output period in order. Its parameters add a supply ramp from 0 V with the LO buffer on the ramping rail (tramp) and a pause with both LO pins held high from 3 ns (pause). The project rows start_duty, start_gap, pause_duty and pause_gap hold duty and gap at tt and ff_cold at both LO ends, the pause lasting 2 ns. On the narrow-finger drawing all four rows gave no value at tt, at both LO ends (order p0 p180 p90 p270), and at ff_cold the held-phase figures, 23.86 to 24.41 % with 2.87 ps of gap (``signoff sim`` of the start bench on that drawing).
+
+**Trials.** Each trial added devices by hand to the narrow-finger extraction, and each was run as plain ngspice from the duty deck at tt: from every enable low with the LO from the first instant, from the held phase, and through a 2 ns pause with both pins high from 3 ns. The duty is the least phase's from the held phase at 4.97 GHz, against 20.87 % with nothing added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added to each latch side
+     - From every enable low
+     - Least duty, %
+   * - PFET on e0 alone from vdd, gated by e180, 0.42 to 2 um
+     - another lasting order (p0 p270 p90 p180); 2 um left it after 9 ns with p0 at 16.2 %
+     -
+   * - series NMOS under each set NMOS, gated by the first driver of the other NOR, 7.8 or 15.6 um
+     - lost the order from the held phase too
+     -
+   * - NMOS from each NOR output of a pair to ground, gated by the other (nor0 with nor180), 1 um; 2 um
+     - divides; lost the order
+     - 17.99
+   * - the same gated by the other phase (p180), 1, 2 and 4 um
+     - no start at 1 um, order lost at 2 and 4 um
+     -
+   * - latch PFETs 1.5 and 2 times wider
+     - order lost
+     -
+   * - one PFET gated by the other enable in place of the stack; the same at 0.6 of its width
+     - order lost from the held phase too; divides
+     - 17.64
+   * - PFET from vdd to the enable, gated by the first driver of the NOR that sets it, 1, 1.5, 2, 4 and 8 um
+     - divides from every start state; 1 um leaves the pause only after about 6 ns
+     - 20.58, 20.33, 20.03, 18.43, 13.14
+   * - the 1.5 um PFET drawn (first driver nets 4 to 7 fF heavier)
+     -
+     - 15.77 (``signoff sim`` of the duty bench)
+   * - the PFET gated by its own inverter from the NOR, or from the phase, 2 um
+     - divides; from the phase it had not left the pause's state when the 12 ns run ended
+     - 20.29, 19.65
+   * - NMOS from vdd gated by the phase that sets the enable (p90 for e0), 1, 2 and 4 um
+     - 1 um no start; 2 and 4 um divide
+     - 20.73, 20.58
+   * - diode-connected PFET from that phase, 1 to 3 um
+     - no start
+     -
+   * - NMOS from vdd gated by the NOR output that sets the enable (nor90 for e0), 1, 2 and 4 um
+     - 1 um had not left the pause's state when the 12 ns run ended; 2 and 4 um divide from every start and pause
+     - 21.76, 21.55, 20.94
+
+The PFETs lift the enable to vdd whenever their gate dips, and the first driver dips with the disabled NOR's wrong pulse (up to 942 mV at tt), so they also fight the enable that is being pulled down. The NMOS from vdd stops about a threshold under its gate and pulls hardest while the enable is low, so the wrong pulse, which peaks under 1 V, lifts the enable little.
+
+**The mend.** Each latch side has an nfet_01v8_lvt of 2 um in one finger from vdd to its enable, gated by the NOR output that sets that enable high: nor90 lifts e0, nor270 lifts e180, nor0 lifts e270 and nor180 lifts e90. In normal operation it lifts the enable that must rise in the same half period, so the latch's rise starts with the NOR's instead of after the other enable has fallen. In the state with every enable low it lifts both enables of the latch whose NOR outputs are both high, against the set NMOS, so they no longer start each release from ground, and the state does not last. The drawing adds the lift in the NMOS band of each latch half, with its vdd strip on a vdd track under the others that a column from a vdd strip of the stack PFET joins to the rail; lo_core grew from 3665 to 4101 um2 and its wiring from 561 to 602 fF (``signoff run signoff/lo_core.toml``, DRC and LVS clean). On that extraction the enable loop's half-supply slack at tt is -47.8 and -53.8 ps at 4.80 and 4.97 GHz (-85.1 and -87.9 ps before), the enables reach their rails within 110 to 134 mV (235 to 273 before), and the divider draws 8.03 and 8.20 mA (8.21 and 8.39 before). The added wiring cost 1.7 % of duty at tt (least phase 19.88 % at 4.97 GHz, against 21.55 % with the lift added by hand). The NOR enable NMOS, no longer needed so wide to hold the smaller wrong pulse, went from 7 to 5.2 um (1.3 um fingers); on the extraction with the lift, 0.85 and 0.7 times its width moved the least phase at tt by +0.6 and +1.1 % and the widest at ff_cold by +0.1 % each, against about 1.5 times as far at tt as at ff_cold for the drivers.
+
+From ``signoff sim`` on the present extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, LO
+     - start bench, duty %, gap ps
+     - duty bench, duty %, gap ps
+     - Wrong pulse mV
+   * - tt, 4.80 GHz
+     - 21.06 to 22.37, 11.64
+     - 21.06 to 22.37, 11.64
+     - 828
+   * - tt, 4.97 GHz
+     - 20.98 to 22.87, 9.21
+     - 20.98 to 22.87, 9.21
+     - 884
+   * - ff_cold, 4.80 GHz
+     - 24.23 to 24.71, 1.69
+     - 24.23 to 24.71, 1.69
+     - 167
+   * - ff_cold, 4.97 GHz
+     - 24.13 to 24.63, 1.95
+     - 24.13 to 24.63, 1.95
+     - 281
+
+The start and pause runs give the held-phase figures, so the divider reaches the same state from every start. Plain ngspice runs of the duty deck on the present extraction at tt and 4.97 GHz divided in order from all 16 start states of the four enables, from every enable low with five fixed-seed mismatch samples, at 4.80 GHz, and through the 2 ns pause at tt and ff_cold at both LO ends (RESULTS). The gap at ff_cold is 1.69 ps against 2.87 ps before, and the widest phase there 24.71 %.
+
+**Supply ramp.** ``make restart`` runs the start bench with a 1 us supply ramp from 0 V, the LO buffer on the ramping rail, at 4.97 GHz at tt, ff_cold and two fixed-seed mismatch samples at tt, each on one core. RAMP
 
 LNTA
 ----
@@ -1453,6 +1545,10 @@ Each entry gives what failed, its cause and the fix.
      - No division at ss_hot and ss_cold.
      - The enable loop needs about 180 ps against 100.6 ps (see Divider).
      - None by sizing; a change of form is pending.
+   * - divider
+     - At tt p0 pulsed with p180 and p90 with p270, and the gain fell to about -40 dB, after a start with every enable low, a 1 us supply ramp or an LO pause with both pins high.
+     - Two NOR outputs high together pulled both enables of a latch to ground every half period, and at tt the released enables reached only 0.6 V before the next pull.
+     - A 2 um lvt NMOS from vdd on each enable, gated by the NOR output that sets it, and the start bench's rows (see Start state).
    * - mixer
      - 119 ohm on-resistance at ss_hot.
      - 20 um switches with the channel at vcm.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who saw only the specification, the architecture and the locked limits. Each finding below was shown with a failing case. The figures in the failing cases are first-order estimates, since the review ran no simulation. A second review of the architecture added findings S1 and S2. A review of the first cut, which read its netlists, benches, sign-off run and waveforms, added T1 to T8, a review of the revised plan added V1 to V5, a review of the plan for the slow corners added W1 to W4, and a review of the drawn core, the model and the slow-corner work added X1 to X12. The table holds X1, X2, X3, X7, X10 and X12, which the redrawn core answers; X4, X5, X6, X8, X9 and X11 belong to the release and to the drawing of the TIA.
+The architecture was reviewed before design work by reviewers who saw only the specification, the architecture and the locked limits. Each finding below was shown with a failing case. The figures in the failing cases are first-order estimates, since the review ran no simulation. A second review of the architecture added findings S1 and S2. A review of the first cut, which read its netlists, benches, sign-off run and waveforms, added T1 to T8, a review of the revised plan added V1 to V5, a review of the plan for the slow corners added W1 to W4, and a review of the drawn core, the model and the slow-corner work added X1 to X12. The table holds X1, X2, X3, X7, X10 and X12, which the redrawn core answers; X4, X5, X6, X8, X9 and X11 belong to the release and to the drawing of the TIA. The row Start is a fault of the drawn core found after the redraw.
 
 .. list-table::
    :header-rows: 1
@@ -182,6 +182,11 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - minor
      - The replica takes the mixer's 16 fingers with their junction areas, and a test holds its W, L and nf equal to the mixer's.
      - tests/test_switch_replica.py, which fails on a replica of other size.
+   * - Start
+     - At tt, a start with every enable low, an LO pause or a 1 us ramp left p0 pulsing with p180.
+     - serious
+     - 2 um NMOS from vdd lifts each enable with its setting NOR.
+     - start and pause rows; make restart.
 
 Checked and left unchanged
 --------------------------

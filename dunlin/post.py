@@ -137,6 +137,16 @@ def duty(folder):
     ]
 
 
+def start(folder):
+    """Duty and least gap of the phases after a start from all four enables low;
+    a record that does not divide in order is refused."""
+    vdd = environment("SIGNOFF_VDD")
+    frequency_lo = environment("SIGNOFF_FLO")
+    time, waves, period = phases(folder, vdd, frequency_lo)
+    duty_pct, gap = measure.duty_and_gap(time, waves, vdd, period)
+    return [("duty_pct", value) for value in duty_pct] + [("gap_ps", gap * 1e12)]
+
+
 def iq(folder):
     vdd = environment("SIGNOFF_VDD")
     settings = read_settings(folder / "stimulus.txt")
@@ -204,7 +214,7 @@ def iip3(folder):
     ]
 
 
-BENCHES = {"duty": duty, "iq": iq, "tran": tran, "iip3": iip3}
+BENCHES = {"duty": duty, "start": start, "iq": iq, "tran": tran, "iip3": iip3}
 
 
 def main(argv):

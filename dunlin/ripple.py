@@ -38,6 +38,7 @@ cload_qn bbqn 0 1p
 iinject_i xdut.bin xdut.bip dc 0 ac 0
 iinject_q xdut.bqn xdut.bqp dc 0 ac 0
 
+.include {root}/benches/front_nodesets.spice
 .include {root}/benches/held_phase.spice
 .include {root}/benches/switch_replica.spice
 .ic v(xdut.xlo.e0)=0 v(xdut.xlo.e90)=0

@@ -177,13 +177,17 @@ proc phase_slice {phase line} {
         [device n MN_nor${phase}_enable vss nor$phase e$phase]]
 }
 
-# one half of a nor sr latch: enable = nor(nor input, other enable)
-proc latch_half {enable nor other} {
+# one half of a nor sr latch: enable = nor(nor input, other enable), and
+# the lift nmos from vdd, gated by the nor that sets this enable high; its
+# vdd strip rises to a vdd track under the others, which a column from a
+# vdd strip of the stack pfet joins to the rail
+proc latch_half {enable nor other lift} {
     group [list \
         [device p MP_${enable}_a vdd ${enable}_stack $nor] \
         [device p MP_${enable}_b ${enable}_stack $enable $other] \
         [device n MN_${enable}_a vss $enable $nor] \
-        [device n MN_${enable}_b vss $enable $other]]
+        [device n MN_${enable}_b vss $enable $other] \
+        [device n MN_${enable}_lift vdd $enable $lift]]
 }
 
 # weak inverters from this line to the other; lop's names end in p, lon's in n
@@ -224,8 +228,8 @@ proc place {group edges direction} {
 # centre; groups start at the same x in both bands; the lon half is the
 # mirror image of the lop half
 set halves {
-    lop lon 270 90 {e0 nor270 e180} {e180 nor90 e0}
-    lon lop 0 180 {e90 nor0 e270} {e270 nor180 e90}
+    lop lon 270 90 {e0 nor270 e180 nor90} {e180 nor90 e0 nor270}
+    lon lop 0 180 {e90 nor0 e270 nor180} {e270 nor180 e90 nor0}
 }
 set spacing 0.96
 foreach {line other outer inner latch_outer latch_inner} $halves {
@@ -473,7 +477,9 @@ foreach net [array names track] {
 }
 foreach net $enable_order { set track($net) $position($net) }
 set index $slot
-set tracks $index
+# the vdd track of the lift nmos, lowest of all, under every pfet column
+set vdd_track $index
+set tracks [expr {$index + 1}]
 
 # the tracks a column lands on: its net's piece on its side, and the stub
 # where the column is the stub's or its joint
@@ -531,8 +537,10 @@ set switch_top [expr {[lindex $guard_y end] - 1.4}]
 # strip's rows joined over the bars and a supply strip on to its rail, and
 # the gate column; a rail lies in direction out from every bar
 load lo_core
+set vdd_risers {}
+set vdd_taps {}
 proc draw_device {d} {
-    global pitch bar bars slots rail
+    global pitch bar bars slots rail vdd_risers vdd_taps
     dict with d {}
     set out [expr {$band eq "p" ? 1 : -1}]
     set used {}
@@ -583,7 +591,10 @@ proc draw_device {d} {
         set x [expr {$x0 + $direction * $step * $i}]
         set rows [llength [lmap fingers $counts {expr {$i <= $fingers ? 1 : [continue]}}]]
         set from [row_centre $band $width 0]
-        set to [expr {$net in {vdd vss} ? $rail($band) : [row_centre $band $width [expr {$rows - 1}]]}]
+        # a band's supply strip runs to its rail; a vdd strip of an nfet
+        # rises to the vdd track instead
+        set supply [expr {($band eq "p" && $net eq "vdd") || ($band eq "n" && $net eq "vss")}]
+        set to [expr {$supply ? $rail($band) : [row_centre $band $width [expr {$rows - 1}]]}]
         set y $from
         foreach index $used {
             set y_bar [lindex $bars($band) $index]
@@ -595,7 +606,13 @@ proc draw_device {d} {
             set y [expr {$y_bar + $out * $bar}]
         }
         rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $to
-        if {$net ni {vdd vss}} { via1 $x [expr {[lindex $bars($band) 0] - $out * ($bar + $width - 0.16)}] }
+        set pad [expr {[lindex $bars($band) 0] - $out * ($bar + $width - 0.16)}]
+        if {!$supply} { via1 $x $pad }
+        if {$band eq "n" && $net eq "vdd"} { lappend vdd_risers [list $x $pad] }
+        if {$band eq "p" && $i == 0 && [string match MP_e*_a $name]} {
+            via1 $x $pad
+            lappend vdd_taps [list $x $pad]
+        }
     }
 }
 
@@ -641,6 +658,20 @@ foreach d $placed { draw_device $d }
 foreach c $columns {
     lassign $c band net x kind height pads
     draw_column $band $net $x [expr {[lindex $bars($band) 0] + $height}] [expr {$kind eq "drop"}] $pads
+}
+
+# each lift nmos's vdd strip up to the vdd track, joined there to the
+# nearest stack pfet's vdd column
+set lift_y [expr {[track_y $vdd_track]}]
+foreach riser $vdd_risers {
+    lassign $riser x pad
+    set tap [lindex [lsort -real -index 1 [lmap t $vdd_taps {list $t [expr {abs([lindex $t 0] - $x)}]}]] 0 0]
+    lassign $tap tap_x tap_pad
+    rect m2 [expr {$x - 0.13}] $pad [expr {$x + 0.13}] $lift_y
+    rect m2 [expr {$tap_x - 0.13}] $lift_y [expr {$tap_x + 0.13}] $tap_pad
+    via2 $x $lift_y
+    via2 $tap_x $lift_y
+    rect m3 [expr {min($x, $tap_x) - 0.3}] [expr {$lift_y - 0.18}] [expr {max($x, $tap_x) + 0.3}] [expr {$lift_y + 0.18}]
 }
 
 foreach net [array names track] {

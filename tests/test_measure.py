@@ -232,7 +232,7 @@ def test_post_main_fails_on_missing_files(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
-    for bench in ("duty", "iq", "tran", "iip3"):
+    for bench in ("duty", "start", "iq", "tran", "iip3"):
         assert post.main([bench]) == 1
     assert "=" not in capsys.readouterr().out
 
@@ -259,6 +259,29 @@ def test_post_duty_from_files(tmp_path, monkeypatch, capsys):
     assert float(lines[10].split(" = ")[1]) == pytest.approx(120, abs=5)
     assert float(lines[11].split(" = ")[1]) == pytest.approx(200, rel=0.04)
     assert float(lines[13].split(" = ")[1]) == pytest.approx(350e-15 * VDD ** 2 * FLO * 1e3, rel=0.04)
+
+
+def start_folder(tmp_path, monkeypatch, case):
+    shutil.copy(CASES / case, tmp_path / "phases.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    return tmp_path
+
+
+def test_post_start_known_answer(tmp_path, monkeypatch):
+    figures = post.start(start_folder(tmp_path, monkeypatch, "phases_good.dat"))
+    assert [name for name, _ in figures] == ["duty_pct"] * 4 + ["gap_ps"]
+    assert [value for _, value in figures[:4]] == pytest.approx([22.0, 23.0, 24.0, 21.5], abs=0.05)
+    slots = [(0.22, 0.25 + 1 / 360), (0.25 + 1 / 360 + 0.23, 0.50), (0.74, 0.75), (0.965, 1.0)]
+    assert figures[4][1] == pytest.approx(min(rise - fall for fall, rise in slots) * PERIOD * 1e12, abs=0.1)
+
+
+# p0 pulsing with p180, as in the state with every enable low
+@pytest.mark.parametrize("case", ["phases_symmetric.dat", "phases_reversed.dat", "phases_garbled.dat"])
+def test_post_start_refuses_a_record_without_division_in_order(tmp_path, monkeypatch, case):
+    start_folder(tmp_path, monkeypatch, case)
+    assert post.main(["start"]) == 1
 
 
 @pytest.mark.parametrize("missing", ["nets.dat", "pins.dat"])

@@ -40,7 +40,7 @@ Every figure below comes from one whole `make test` on a clean clone (`bash .ci/
 
 The duty bench also prints the divider's own figures: 8.21 to 8.39 mA at tt, the enable loop's slack at half supply (-85 to -88 ps at tt), the disabled NOR's wrong pulse (0.86 to 0.94 V at tt), and the LO pins' capacitance (about 45 fF) and drive power (1.41 to 1.46 mW for both pins at tt). The duty at tt (under 21.5 %) and the gap at ff_cold (under 3 ps) are outside the plan's budgets, and the I/Q error's mean of +0.85 deg over its 0.3 deg aim; both are on the pending list with their causes.
 
-The drawn lo_core (layout/lo_core.tcl) draws every device in fingers of 2 um or less on shared diffusions, with mirror-image routing tracks for its two halves. It is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 3665 um2, with 561 fF of extracted wiring. The kit's MOS models and the C-only extraction leave out each finger's poly gate resistance, so the command bench duty_gate puts it back (408 resistors, 214 ohm at most) and runs the duty deck at tt and ff_cold. Its configuration, signoff/lo_core.toml, holds the duty row on lo_core alone. Three planted faults are caught: the TIA Miller capacitors at a tenth of their area fail the stability row, Cc drawn as one small MIM unit fails the model's gain row at typical, and two phase wires exchanged at the switches in the layout script fail LVS.
+The drawn lo_core (layout/lo_core.tcl) draws every device in fingers of 2 um or less on shared diffusions, with mirror-image routing tracks for its two halves. It is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 4101 um2, with 602 fF of extracted wiring. The kit's MOS models and the C-only extraction leave out each finger's poly gate resistance, so the command bench duty_gate puts it back (412 resistors, 214 ohm at most) and runs the duty deck at tt and ff_cold. Its configuration, signoff/lo_core.toml, holds the duty row on lo_core alone. Three planted faults are caught: the TIA Miller capacitors at a tenth of their area fail the stability row, Cc drawn as one small MIM unit fails the model's gain row at typical, and two phase wires exchanged at the switches in the layout script fail LVS.
 
 ![lo_core layout](doc/lo_core_layout.png)
 
@@ -68,6 +68,7 @@ The drawn lo_core (layout/lo_core.tcl) draws every device in fingers of 2 um or 
 | `make iip3-sweep` | the out-of-band IIP3 over input levels at tt, the intercept from fitted slopes (outside CI) |
 | `make plots` | the datasheet's plots in doc/ from fresh model, s11 and duty runs and doc/envelope.csv (outside CI) |
 | `make envelope` | the divider's envelope over supply, LO and corner, into doc/envelope.csv and doc/envelope.rst (180 runs, about 63 minutes on 6 to 8 cores beside other runs, outside CI) |
+| `make restart` | the start bench after a 1 us supply ramp with the LO running, at tt, ff_cold and two mismatch samples at tt (four single-core runs of about RAMPTIME, outside CI) |
 
 `signoff sim benches/crossed.toml BENCH --corner sf` runs a bench at the crossed corners that no locked corner covers (ss transistors with low passives, ff with high passives, sf and fs).
 
@@ -89,7 +90,7 @@ The drawn lo_core (layout/lo_core.tcl) draws every device in fingers of 2 um or 
 |---|---|
 | circuits/ | leaf schematics and symbols (bias, lnta, divider, mixer, tia), lo_core.spice and dunlin_quad.spice |
 | layout/ | lo_core.tcl, the Magic script that draws lo_core |
-| benches/ | ngspice testbenches, one per bench of the sign-off configuration, the held-phase nodesets and the switch replica they share, and crossed.toml for the crossed corners |
+| benches/ | ngspice testbenches, one per bench of the sign-off configuration, the nodesets and the switch replica they share, and crossed.toml for the crossed corners |
 | dunlin/ | measurement code, the model and agree benches with the block decks they run (noise.py), the ripple bench, the LNTA search, the envelope and the datasheet readers |
 | tests/ | tests of the measurement code, the model, the search, the envelope and the plot readers; tests/cases holds synthetic inputs and their generators, tests/faults the planted faults |
 | signoff/ | sign-off configurations (dunlin_quad of kind models, lo_core of kind analog), the locked limits and the pending list |
