@@ -89,7 +89,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from one whole sign-off run, the clean-clone CI run of this release (``bash .ci/run``, that is ``make test``), except the agreement and the 20 MHz gain at ff_cold, which come from a separate ``signoff sim`` of the agree bench, because that run's agree at ff_cold passed its time limit. The IIP3 run passed its 90-minute limit and gave no figure. The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics. The Source column says whether a figure comes from the model, whose parameters come from block simulations of the same run, or from transistors (schematic blocks with the extracted lo_core). A blank limit marks a figure that the specification does not bound, and a blank corner one where it does not ask for the figure. "No division" marks the ss corners, where the divider does not divide at 1.62 V (see Divider envelope): every figure that needs the LO running has no value there, and the specification's rows for them are recorded as out of reach, with their best figures from the envelope.
+Every figure in this table comes from one whole sign-off run, the clean-clone CI run of this release (``bash .ci/run``, that is ``make test``, 49.1 minutes on 8 cores). The IIP3 figure is taken at a single tone level, -24 dBm, where the tones are already compressed (see Open rows). The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics. The Source column says whether a figure comes from the model, whose parameters come from block simulations of the same run, or from transistors (schematic blocks with the extracted lo_core). A blank limit marks a figure that the specification does not bound, and a blank corner one where it does not ask for the figure. "No division" marks the ss corners, where the divider does not divide at 1.62 V (see Divider envelope): every figure that needs the LO running has no value there, and the specification's rows for them are recorded as out of reach, with their best figures from the envelope.
 
 .. list-table::
    :header-rows: 1
@@ -104,35 +104,35 @@ Every figure in this table comes from one whole sign-off run, the clean-clone CI
      - Source
    * - Conversion gain, 2.44 GHz to 1 MHz
      - 28 dB min
-     - 36.6 dB
+     - 36.9 dB
      - no division
      - no division
-     - 40.2 dB
+     - 40.3 dB
      - model
    * - Conversion gain, 2.44 GHz to 1 MHz
      - 28 dB min
-     - 36.7 dB
+     - 37.0 dB
      - no division
      - no division
      - 40.0 dB
      - transistors, transient
    * - Conversion gain, 2.44 GHz to 20 MHz
      -
-     - 17.4 dB
+     - 17.6 dB
      - no division
      - no division
      - 23.8 dB
      - transistors, transient
    * - Model against transistors at 20 MHz
      - 1.5 dB max
-     - 0.01 dB
+     - 0.02 dB
      - no division
      - no division
      - 0.26 dB
      - model and transistors
    * - DSB noise figure, 290 K source, estimate
      - 8 dB max
-     - 5.76 dB
+     - 5.75 dB
      - no division
      - no division
      - 3.81 dB
@@ -146,45 +146,52 @@ Every figure in this table comes from one whole sign-off run, the clean-clone CI
      - transistors, .ac, held phase
    * - Duty at half supply, 4.80 and 4.97 GHz
      - 20 to 25 %
-     - 20.9 to 21.9 %
+     - 21.0 to 22.9 %
      - no division
      - no division
-     - 23.9 to 24.4 %
+     - 24.1 to 24.7 %
      - transistors, extracted lo_core
    * - Least gap between phases
      - 0 ps min
-     - 13.4 ps
+     - 9.2 ps
      - no division
      - no division
-     - 2.9 ps
+     - 1.7 ps
+     - transistors, extracted lo_core
+   * - Duty and least gap after a start with every enable low, and after a 2 ns LO pause with both pins high
+     - 20 to 25 %, 0 ps min
+     - 21.0 to 22.9 %, 9.2 ps
+     - no division
+     - no division
+     - 24.1 to 24.7 %, 1.7 ps
      - transistors, extracted lo_core
    * - Least gap at 1.98 V, ss silicon, 85 C
      - 0 ps min
      -
      -
-     - 24.4 ps
+     - 21.2 ps
      -
      - transistors, extracted lo_core
    * - I/Q phase error sigma, 25 mismatch samples
      - 1.5 deg max
-     - 0.87 deg (mean +0.85 deg)
+     - 0.79 deg (mean +1.77 deg)
      -
      -
      -
      - transistors, extracted lo_core
    * - I/Q phase error, no mismatch
      -
-     - +0.75 deg
+     - +1.43 deg
      - no division
      - no division
-     - +0.18 deg
+     - +0.19 deg
      - model (phase waveforms)
    * - Ripple ratio, worst mismatch sample
      - 45 dB min
-     - 58.6 dB
+     - 59.0 dB
      - no division
      - no division
-     - 65.2 dB
+     - 65.3 dB
      - transistors, .ac, and gain equation
    * - Gain from vdd to the baseband, 1 MHz, held phase
      -
@@ -195,14 +202,14 @@ Every figure in this table comes from one whole sign-off run, the clean-clone CI
      - model (block .ac)
    * - Supply power, LO running
      - 20 mW max
-     - 18.9 mW
+     - 18.6 mW
      - no division
      - no division
-     - 24.3 mW
+     - 24.2 mW
      - transistors, transient
    * - Out-of-band IIP3, tones at 10 and 19 MHz offset, -24 dBm each (stretch)
      - -12 dBm min
-     - not measured (time limit)
+     - -8.2 dBm
      -
      -
      -
@@ -258,27 +265,27 @@ The noise figure is an estimate. ngspice has no periodic noise analysis and its 
      - 0.030
      - 0.027
    * - LNTA noise folded from 3 and 5 times the LO
-     - 0.107
+     - 0.108
      - 0.050
    * - Mixer switches
-     - 0.234
+     - 0.229
      - 0.061
-   * - TIA OTA, through its noise gain (4.44 and 4.71)
-     - 1.462
+   * - TIA OTA, through its noise gain (4.49 and 4.71)
+     - 1.444
      - 0.549
    * - TIA feedback resistors
-     - 0.090
+     - 0.087
      - 0.028
    * - Other TIA, through rfmix
-     - 0.117
-     - 0.117
+     - 0.132
+     - 0.119
    * - DSB noise figure, estimate
-     - 5.76 dB
+     - 5.75 dB
      - 3.81 dB
 
-The OTA's first-stage loads and input pair dominate. The narrow-finger drawing's phases peak lower at tt (1.53 to 1.59 V), so the switches conduct for a shorter window (effective duty 0.084) and at 75 ohm, which raised the estimate from 5.46 to 5.76 dB and took 1.9 dB of gain. A first estimate with ideal 0.20 windows, made before the drawn core, read 6.38 dB at ss_hot, where the model has no figure yet.
+The OTA's first-stage loads and input pair dominate. The drawn core's phases peak at 1.53 to 1.60 V at tt, so the switches conduct for a short window (effective duty 0.083) and at 73 ohm; on the schematic the estimate was 5.46 dB. A first estimate with ideal 0.20 windows, made before the drawn core, read 6.38 dB at ss_hot, where the model has no figure yet.
 
-The I/Q error of the drawn core without mismatch is +0.75 deg at tt (the model's phase waveforms; a mean of +0.85 deg over the iq bench's 25 samples), against 0.00 deg on the lo_core schematic. It comes from the layout: the enables of the two halves couple unequally to the NOR outputs, because the latches follow the Windmill's rotation, which the drawing's mirror symmetry cannot follow, and capacitors that equalise those couplings bring it to +0.03 deg on a copy of the extraction. The iq row judges the sigma, not this error, and it is listed for the next drawing.
+The I/Q error of the drawn core without mismatch is +1.43 deg at tt (the model's phase waveforms; a mean of +1.77 deg over the iq bench's 25 samples), against 0.00 deg on the lo_core schematic. It comes from the layout: the enables of the two halves couple unequally to the NOR outputs, because the latches follow the Windmill's rotation, which the drawing's mirror symmetry cannot follow. On the drawing before the lift NMOS it was +0.75 deg (mean +0.85 deg), and capacitors that equalised those couplings brought that drawing to +0.03 deg on a copy of its extraction. With the lift NMOS, whose gate is the NOR output that sets its enable, it rose to the present figure; which of the new couplings raised it was not located. The iq row judges the sigma, not this error, and it is listed for the next drawing.
 
 Conversion gain against baseband frequency
 ------------------------------------------
@@ -299,7 +306,7 @@ Divider
 
 .. image:: phases.png
 
-The four phases at tt, 4.80 GHz LO, extracted narrow-finger lo_core under its switch and TIA load (duty bench of the clean-clone CI run, drawn by doc/plots.py). Each phase rises more slowly than it falls, so that no two phases overlap.
+The four phases at tt, 4.80 GHz LO, extracted lo_core under its switch and TIA load (duty bench of the clean-clone CI run, drawn by doc/plots.py). Each phase rises more slowly than it falls, so that no two phases overlap.
 
 **Start.** The divider leaves every state of its enables. Each enable has an NMOS from vdd gated by the NOR output that sets it, so a latch whose two NOR outputs are high together, as they are with every enable low or after the LO pins are both held high, is no longer held at ground (design notes, Start state). From every enable low with the LO running from the first instant, and after a 2 ns pause with both LO pins high, the divider divides in order at tt and ff_cold at both LO ends with the duty and gap of the held phase (start bench, rows start_duty, start_gap, pause_duty and pause_gap). RAMP_DATASHEET At ss_cold and ss_hot it does not divide at 1.62 V from any start.
 
@@ -344,19 +351,19 @@ Each LO pin drives one inverting input stage (11.5 um nfet_01v8_lvt in 10 finger
      - Edge at the pin, 10 to 90 %
      - Drive power, both pins
    * - tt, 4.80 GHz
-     - 45.5 fF
+     - 45.6 fF
      - 20.5 ps
-     - 1.41 mW
+     - 1.42 mW
    * - tt, 4.97 GHz
-     - 45.2 fF
+     - 45.3 fF
      - 20.5 ps
      - 1.46 mW
    * - ff_cold, 4.80 GHz
-     - 47.9 fF
+     - 48.0 fF
      - 20.5 ps
-     - 1.80 mW
+     - 1.81 mW
    * - ff_cold, 4.97 GHz
-     - 47.6 fF
+     - 47.8 fF
      - 20.5 ps
      - 1.86 mW
 
@@ -372,11 +379,11 @@ lo_core, drawn by one Magic script with the kit's device generators (``make gds`
 Porting from 22 nm FDSOI
 ------------------------
 
-**1.8 V instead of 0.7 V.** SKY130's 1.8 V devices have thresholds of about 0.4 to 0.7 V (the mixer switch's is 0.67 V at tt with its channel at vcm), so a 0.7 V supply leaves no overdrive for a switch, a stack or a divider gate. At 1.8 V the LNTA stacks its NMOS and PMOS between the rails, the TIA keeps at least 182 mV of margin on every signal-path device at ss_hot, and the switches have about 0.5 V of overdrive at the top of their phase. The price is power. The article's front end draws 370 uW and its divider 41 uW (Section VI-D). Here the divider and its LO input stages draw 8.2 to 8.4 mA at tt from 4.80 to 4.97 GHz (design notes, Drawn core), and the front end 18.9 mW.
+**1.8 V instead of 0.7 V.** SKY130's 1.8 V devices have thresholds of about 0.4 to 0.7 V (the mixer switch's is 0.67 V at tt with its channel at vcm), so a 0.7 V supply leaves no overdrive for a switch, a stack or a divider gate. At 1.8 V the LNTA stacks its NMOS and PMOS between the rails, the TIA keeps at least 182 mV of margin on every signal-path device at ss_hot, and the switches have about 0.5 V of overdrive at the top of their phase. The price is power. The article's front end draws 370 uW and its divider 41 uW (Section VI-D). Here the divider and its LO input stages draw 8.0 to 8.2 mA at tt from 4.80 to 4.97 GHz (design notes, Start state), and the front end 18.6 mW.
 
-**PFETs far weaker than NFETs.** The Windmill's NOR gate makes each rising edge through two series PFETs, which the article chose because NFETs and PFETs of modern processes are nearly equal in strength (Section IV-B). SKY130's pfet_01v8 gives about a third of the current of an nfet_01v8_lvt per micron at ss_hot, which undoes that case. The cost here has three parts. Each NOR drives its switch through two inverters, because a NOR driving its switch directly could not form the phase at ss_hot, and each LO line needs its own input stage, so the phase path has three stages where the article has one. The divider draws 8.2 to 8.4 mA at tt against a budget of 8.0 mA, most of the front end's power. And the divider does not divide at 1.62 V on ss silicon, where the enable loop with its two series-PFET rises takes 170 to 240 ps against the 100.6 ps of half an LO period at 4.97 GHz, and no sizing brings it under about 110 ps (design notes, Slow corners).
+**PFETs far weaker than NFETs.** The Windmill's NOR gate makes each rising edge through two series PFETs, which the article chose because NFETs and PFETs of modern processes are nearly equal in strength (Section IV-B). SKY130's pfet_01v8 gives about a third of the current of an nfet_01v8_lvt per micron at ss_hot, which undoes that case. The cost here has three parts. Each NOR drives its switch through two inverters, because a NOR driving its switch directly could not form the phase at ss_hot, and each LO line needs its own input stage, so the phase path has three stages where the article has one. The divider draws 8.0 to 8.2 mA at tt against a budget of 8.0 mA, most of the front end's power. And the divider does not divide at 1.62 V on ss silicon, where the enable loop with its two series-PFET rises takes 170 to 240 ps against the 100.6 ps of half an LO period at 4.97 GHz, and no sizing brings it under about 110 ps (design notes, Slow corners).
 
-**Larger mismatch.** A 40-sample mismatch run of single devices at tt (W 1 um, L 0.15 um, design notes, Mismatch of the kit) gives a threshold sigma of 16.1 mV for nfet_01v8_lvt and 17.8 mV for pfet_01v8, that is about 6.2 and 6.9 mV um. The divider's devices and the switches are sized for speed and drive, several microns wide, and the I/Q phase error sigma over 25 mismatch samples is 0.87 deg at tt, within the 1.5 deg limit. The article reports a simulated I/Q mismatch sigma of 0.60 % for its divider (Section IV-C, Table I).
+**Larger mismatch.** A 40-sample mismatch run of single devices at tt (W 1 um, L 0.15 um, design notes, Mismatch of the kit) gives a threshold sigma of 16.1 mV for nfet_01v8_lvt and 17.8 mV for pfet_01v8, that is about 6.2 and 6.9 mV um. The divider's devices and the switches are sized for speed and drive, several microns wide, and the I/Q phase error sigma over 25 mismatch samples is 0.79 deg at tt, within the 1.5 deg limit. The article reports a simulated I/Q mismatch sigma of 0.60 % for its divider (Section IV-C, Table I).
 
 Open rows
 ---------
@@ -401,6 +408,6 @@ Nothing that the specification asks for is waived. The rows and parts below are 
    * - Divider budgets of the plan
      - not met: duty at tt under 21.5 %, gap at ff_cold under 3 ps, enable loop slack, wrong pulse, enable and phase levels, and 8.0 to 8.2 mA against 8.0 mA (see the design notes, Drawn core and Start state)
    * - I/Q error of the drawn core without mismatch
-     - +0.75 deg at tt (mean of the 25 iq samples +0.85 deg), against 0.00 deg on the schematic; the enables' couplings to the NOR outputs differ between the two halves
+     - +1.43 deg at tt (mean of the 25 iq samples +1.77 deg), against 0.00 deg on the schematic; the enables' couplings to the NOR outputs differ between the two halves, and the lift NMOS raised it from +0.75 deg
    * - IIP3 over input level
      - the level sweep finds no linear region at tt, so it gives no intercept (see the design notes)

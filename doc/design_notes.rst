@@ -166,7 +166,7 @@ The narrow fingers with their shared diffusions carry less junction capacitance,
      - 20.86 to 21.93
      - 23.86 to 24.41, 2.87
 
-Every width moves tt 1.5 to 3.3 times as far as ff_cold, so no trim closes the spread between them, about 3.5 % of duty against 1.6 % on the wide-finger drawing. The second driver's NMOS moves tt about twice as far as ff_cold and its PMOS about 1.5 times, so both together narrow the spread the most, and the present sizes leave 0.86 % of margin at tt and 0.59 % at ff_cold against 0.19 % at ff_cold for trial 1. From ``signoff sim`` of the duty bench on that extraction:
+Every width moves tt 1.5 to 3.3 times as far as ff_cold, so no trim closes the spread between them, about 3.5 % of duty against 1.6 % on the wide-finger drawing. The second driver's NMOS moves tt about twice as far as ff_cold and its PMOS about 1.5 times, so both together narrow the spread the most, and trial 11 left 0.86 % of margin at tt and 0.59 % at ff_cold against 0.19 % at ff_cold for trial 1. From ``signoff sim`` of the duty bench on that extraction:
 
 .. list-table::
    :header-rows: 1
@@ -480,6 +480,8 @@ From ``signoff sim`` on the present extraction:
      - 281
 
 The start and pause runs give the held-phase figures, so the divider reaches the same state from every start. Plain ngspice runs of the duty deck on the present extraction at tt and 4.97 GHz divided in order from all 16 start states of the four enables, from every enable low with five fixed-seed mismatch samples, at 4.80 GHz, and through the 2 ns pause at tt and ff_cold at both LO ends (RESULTS). The gap at ff_cold is 1.69 ps against 2.87 ps before, and the widest phase there 24.71 %.
+
+In the clean-clone CI run of the present drawing the iq bench gives a sigma of 0.79 deg and a mean of +1.77 deg over its 25 samples at tt (0.87 and +0.85 deg before), and the model +1.43 deg without mismatch (+0.75 deg before); which of the lift's couplings raised the mean was not located. The front end draws 18.57 mW at tt (18.89 mW before), and every other row holds where it held.
 
 **Supply ramp.** ``make restart`` runs the start bench with a 1 us supply ramp from 0 V, the LO buffer on the ramping rail, at 4.97 GHz at tt, ff_cold and two fixed-seed mismatch samples at tt, each on one core. RAMP
 
@@ -1197,7 +1199,7 @@ The case of T2 now meets its limits, and the project's row overlap_high_supply (
 Envelope
 --------
 
-``make envelope`` runs the duty bench on the extracted lo_core over supply and LO at the process and temperature of each locked corner (180 runs) and writes doc/envelope.csv and doc/envelope.rst. The present tables come from the narrow-finger drawing (``python3 -m dunlin.envelope -j 6``, 63 minutes beside the CI run). Every grid point reached its held phase. The divider divides at 4.80 and 4.97 GHz from 1.80 V at tt, from 1.71 V at ff_cold and only at 1.98 V on ss silicon, where ss_hot gives 16.3 to 19.4 % duty. At 1.62 V it divides up to 4.00 GHz at tt, 4.50 GHz at ff_cold, 3.50 GHz at ss_hot and not down to 3.50 GHz at ss_cold. The wide-finger drawing divided a little further at low supply (4.25 GHz at tt and 5.00 GHz at ff_cold at 1.62 V, 3.75 GHz at ss_hot, from 1.89 V at 4.80 GHz on ss silicon), because the narrow-finger sizes were trimmed for the balance between tt and ff_cold at their own supplies.
+``make envelope`` runs the duty bench on the extracted lo_core over supply and LO at the process and temperature of each locked corner (180 runs) and writes doc/envelope.csv and doc/envelope.rst. The present tables come from the narrow-finger drawing before the lift NMOS of the section Start state (``python3 -m dunlin.envelope -j 6``, 63 minutes beside the CI run) and were not made again on the present drawing. Every grid point reached its held phase. The divider divides at 4.80 and 4.97 GHz from 1.80 V at tt, from 1.71 V at ff_cold and only at 1.98 V on ss silicon, where ss_hot gives 16.3 to 19.4 % duty. At 1.62 V it divides up to 4.00 GHz at tt, 4.50 GHz at ff_cold, 3.50 GHz at ss_hot and not down to 3.50 GHz at ss_cold. The wide-finger drawing divided a little further at low supply (4.25 GHz at tt and 5.00 GHz at ff_cold at 1.62 V, 3.75 GHz at ss_hot, from 1.89 V at 4.80 GHz on ss silicon), because the narrow-finger sizes were trimmed for the balance between tt and ff_cold at their own supplies.
 
 Slow corners
 ------------
@@ -1444,7 +1446,7 @@ The run took 40.7 minutes of wall time for six runs of 19 to 21 minutes each. No
 Verification cost
 -----------------
 
-Wall time of each run in the clean-clone CI run of the narrow-finger drawing (``bash .ci/run`` with an empty HOME, 8 cores), from the run folders' file times. ``make envelope`` ran beside it for most of the run (8 and then 6 cores of duty runs), so every figure here is longer than the run alone would take, by up to about 1.8 times. The whole run took 103.8 minutes of wall time and 535 CPU minutes. lo_core's configuration took 4 minutes in all.
+Wall time of each run in the clean-clone CI run of the present drawing (``bash .ci/run`` with an empty HOME, 8 cores, alone on the machine), from the run folders' file times. The whole run took 49.1 minutes of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -1455,46 +1457,50 @@ Wall time of each run in the clean-clone CI run of the narrow-finger drawing (``
      - Sum
    * - iip3
      - 1 (tt)
-     - stopped at its 90-minute limit
-     - 90 min
+     - 43.5 min
+     - 43.5 min
    * - tran
      - 4 corners
-     - 88.6 min (ff_cold)
-     - 304 min
+     - 32.0 min (ff_cold)
+     - 108.5 min
    * - agree
      - 4 corners
-     - 34.3 min (tt); ff_cold stopped at its 45-minute limit
-     - 136 min
+     - 15.7 min (tt)
+     - 52.4 min
    * - ripple
      - 20 samples at 4 corners
-     - 0.7 min
-     - 37.6 min
+     - 0.3 min
+     - 13.3 min
    * - iq
      - 25 samples at tt
-     - 1.7 min
-     - 34.8 min
+     - 0.7 min
+     - 13.2 min
    * - duty
      - 10
-     - 3.4 min
-     - 27.8 min
+     - 1.7 min
+     - 12.6 min
+   * - start
+     - 8
+     - 0.9 min
+     - 6.4 min
    * - startup
      - 8
-     - 1.4 min
-     - 10.3 min
+     - 0.7 min
+     - 5.0 min
    * - duty_gate
      - 4
-     - 2.1 min
-     - 7.4 min
+     - 1.0 min
+     - 3.7 min
    * - model
      - 4 corners
-     - 1.6 min
-     - 5.3 min
+     - 0.8 min
+     - 2.7 min
    * - s11, stability
      - 4 each
      - under 0.2 min
-     - 1.2 min
+     - 0.6 min
 
-The narrow-finger extraction has 408 transistors where the wide-finger one had 114, and a duty run takes about 2.3 times as long (110 against 48 s at tt beside one other run). The tran and iip3 transients, 14.5 and 19.9 minutes a run before, now set a run of about 90 minutes, far over the plan's 25 minutes and close to CI's limit. agree at ff_cold passed its 45-minute limit in this run, so the limits of agree, tran and iip3 are now 90 minutes. A faster whole-circuit run is the first work after this drawing: an extraction of lo_core with each device's fingers merged (signoff takes the project's own extracted netlist where it matches the schematic and holds Magic's capacitance), which keeps the wiring, the junctions and, since a device's threshold spread falls as one over the root of its area, the mismatch of its fingers, and a shorter iip3 record.
+The previous clean-clone run, of the narrow-finger drawing before the lift NMOS, took 103.8 minutes with ``make envelope`` beside it for most of the run, tran at up to 88.6 minutes and iip3 stopped at its 90-minute limit, so each figure there was up to about twice this run's. The narrow-finger extraction has 408 transistors (412 with the lift NMOS) where the wide-finger one had 114, and a duty run took about 2.3 times as long (110 against 48 s at tt beside one other run). The tran and iip3 transients, 14.5 and 19.9 minutes a run on the wide-finger drawing, now set a run of about 45 minutes alone, far over the plan's 25 minutes. agree at ff_cold passed its 45-minute limit in the run beside ``make envelope``, so the limits of agree, tran and iip3 are 90 minutes. A faster whole-circuit run is the first work after this drawing: an extraction of lo_core with each device's fingers merged (signoff takes the project's own extracted netlist where it matches the schematic and holds Magic's capacitance), which keeps the wiring, the junctions and, since a device's threshold spread falls as one over the root of its area, the mismatch of its fingers, and a shorter iip3 record.
 
 On the wide-finger drawing, the previous release's run took 23.7 minutes. In the release before that every bench ran about twice as long as in the landing before it on the same kind of machine (tran at tt 14 against 6.8 minutes, iip3 20.6 against 9.2 minutes), with the same decks. The iip3 run sets the critical path. In those runs signoff started the benches in the order of the rows, as the run folders' times show, and iip3 waited 3.3 to 3.6 minutes behind the iq and ripple samples. The three clean-clone runs of the previous release took 24.3, 25.5 and 24.2 minutes and this release's 23.7 minutes, so the run sits near its 25 minute budget with little margin. The duty bench now writes its NOR outputs, enables and LO pins as well, which adds about a minute of CPU time over its ten runs. The plan is to shorten the iip3 record once its floor at 1 MHz is understood (see Out-of-band IIP3 over tone level), since a shorter window raises that floor.
 
