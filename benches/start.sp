@@ -18,7 +18,9 @@ divider start from all four enables low, the lo running from the first instant
 .csparam pause_time = {pause}
 .csparam lo_frequency = {flo}
 
-vvdd vdd 0 pwl(0 {tramp > 0 ? 0 : vdd} {max(tramp, 1p)} {vdd})
+* the ramp ends a quarter lo period after tramp: its corner on an lo edge
+* (1 us is 4970 lo periods) stopped ngspice with timestep too small
+vvdd vdd 0 pwl(0 {tramp > 0 ? 0 : vdd} {tramp > 0 ? tramp + tlo / 4 : 1p} {vdd})
 vrf rfsource 0 0
 rrf rfsource rfin 50
 

@@ -74,7 +74,7 @@ Operating conditions
    * - Condition
      - Value
    * - Supply
-     - 1.62 to 1.98 V, 1.8 V nominal; the divider divides at 4.80 and 4.97 GHz from 1.80 V at tt, from 1.71 V at ff_cold and only at 1.98 V on ss silicon (see Divider envelope)
+     - 1.62 to 1.98 V, 1.8 V nominal; the divider divides at 4.80 and 4.97 GHz from 1.80 V at tt, from 1.71 V at ff_cold and only at 1.98 V on ss silicon (see Divider envelope, made on the drawing before the lift NMOS)
    * - Temperature
      - -20 to 85 C
    * - RF source
@@ -308,7 +308,7 @@ Divider
 
 The four phases at tt, 4.80 GHz LO, extracted lo_core under its switch and TIA load (duty bench of the clean-clone CI run, drawn by doc/plots.py). Each phase rises more slowly than it falls, so that no two phases overlap.
 
-**Start.** The divider leaves every state of its enables. Each enable has an NMOS from vdd gated by the NOR output that sets it, so a latch whose two NOR outputs are high together, as they are with every enable low or after the LO pins are both held high, is no longer held at ground (design notes, Start state). From every enable low with the LO running from the first instant, and after a 2 ns pause with both LO pins high, the divider divides in order at tt and ff_cold at both LO ends with the duty and gap of the held phase (start bench, rows start_duty, start_gap, pause_duty and pause_gap). RAMP_DATASHEET At ss_cold and ss_hot it does not divide at 1.62 V from any start.
+**Start.** The divider leaves every state of its enables. Each enable has an NMOS from vdd gated by the NOR output that sets it, so a latch whose two NOR outputs are high together, as they are with every enable low or after the LO pins are both held high, is no longer held at ground (design notes, Start state). From every enable low with the LO running from the first instant, and after a 2 ns pause with both LO pins high, the divider divides in order at tt and ff_cold at both LO ends with the duty and gap of the held phase (start bench, rows start_duty, start_gap, pause_duty and pause_gap). After a 1 us supply ramp with the LO running it divides in order at tt, ff_cold and two mismatch samples at tt, with 20.6 to 24.7 % duty (the start bench's deck, design notes, Start state). At ss_cold and ss_hot it does not divide at 1.62 V from any start.
 
 Divider envelope
 ~~~~~~~~~~~~~~~~

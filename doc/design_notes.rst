@@ -479,11 +479,28 @@ From ``signoff sim`` on the present extraction:
      - 24.13 to 24.63, 1.95
      - 281
 
-The start and pause runs give the held-phase figures, so the divider reaches the same state from every start. Plain ngspice runs of the duty deck on the present extraction at tt and 4.97 GHz divided in order from all 16 start states of the four enables, from every enable low with five fixed-seed mismatch samples, at 4.80 GHz, and through the 2 ns pause at tt and ff_cold at both LO ends (RESULTS). The gap at ff_cold is 1.69 ps against 2.87 ps before, and the widest phase there 24.71 %.
+The start and pause runs give the held-phase figures, so the divider reaches the same state from every start. Plain ngspice runs of the duty deck on the present extraction, 28 in all, each judged by the order check and duty measure over the last 4 ns of 12 ns, divided in order from all 16 start states of the four enables at tt and 4.97 GHz, from every enable low with five fixed-seed mismatch samples there, from every enable low at tt and 4.80 GHz and at ff_cold at both LO ends, and through the 2 ns pause at tt and ff_cold at both LO ends. The gap at ff_cold is 1.69 ps against 2.87 ps before, and the widest phase there 24.71 %.
 
 In the clean-clone CI run of the present drawing the iq bench gives a sigma of 0.79 deg and a mean of +1.77 deg over its 25 samples at tt (0.87 and +0.85 deg before), and the model +1.43 deg without mismatch (+0.75 deg before); which of the lift's couplings raised the mean was not located. The front end draws 18.57 mW at tt (18.89 mW before), and every other row holds where it held.
 
-**Supply ramp.** ``make restart`` runs the start bench with a 1 us supply ramp from 0 V, the LO buffer on the ramping rail, at 4.97 GHz at tt, ff_cold and two fixed-seed mismatch samples at tt, each on one core. RAMP
+**Supply ramp.** ``make restart`` runs the start bench with a 1 us supply ramp from 0 V, the LO buffer on the ramping rail, at 4.97 GHz at tt, ff_cold and two fixed-seed mismatch samples at tt, each on one core. Its first runs, and a run of the same deck on the narrow-finger drawing, stopped at the end of the ramp with timestep too small: 1 us is 4970 LO periods, so the supply's corner fell on an LO edge. The ramp now ends a quarter LO period later, which leaves the CI runs (no ramp) unchanged. The figures below come from plain ngspice runs of the decks that signoff wrote for those runs, with that change and a 5 ps step limit in place of 2 ps to fit the time left, judged by the start bench's post step over 8 to 16 ns after the ramp; ``make restart`` itself has not run to its end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, 1 us ramp, 4.97 GHz
+     - 8 to 16 ns after the ramp
+   * - present drawing, tt
+     - divides in order, 20.59 to 22.53 %, gap 10.05 ps
+   * - present drawing, ff_cold
+     - divides in order, 24.15 to 24.66 %, gap 1.77 ps
+   * - present drawing, tt, mismatch sample 1
+     - divides in order, 21.02 to 23.01 %, gap 7.50 ps
+   * - present drawing, tt, mismatch sample 2
+     - divides in order, 21.68 to 23.20 %, gap 8.75 ps
+   * - narrow-finger drawing, tt
+     - no division: p0 pulses with p180 (order p0 p180 p90 p270); the post step refuses the record at a repeated time point, and the order is read with that point dropped
+
 
 LNTA
 ----

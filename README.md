@@ -70,7 +70,7 @@ The drawn lo_core (layout/lo_core.tcl) draws every device in fingers of 2 um or 
 | `make iip3-sweep` | the out-of-band IIP3 over input levels at tt, the intercept from fitted slopes (outside CI) |
 | `make plots` | the datasheet's plots in doc/ from fresh model, s11 and duty runs and doc/envelope.csv (outside CI) |
 | `make envelope` | the divider's envelope over supply, LO and corner, into doc/envelope.csv and doc/envelope.rst (180 runs, about 63 minutes on 6 to 8 cores beside other runs, outside CI) |
-| `make restart` | the start bench after a 1 us supply ramp with the LO running, at tt, ff_cold and two mismatch samples at tt (four single-core runs of about RAMPTIME, outside CI) |
+| `make restart` | the start bench after a 1 us supply ramp with the LO running, at tt, ff_cold and two mismatch samples at tt (outside CI, one core a run) |
 
 `signoff sim benches/crossed.toml BENCH --corner sf` runs a bench at the crossed corners that no locked corner covers (ss transistors with low passives, ff with high passives, sf and fs).
 
