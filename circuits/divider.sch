@@ -332,8 +332,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1020 1400 0 0 {name=MN_e180_a
 L=0.15
-W=7.8
-nf=4
+W=11.7
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -388,8 +388,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -320 1400 0 0 {name=MN_e0_a
 L=0.15
-W=7.8
-nf=4
+W=11.7
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -444,8 +444,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1020 2020 0 0 {name=MN_e90_a
 L=0.15
-W=7.8
-nf=4
+W=11.7
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -500,8 +500,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -320 2020 0 0 {name=MN_e270_a
 L=0.15
-W=7.8
-nf=4
+W=11.7
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -780,8 +780,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -450 1200 0 0 {name=MN_e0_lift
 L=0.15
-W=2
-nf=1
+W=3.6
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -794,8 +794,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1150 1200 0 0 {name=MN_e180_lift
 L=0.15
-W=2
-nf=1
+W=3.6
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -808,8 +808,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1150 1820 0 0 {name=MN_e90_lift
 L=0.15
-W=2
-nf=1
+W=3.6
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -822,8 +822,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -450 1820 0 0 {name=MN_e270_lift
 L=0.15
-W=2
-nf=1
+W=3.6
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1222,7 +1222,7 @@ T {enable nmos holds the late wrong pulse down, so the latches keep count at tt;
 T {enable pfet wide for the nor rise against its wire, at the cost of enable load} 120 -60 0 0 0.2 0.2 {}
 T {one pfet makes two rising edges, wide so the shared node sags little while a late enable lets the other gate draw} 120 -80 0 0 0.2 0.2 {}
 T {enable latches} -1370 1000 0 0 0.2 0.2 {}
-T {latch a, set by nor90 and reset by nor270, wide phase nmos pulls the enable down fast} -1370 1030 0 0 0.2 0.2 {}
+T {latch a, set by nor90 and reset by nor270; phase nmos pulls the enable down before the lo edge, else the nor rises late at 85 C} -1370 1030 0 0 0.2 0.2 {}
 T {regular vt and minimum, holds only and lets the output rise early in the loop} -1270 1495 0 0 0.2 0.2 {}
 T {phase input at the top, stack node stays charged; wide against the enable wire} -1180 1145 0 0 0.2 0.2 {}
 T {enable-gated pfet, 11 um enough for the loop, less enable load} -1180 1265 0 0 0.2 0.2 {}
@@ -1252,19 +1252,19 @@ T {4 fingers of 1.3 um: gate under 1 ps} 125 1934 0 0 0.12 0.12 {}
 T {8 fingers of 1.79 um: gate under 1 ps} 125 1804 0 0 0.12 0.12 {}
 T {34 fingers of 1.97 um: gate under 1 ps} 125 84 0 0 0.12 0.12 {}
 T {34 fingers of 1.97 um: gate under 1 ps} 125 1184 0 0 0.12 0.12 {}
-T {4 fingers of 1.95 um: gate under 1 ps} -995 1434 0 0 0.12 0.12 {}
+T {6 fingers of 1.95 um: gate under 1 ps} -995 1434 0 0 0.12 0.12 {}
 T {one finger: gate under 1 ps} -1275 1434 0 0 0.12 0.12 {}
 T {6 fingers of 1.82 um: gate under 1 ps} -1275 1184 0 0 0.12 0.12 {}
 T {6 fingers of 2 um: gate under 1 ps} -1275 1304 0 0 0.12 0.12 {}
-T {4 fingers of 1.95 um: gate under 1 ps} -295 1434 0 0 0.12 0.12 {}
+T {6 fingers of 1.95 um: gate under 1 ps} -295 1434 0 0 0.12 0.12 {}
 T {one finger: gate under 1 ps} -575 1434 0 0 0.12 0.12 {}
 T {6 fingers of 1.82 um: gate under 1 ps} -575 1184 0 0 0.12 0.12 {}
 T {6 fingers of 2 um: gate under 1 ps} -575 1304 0 0 0.12 0.12 {}
-T {4 fingers of 1.95 um: gate under 1 ps} -995 2054 0 0 0.12 0.12 {}
+T {6 fingers of 1.95 um: gate under 1 ps} -995 2054 0 0 0.12 0.12 {}
 T {one finger: gate under 1 ps} -1275 2054 0 0 0.12 0.12 {}
 T {6 fingers of 1.82 um: gate under 1 ps} -1275 1804 0 0 0.12 0.12 {}
 T {6 fingers of 2 um: gate under 1 ps} -1275 1924 0 0 0.12 0.12 {}
-T {4 fingers of 1.95 um: gate under 1 ps} -295 2054 0 0 0.12 0.12 {}
+T {6 fingers of 1.95 um: gate under 1 ps} -295 2054 0 0 0.12 0.12 {}
 T {one finger: gate under 1 ps} -575 2054 0 0 0.12 0.12 {}
 T {6 fingers of 1.82 um: gate under 1 ps} -575 1804 0 0 0.12 0.12 {}
 T {6 fingers of 2 um: gate under 1 ps} -575 1924 0 0 0.12 0.12 {}
@@ -1284,8 +1284,8 @@ T {2 fingers of 1.4 um: gate under 1 ps} 605 1934 0 0 0.12 0.12 {}
 T {6 fingers of 1.5 um: gate under 1 ps} 605 1764 0 0 0.12 0.12 {}
 T {5 fingers of 1.5 um: gate under 1 ps} 825 1934 0 0 0.12 0.12 {}
 T {8 fingers of 1.5 um: gate under 1 ps} 825 1764 0 0 0.12 0.12 {}
-T {lift: follows the setting nor from vdd, so a latch whose two nors are high together is not held at ground; it stops near 1 V} -650 1245 0 0 0.12 0.12 {}
-T {one finger: gate under 1 ps} -425 1235 0 0 0.12 0.12 {}
-T {one finger: gate under 1 ps} -1125 1235 0 0 0.12 0.12 {}
-T {one finger: gate under 1 ps} -1125 1855 0 0 0.12 0.12 {}
-T {one finger: gate under 1 ps} -425 1855 0 0 0.12 0.12 {}
+T {lift: follows the setting nor from vdd, so a latch whose two nors are high together is not held at ground; it stops near 1 V; about a third of the enable nmos} -650 1245 0 0 0.12 0.12 {}
+T {2 fingers of 1.8 um: gate under 1 ps} -425 1235 0 0 0.12 0.12 {}
+T {2 fingers of 1.8 um: gate under 1 ps} -1125 1235 0 0 0.12 0.12 {}
+T {2 fingers of 1.8 um: gate under 1 ps} -1125 1855 0 0 0.12 0.12 {}
+T {2 fingers of 1.8 um: gate under 1 ps} -425 1855 0 0 0.12 0.12 {}

@@ -451,9 +451,9 @@ Start state
 
 The PFETs lift the enable to vdd whenever their gate dips, and the first driver dips with the disabled NOR's wrong pulse (up to 942 mV at tt), so they also fight the enable that is being pulled down. The NMOS from vdd stops about a threshold under its gate and pulls hardest while the enable is low, so the wrong pulse, which peaks under 1 V, lifts the enable little.
 
-**The mend.** Each latch side has an nfet_01v8_lvt of 2 um in one finger from vdd to its enable, gated by the NOR output that sets that enable high: nor90 lifts e0, nor270 lifts e180, nor0 lifts e270 and nor180 lifts e90. In normal operation it lifts the enable that must rise in the same half period, so the latch's rise starts with the NOR's instead of after the other enable has fallen. In the state with every enable low it lifts both enables of the latch whose NOR outputs are both high, against the set NMOS, so they no longer start each release from ground, and the state does not last. The drawing adds the lift in the NMOS band of each latch half, with its vdd strip on a vdd track under the others that a column from a vdd strip of the stack PFET joins to the rail; lo_core grew from 3665 to 4101 um2 and its wiring from 561 to 602 fF (``signoff run signoff/lo_core.toml``, DRC and LVS clean). On that extraction the enable loop's half-supply slack at tt is -47.8 and -53.8 ps at 4.80 and 4.97 GHz (-85.1 and -87.9 ps before), the enables reach their rails within 110 to 134 mV (235 to 273 before), and the divider draws 8.03 and 8.20 mA (8.21 and 8.39 before). The added wiring cost 1.7 % of duty at tt (least phase 19.88 % at 4.97 GHz, against 21.55 % with the lift added by hand). The NOR enable NMOS, no longer needed so wide to hold the smaller wrong pulse, went from 7 to 5.2 um (1.3 um fingers); on the extraction with the lift, 0.85 and 0.7 times its width moved the least phase at tt by +0.6 and +1.1 % and the widest at ff_cold by +0.1 % each, against about 1.5 times as far at tt as at ff_cold for the drivers.
+**The mend.** Each latch side has an nfet_01v8_lvt from vdd to its enable, first drawn at 2 um in one finger and now 3.6 um in two (see Typical silicon at 85 C), gated by the NOR output that sets that enable high: nor90 lifts e0, nor270 lifts e180, nor0 lifts e270 and nor180 lifts e90. In normal operation it lifts the enable that must rise in the same half period, so the latch's rise starts with the NOR's instead of after the other enable has fallen. In the state with every enable low it lifts both enables of the latch whose NOR outputs are both high, against the set NMOS, so they no longer start each release from ground, and the state does not last. The drawing adds the lift in the NMOS band of each latch half, with its vdd strip on a vdd track under the others that a column from a vdd strip of the stack PFET joins to the rail; lo_core grew from 3665 to 4101 um2 and its wiring from 561 to 602 fF (``signoff run signoff/lo_core.toml``, DRC and LVS clean). On that extraction the enable loop's half-supply slack at tt is -47.8 and -53.8 ps at 4.80 and 4.97 GHz (-85.1 and -87.9 ps before), the enables reach their rails within 110 to 134 mV (235 to 273 before), and the divider draws 8.03 and 8.20 mA (8.21 and 8.39 before). The added wiring cost 1.7 % of duty at tt (least phase 19.88 % at 4.97 GHz, against 21.55 % with the lift added by hand). The NOR enable NMOS, no longer needed so wide to hold the smaller wrong pulse, went from 7 to 5.2 um (1.3 um fingers); on the extraction with the lift, 0.85 and 0.7 times its width moved the least phase at tt by +0.6 and +1.1 % and the widest at ff_cold by +0.1 % each, against about 1.5 times as far at tt as at ff_cold for the drivers.
 
-From ``signoff sim`` on the present extraction:
+From ``signoff sim`` on the present extraction, with the 3.6 um lift and the 11.7 um latch phase NMOS:
 
 .. list-table::
    :header-rows: 1
@@ -463,25 +463,25 @@ From ``signoff sim`` on the present extraction:
      - duty bench, duty %, gap ps
      - Wrong pulse mV
    * - tt, 4.80 GHz
-     - 21.06 to 22.37, 11.64
-     - 21.06 to 22.37, 11.64
-     - 828
+     - 21.89 to 23.14, 8.63
+     - 21.89 to 23.14, 8.62
+     - 849
    * - tt, 4.97 GHz
-     - 20.98 to 22.87, 9.21
-     - 20.98 to 22.87, 9.21
-     - 884
+     - 22.55 to 24.19, 4.12
+     - 22.55 to 24.19, 4.12
+     - 913
    * - ff_cold, 4.80 GHz
-     - 24.23 to 24.71, 1.69
-     - 24.23 to 24.71, 1.69
-     - 167
+     - 23.68 to 24.18, 4.15
+     - 23.68 to 24.18, 4.15
+     - 278
    * - ff_cold, 4.97 GHz
-     - 24.13 to 24.63, 1.95
-     - 24.13 to 24.63, 1.95
-     - 281
+     - 23.61 to 24.12, 4.27
+     - 23.61 to 24.12, 4.27
+     - 350
 
-The start and pause runs give the held-phase figures, so the divider reaches the same state from every start. Plain ngspice runs of the duty deck on the present extraction, 28 in all, each judged by the order check and duty measure over the last 4 ns of 12 ns, divided in order from all 16 start states of the four enables at tt and 4.97 GHz, from every enable low with five fixed-seed mismatch samples there, from every enable low at tt and 4.80 GHz and at ff_cold at both LO ends, and through the 2 ns pause at tt and ff_cold at both LO ends. The gap at ff_cold is 1.69 ps against 2.87 ps before, and the widest phase there 24.71 %.
+The start and pause runs give the held-phase figures, so the divider reaches the same state from every start. Plain ngspice runs of the duty deck on the present extraction, each judged by the order check and duty measure over the last 4 ns of 12 ns, divided in order from all 16 start states of the four enables at tt and 4.97 GHz, and from every enable low with five fixed-seed mismatch samples there (22.05 to 25.52 % duty, least gap 0.48 ps). With the 2 um lift the gap at ff_cold had fallen from 2.87 to 1.69 ps; the present drawing gives 4.15 ps.
 
-In the clean-clone CI run of the present drawing the iq bench gives a sigma of 0.79 deg and a mean of +1.77 deg over its 25 samples at tt (0.87 and +0.85 deg before), and the model +1.43 deg without mismatch (+0.75 deg before); which of the lift's couplings raised the mean was not located. The front end draws 18.57 mW at tt (18.89 mW before), and every other row holds where it held.
+In the clean-clone CI run of the drawing with the 2 um lift the iq bench gave a sigma of 0.79 deg and a mean of +1.77 deg over its 25 samples at tt (0.87 and +0.85 deg before), and the model +1.43 deg without mismatch (+0.75 deg before); which of the lift's couplings raised the mean was not located. The front end drew 18.57 mW at tt (18.89 mW before), and every other row held where it held.
 
 **Supply ramp.** ``make restart`` runs the start bench with a 1 us supply ramp from 0 V, the LO buffer on the ramping rail, at 4.97 GHz at tt, ff_cold and two fixed-seed mismatch samples at tt, each on one core. Its first runs, and a run of the same deck on the narrow-finger drawing, stopped at the end of the ramp with timestep too small: 1 us is 4970 LO periods, so the supply's corner fell on an LO edge. The ramp now ends a quarter LO period later, which leaves the CI runs (no ramp) unchanged. The figures below come from plain ngspice runs of the decks that signoff wrote for those runs, with that change and a 5 ps step limit in place of 2 ps to fit the time left, judged by the start bench's post step over 8 to 16 ns after the ramp; ``make restart`` itself has not run to its end.
 
@@ -501,6 +501,114 @@ In the clean-clone CI run of the present drawing the iq bench gives a sigma of 0
    * - narrow-finger drawing, tt
      - no division: p0 pulses with p180 (order p0 p180 p90 p270); the post step refuses the record at a repeated time point, and the order is read with that point dropped
 
+
+Typical silicon at 85 C
+-----------------------
+
+**The fault.** The sign-off corners hold no typical silicon at 85 C, inside the specification's ranges. There, at 1.80 V, the drawing with the 2 um lift NMOS gave 17.39 to 19.35 % duty at 4.97 GHz and 19.48 to 20.96 % at 4.80 GHz, under the 20 % limit, with the phases peaking at 1.38 to 1.52 V (``signoff sim`` of the duty bench at tt with the temperature set to 85 C). The project rows duty_typical_hot and overlap_typical_hot now hold duty and gap there at both LO ends.
+
+**Cause.** The NOR outputs were not the narrow part. At 4.97 GHz and 85 C each NOR output stayed above half supply for about 102 ps, a quarter of the output period, but peaked at 1.61 V, and the phases after the two drivers stayed above half supply for only 71 to 79 ps. The enable that lets a NOR rise is pulled low by the latch's phase NMOS (MN_e0_a and its copies), and at 85 C it was still falling when the LO line fell: e0 crossed 0.9 V 1.9 ps after lon_buffered did. The NOR output therefore rose on its enable, late and slowly, and its width fell from 101.7 ps at 0.9 V to 83.5 ps at 1.1 V and 62.5 ps at 1.3 V. The first driver switches above half supply, since its 2.8 um NMOS against a 9 um PMOS keeps the disabled NOR's wrong pulse (up to 0.96 V at 85 C) out of the phases, so it cut the pulse where the slow rise cost most, and the second driver cut it again (plain ngspice runs of the duty deck on that extraction, waveforms of nor0, e0 and lon_buffered).
+
+**Trials.** Each trial scaled the fingers of one device kind in a copy of that extraction, without redrawing, and ran the duty deck as plain ngspice at tt and 85 C and at ff_cold. The table gives the least phase at tt, 85 C and 4.97 GHz and the widest at ff_cold and 4.80 GHz, where the limits were nearest, against 17.38 and 24.76 % with nothing changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Least duty, tt, 85 C, %
+     - Widest duty, ff_cold, %
+   * - second driver PFET 1.3 times wider
+     - 19.74
+     - 26.78
+   * - second driver NMOS 0.75 times
+     - 21.12
+     - 26.69
+   * - second driver NMOS lvt
+     - 15.79
+     - 23.46
+   * - second driver NMOS lvt, first driver NMOS 1.2 times
+     - 20.22
+     - 25.25
+   * - first driver NMOS 1.3 times
+     - 23.73
+     - 27.25
+   * - first driver NMOS regular Vt, 1.5 times
+     - 21.57
+     - 26.18
+   * - first driver PFET 0.8 times
+     - 23.36
+     - 27.14
+   * - NOR enable PFET or shared PFET 1.2 times, NOR LO NMOS 0.8 times
+     - 28.2, 38.0, 45.0: the wrong pulse passes
+     - 26.70, 26.56, 27.51
+   * - lift NMOS 2 and 3 times
+     - 16.36, 14.27
+     - 24.77, 24.75
+   * - latch PFETs 1.3 times
+     - order lost
+     - 24.29
+   * - latch phase NMOS 1.3, 1.5 and 2 times
+     - 21.52, 22.37, 22.92
+     - 24.51, 24.31, 23.85
+
+Every driver change moves tt at 85 C only 1.2 to 3.0 times as far as ff_cold, while the limits ask for a move of 2.6 % at tt at 85 C against 0.24 % of room at ff_cold. The latch's phase NMOS moves the two the opposite way: its enable falls before the LO edge, so the NOR rises on the edge, and at ff_cold, where the enable was already early, the stronger pull-down narrows the phase a little. From 1.5 times it widens tt at 27 C and 4.97 GHz past 25 % (25.37 % at 1.5 times).
+
+**The mend.** The latch's phase NMOS went from 7.8 um in 4 fingers to 11.7 um in 6 fingers of 1.95 um. The first redraw, at 9.75 um in 5 fingers with the 2 um lift, gave 20.67 to 22.75 % at tt and 85 C, but from every enable low at tt and 4.97 GHz p0 pulsed with p180 again (start bench), because the stronger pull-down outweighed the lift. The lift keeps its ratio to the pull-down: 2.5 um divided from that start on a copy of the extraction and 3 um with margin, and the drawn lift is 3.6 um in two fingers of 1.8 um, about a third of the 11.7 um pull-down. Its two fingers sit about one enable strip, and both vdd strips rise to the lift's vdd track. lo_core covers 4092 um2 (4101 before), DRC and LVS are clean, and the layout fault is still caught (``signoff run signoff/lo_core.toml``).
+
+From ``signoff sim`` on the redrawn extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, LO
+     - Duty %
+     - Gap ps
+     - Loop slack at half supply ps
+     - Divider mA
+   * - tt, 4.80 GHz
+     - 21.89 to 23.14
+     - 8.62
+     - -33.3
+     - 8.14
+   * - tt, 4.97 GHz
+     - 22.55 to 24.19
+     - 4.12
+     - -37.9
+     - 8.31
+   * - tt, 85 C, 4.80 GHz
+     - 21.59 to 22.92
+     - 9.52
+     - -33.1
+     - 8.39
+   * - tt, 85 C, 4.97 GHz
+     - 21.41 to 23.18
+     - 8.23
+     - -38.5
+     - 8.55
+   * - ff_cold, 4.80 GHz
+     - 23.68 to 24.18
+     - 4.15
+     - -1.8
+     - 9.63
+   * - ff_cold, 4.97 GHz
+     - 23.61 to 24.12
+     - 4.27
+     - -4.7
+     - 9.88
+   * - ss_hot, 1.98 V, 4.80 GHz
+     - 21.53 to 23.06
+     - 8.89
+     - -35.4
+     - 9.17
+   * - ss_hot, 1.98 V, 4.97 GHz
+     - 21.31 to 23.38
+     - 7.39
+     - -41.1
+     - 9.34
+
+The start and pause rows give these figures at tt and ff_cold. With each finger's gate resistance (duty_gate) the duty is 21.77 to 24.12 % at tt and 23.61 to 24.18 % at ff_cold. The gap at ff_cold now meets the plan's 3 ps budget, and the phases at ss_hot and 1.98 V lie within the limits, where the envelope of the narrow-finger drawing gave 16.3 to 19.4 %.
+
+The phases still differ from one another by up to 2.0 % at tt: p0 is the narrowest and p90 the widest. In a copy of the extraction, capacitors to ground that gave each phase, driver, NOR and enable net the load of its heaviest sibling cut the spread at tt and 4.97 GHz only from 1.95 to 1.68 %, so most of it comes from the couplings between nets, as the I/Q error does (lo_core_iq_offset). Mismatch widens it: over four fixed-seed samples of the start bench at tt and 4.97 GHz the duty spans 21.41 to 25.10 %, and one sample overlaps by 0.38 ps, where the drawing before gave 19.20 to 24.35 % and a least gap of 3.22 ps on the same samples (``signoff sim --samples 4``). The duty rows take no mismatch, and the spread of 3.6 % between the least phase at 85 C and the widest at ff_cold leaves no room for it.
 
 LNTA
 ----
@@ -1571,7 +1679,11 @@ Each entry gives what failed, its cause and the fix.
    * - divider
      - At tt p0 pulsed with p180 and p90 with p270, and the gain fell to about -40 dB, after a start with every enable low, a 1 us supply ramp or an LO pause with both pins high.
      - Two NOR outputs high together pulled both enables of a latch to ground every half period, and at tt the released enables reached only 0.6 V before the next pull.
-     - A 2 um lvt NMOS from vdd on each enable, gated by the NOR output that sets it, and the start bench's rows (see Start state).
+     - An lvt NMOS from vdd on each enable, gated by the NOR output that sets it, and the start bench's rows (see Start state).
+   * - divider
+     - 17.39 to 19.35 % duty at 4.97 GHz on typical silicon at 85 C and 1.80 V, a corner that no sign-off corner holds.
+     - Each enable still fell when the LO line fell, so its NOR rose late and low, and the first driver, which switches above half supply, cut the pulse short.
+     - Latch phase NMOS 7.8 to 11.7 um and lift 2 to 3.6 um, and the rows duty_typical_hot and overlap_typical_hot (see Typical silicon at 85 C).
    * - mixer
      - 119 ohm on-resistance at ss_hot.
      - 20 um switches with the channel at vcm.

@@ -185,8 +185,13 @@ The architecture was reviewed before design work by reviewers who saw only the s
    * - Start
      - At tt, a start with every enable low, an LO pause or a 1 us ramp left p0 pulsing with p180.
      - serious
-     - 2 um NMOS from vdd lifts each enable with its setting NOR.
+     - An NMOS from vdd lifts each enable with its setting NOR.
      - start and pause rows; make restart.
+   * - Hot
+     - Duty 17.4 % on typical silicon at 85 C, 1.80 V, which no sign-off corner holds.
+     - serious
+     - Latch phase NMOS 11.7 um, so enables fall before the LO edge; lift 3.6 um.
+     - duty_typical_hot and overlap_typical_hot rows.
 
 Checked and left unchanged
 --------------------------

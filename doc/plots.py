@@ -88,9 +88,15 @@ def phases(pyplot, data):
 
 def envelope(pyplot, curves):
     fig, (reach, duty) = figure(pyplot, 2)
-    for (corner, curve), size in zip(curves.items(), (10, 8, 6, 4)):
-        reach.plot(curve["vdd_v"], curve["highest_lo_ghz"], "o-", color=COLOURS[corner], markersize=size,
-                 markerfacecolor="none", label=corner)
+    temps = {}
+    for corner, temp in curves:
+        temps.setdefault(corner, []).append(temp)
+    # a corner's first temperature solid, another one dashed
+    style = {key: "-" if key[1] == temps[key[0]][0] else "--" for key in curves}
+    names = {key: key[0] if len(temps[key[0]]) == 1 else f"{key[0]}, {key[1]:g} C" for key in curves}
+    for index, ((corner, temp), curve) in enumerate(curves.items()):
+        reach.plot(curve["vdd_v"], curve["highest_lo_ghz"], "o" + style[(corner, temp)], color=COLOURS[corner],
+                   markersize=max(10 - 2 * index, 3), markerfacecolor="none", label=names[(corner, temp)])
     reach.axhspan(datasheet.LO_ENDS[0] / 1e9, datasheet.LO_ENDS[1] / 1e9, color="grey", alpha=0.25, label="LO range")
     reach.axhline(datasheet.SWEEP_TOP_GHZ, color="black", linestyle=":", linewidth=1, label="sweep top")
     reach.set_ylim(reach.get_ylim()[0], datasheet.SWEEP_TOP_GHZ + 0.1)
@@ -99,11 +105,11 @@ def envelope(pyplot, curves):
     reach.grid(True, alpha=0.3)
     reach.legend(fontsize="small")
     markers = {datasheet.LO_ENDS[0]: "o", datasheet.LO_ENDS[1]: "s"}
-    for index, (corner, curve) in enumerate(curves.items()):
+    for index, ((corner, temp), curve) in enumerate(curves.items()):
         for side, end in enumerate(datasheet.LO_ENDS):
             low, high = curve[end]
-            shift = (index - 1.5) * 0.008 + (side - 0.5) * 0.004
-            duty.vlines(curve["vdd_v"] + shift, low, high, color=COLOURS[corner])
+            shift = (index - (len(curves) - 1) / 2) * 0.008 + (side - 0.5) * 0.004
+            duty.vlines(curve["vdd_v"] + shift, low, high, color=COLOURS[corner], linestyles=style[(corner, temp)])
             duty.plot(curve["vdd_v"] + shift, (low + high) / 2, markers[end], color=COLOURS[corner],
                       markerfacecolor="none" if side else COLOURS[corner], markersize=4)
     for end in datasheet.LO_ENDS:

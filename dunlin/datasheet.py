@@ -131,40 +131,43 @@ def envelope_number(text, path, number, blank):
 
 
 def read_envelope(path):
-    """For each corner: supply, highest dividing LO in GHz (nan for none) and, for each
-    LO end, least and most duty in % (nan where the divider does not divide)."""
+    """For each corner and temperature, in the table's order: supply, highest dividing LO
+    in GHz (nan for none) and, for each LO end, least and most duty in % (nan where the
+    divider does not divide). Every corner must have a row."""
     path = Path(path)
     if not path.is_file():
         raise measure.MeasurementError(f"{path} is missing")
     lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     reader = csv.DictReader(lines, restkey="extra")
     duty_columns = [f"duty_{side}_pct_{end_label(end)}" for end in LO_ENDS for side in ("min", "max")]
-    wanted = ["corner", "vdd_v", "highest_dividing_lo_ghz", *duty_columns]
+    wanted = ["corner", "temp_c", "vdd_v", "highest_dividing_lo_ghz", *duty_columns]
     missing = [name for name in wanted if name not in (reader.fieldnames or [])]
     if missing:
         raise measure.MeasurementError(f"{path} has no column {', '.join(missing)}")
-    found = {corner: [] for corner in CORNERS}
+    found = {}
     for number, row in enumerate(reader, start=2):
         if "extra" in row or None in row.values():
             raise measure.MeasurementError(f"{path} line {number} has the wrong number of fields")
-        if row["corner"] not in found:
+        if row["corner"] not in CORNERS:
             raise measure.MeasurementError(f"{path} line {number}: unknown corner '{row['corner']}'")
+        temp = envelope_number(row["temp_c"], path, number, None)
         vdd = envelope_number(row["vdd_v"], path, number, None)
         top = envelope_number(row["highest_dividing_lo_ghz"], path, number, "none")
         duty = [envelope_number(row[name], path, number, envelope.NO_DIVISION) for name in duty_columns]
         for low, high in zip(duty[0::2], duty[1::2]):
             if math.isnan(low) != math.isnan(high) or low > high:
                 raise measure.MeasurementError(f"{path} line {number}: duty range {low} to {high}")
-        found[row["corner"]].append([vdd, top, *duty])
-    curves = {}
-    for corner, rows in found.items():
-        if not rows:
+        found.setdefault((row["corner"], temp), []).append([vdd, top, *duty])
+    for corner in CORNERS:
+        if not any(key[0] == corner for key in found):
             raise measure.MeasurementError(f"{path} has no row at {corner}")
+    curves = {}
+    for (corner, temp), rows in sorted(found.items(), key=lambda item: (CORNERS.index(item[0][0]), item[0][1])):
         data = np.array(sorted(rows))
         if np.any(np.diff(data[:, 0]) <= 0):
-            raise measure.MeasurementError(f"{path} repeats a supply at {corner}")
+            raise measure.MeasurementError(f"{path} repeats a supply at {corner}, {temp:g} C")
         curve = {"vdd_v": data[:, 0], "highest_lo_ghz": data[:, 1]}
         for index, end in enumerate(LO_ENDS):
             curve[end] = (data[:, 2 + 2 * index], data[:, 3 + 2 * index])
-        curves[corner] = curve
+        curves[(corner, temp)] = curve
     return curves

@@ -153,19 +153,34 @@ def simulate(corner, out, jobs):
                 runs.append(judge(run, corner))
             except RunFailed as error:
                 failures.append(str(error))
+    return runs, failures + grid_gaps(runs, len(failures), corner), netlists.group(1)
+
+
+def grid_gaps(runs, failed, corner):
+    """The runs at each temperature must cover the grid of supply and LO once each; a
+    row of the configuration with its own temperature adds a second grid. Runs that
+    failed count towards the total, so a grid is judged only when none failed."""
     wanted = {(round(vdd, 3), round(flo)) for vdd in SUPPLIES for flo in FREQUENCIES}
-    found = {(round(run.vdd, 3), round(run.flo)) for run in runs}
-    if len(runs) + len(failures) != len(wanted) or len(found) != len(runs) or not found <= wanted:
-        failures.append(f"runs at {corner} do not cover the grid of supply and LO once each")
-    return runs, failures, netlists.group(1)
+    temps = sorted({run.temp for run in runs})
+    if not temps:
+        return [f"no run at {corner} was judged"]
+    gaps = []
+    if len(runs) + failed != len(wanted) * len(temps):
+        gaps.append(f"runs at {corner} do not cover the grid of supply and LO once at each of {len(temps)} temperatures")
+    for temp in temps:
+        here = [(round(run.vdd, 3), round(run.flo)) for run in runs if run.temp == temp]
+        if not failed and (len(set(here)) != len(here) or set(here) != wanted):
+            gaps.append(f"runs at {corner} and {temp:g} C do not cover the grid of supply and LO once each")
+    return gaps
 
 
 def table(runs):
-    """One row for each corner and supply, in the order of CORNERS and SUPPLIES."""
+    """One row for each corner, temperature and supply, in the order of CORNERS, rising
+    temperature and SUPPLIES."""
     rows = []
-    for corner in CORNERS:
+    for corner, temp in sorted({(run.corner, run.temp) for run in runs}, key=lambda key: (CORNERS.index(key[0]), key[1])):
         for vdd in SUPPLIES:
-            here = [run for run in runs if run.corner == corner and abs(run.vdd - vdd) < 1e-6]
+            here = [run for run in runs if run.corner == corner and run.temp == temp and abs(run.vdd - vdd) < 1e-6]
             if not here:
                 continue
             top, refused = highest_dividing(here)
@@ -179,7 +194,7 @@ def table(runs):
             for end in LO_ENDS:
                 at_end = [run for run in here if abs(run.flo - end) < 1]
                 if len(at_end) != 1:
-                    raise RunFailed(f"no single run at {corner} {vdd} V {end / 1e9:.2f} GHz")
+                    raise RunFailed(f"no single run at {corner} {temp:g} C {vdd} V {end / 1e9:.2f} GHz")
                 run = at_end[0]
                 label = f"{end / 1e9:.2f}".replace(".", "g")
                 if run.divides:

@@ -179,8 +179,8 @@ proc phase_slice {phase line} {
 
 # one half of a nor sr latch: enable = nor(nor input, other enable), and
 # the lift nmos from vdd, gated by the nor that sets this enable high; its
-# vdd strip rises to a vdd track under the others, which a column from a
-# vdd strip of the stack pfet joins to the rail
+# vdd strips rise to a vdd track under the others, which a column from a vdd
+# strip of the stack pfet joins to the rail
 proc latch_half {enable nor other lift} {
     group [list \
         [device p MP_${enable}_a vdd ${enable}_stack $nor] \

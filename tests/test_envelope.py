@@ -69,3 +69,41 @@ def test_tables_say_where_they_come_from(tmp_path):
     for name in ("envelope.csv", "envelope.rst"):
         first = (tmp_path / name).read_text().splitlines()[0]
         assert "make envelope" in first and "dunlin/envelope.py" in first and "Schematic of divider" in first
+
+
+def grid(temp, skip=0):
+    points = [(vdd, flo) for vdd in envelope.SUPPLIES for flo in envelope.FREQUENCIES]
+    return [envelope.Run("tt", temp, vdd, flo, True, (22.0,) * 4, 5.0) for vdd, flo in points[skip:]]
+
+
+def test_grid_at_two_temperatures():
+    assert envelope.grid_gaps(grid(27) + grid(85), 0, "tt") == []
+    assert envelope.grid_gaps(grid(85) + grid(27), 0, "tt") == []
+
+
+@pytest.mark.parametrize(
+    "runs, failed, says",
+    [
+        (grid(27) + grid(85, skip=1), 0, "do not cover the grid of supply and LO once at each of 2"),
+        (grid(27) + grid(85, skip=2), 1, "do not cover the grid"),
+        (grid(27) + grid(27)[:1] + grid(85, skip=1), 0, "27 C do not cover"),
+        (grid(27, skip=1), 0, "once at each of 1"),
+        ([], 3, "no run at tt"),
+    ],
+)
+def test_grid_gaps(runs, failed, says):
+    gaps = envelope.grid_gaps(runs, failed, "tt")
+    assert gaps and says in " ".join(gaps)
+
+
+def test_table_rows_by_temperature():
+    found = [
+        envelope.Run("tt", temp, 1.8, flo, divides, duty if divides else (), 5.0 if divides else float("nan"))
+        for temp, duty, top in [(85, (20.5, 21.0, 20.8, 21.2), 4.8e9), (27, (22.0, 22.5, 22.0, 22.5), 4.97e9)]
+        for flo, divides in [(4.8e9, True), (4.97e9, top >= 4.97e9)]
+    ]
+    for order in (found, found[::-1]):
+        rows = envelope.table(order)
+        assert [(row["temp_c"], row["highest_dividing_lo_ghz"], row["duty_min_pct_4g80"]) for row in rows] == [
+            ("27", "4.97", "22.00"), ("85", "4.80", "20.50")]
+        assert rows[1]["duty_min_pct_4g97"] == "no division"

@@ -92,15 +92,19 @@ def test_phases_refused(folder, corner, says):
 
 def test_envelope_known_answer():
     curves = datasheet.read_envelope(CASES / "envelope_good.csv")
-    assert list(curves) == ["tt", "ss_cold", "ss_hot", "ff_cold"]
-    tt = curves["tt"]
+    assert list(curves) == [("tt", 27), ("tt", 85), ("ss_cold", -20), ("ss_hot", 85), ("ff_cold", -20)]
+    hot = curves[("tt", 85)]
+    assert hot["vdd_v"] == pytest.approx([1.62, 1.80])
+    assert hot["highest_lo_ghz"] == pytest.approx([4.75, 5.00])
+    assert (hot[4.97e9][0][1], hot[4.97e9][1][1]) == (21.41, 23.18)
+    tt = curves[("tt", 27)]
     assert tt["vdd_v"] == pytest.approx([1.62, 1.80])
     assert tt["highest_lo_ghz"] == pytest.approx([4.25, 5.00])
     low, high = tt[4.80e9]
     assert math.isnan(low[0]) and math.isnan(high[0])
     assert (low[1], high[1]) == (22.87, 22.97)
     assert tt[4.97e9][0][1] == 22.65 and tt[4.97e9][1][1] == 22.93
-    ss_cold = curves["ss_cold"]
+    ss_cold = curves[("ss_cold", -20)]
     assert math.isnan(ss_cold["highest_lo_ghz"][0]) and ss_cold["highest_lo_ghz"][1] == 4.80
     assert ss_cold[4.80e9][0][1] == 22.79 and math.isnan(ss_cold[4.97e9][0][1])
 
@@ -114,6 +118,8 @@ def test_envelope_known_answer():
         ("envelope_no_ff_cold.csv", "no row at ff_cold"),
         ("envelope_renamed_column.csv", "no column duty_max_pct_4g97"),
         ("envelope_reversed_duty.csv", "duty range"),
+        ("envelope_repeated_supply.csv", "repeats a supply at tt, 27 C"),
+        ("envelope_no_temperature.csv", "no column temp_c"),
     ],
 )
 def test_envelope_refused(name, says):
