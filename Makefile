@@ -71,7 +71,7 @@ test: deps
 clean:
 	rm -rf build
 
-# outside ci: duty bench over supply and lo at every corner
+# outside ci: duty bench over supply and lo at every corner, and at tt at 85 c
 .PHONY: envelope
 envelope: deps netlist
 	$(PYTHON) -m dunlin.envelope

@@ -13,6 +13,10 @@ from dunlin import measure, post
 CONFIGURATION = "signoff/dunlin_quad.toml"
 GENERATOR = "dunlin/envelope.py"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+# each sign-off corner at its own temperature, and typical silicon at 85 C, which
+# the row duty_typical_hot holds; each grid sets its temperature, so a row with a
+# temperature of its own adds no runs
+GRIDS = (("tt", 27), ("tt", 85), ("ss_cold", -20), ("ss_hot", 85), ("ff_cold", -20))
 SUPPLIES = (1.62, 1.71, 1.80, 1.89, 1.98)
 LO_ENDS = (4.80e9, 4.97e9)
 LO_STEPS = tuple(3.50e9 + 0.25e9 * step for step in range(7))
@@ -127,19 +131,20 @@ def highest_dividing(runs):
     return top, sorted(run.flo for run in runs if not run.divides and run.flo < top)
 
 
-def simulate(corner, out, jobs):
-    """One signoff sim of the duty bench over the whole grid at one corner; returns its
-    runs, the failures of the others and the netlist phrase that signoff prints."""
-    folder = out / corner
+def simulate(corner, temp, out, jobs):
+    """One signoff sim of the duty bench over the whole grid at one corner and
+    temperature; returns its runs, the failures of the others and the netlist phrase
+    that signoff prints."""
+    folder = out / f"{corner}_{temp:g}C"
     command = [
-        "signoff", "sim", CONFIGURATION, "duty", "--corner", corner,
+        "signoff", "sim", CONFIGURATION, "duty", "--corner", corner, "--at", f"temp={temp:g}",
         "--at", "vdd=" + ",".join(f"{vdd:.2f}" for vdd in SUPPLIES),
         "--at", "flo=" + ",".join(f"{flo / 1e9:.2f}e9" for flo in FREQUENCIES),
         "-j", str(jobs), "--out", str(folder),
     ]
     print(" ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
-    (out / f"{corner}.log").write_text(result.stdout + result.stderr)
+    (out / f"{corner}_{temp:g}C.log").write_text(result.stdout + result.stderr)
     # signoff sim exits 1 when a row is missed or not measured, which no division does
     if result.returncode not in (0, 1):
         raise RunFailed(f"signoff sim at {corner} exited {result.returncode}: {result.stderr.strip()[-500:]}")
@@ -153,13 +158,19 @@ def simulate(corner, out, jobs):
                 runs.append(judge(run, corner))
             except RunFailed as error:
                 failures.append(str(error))
-    return runs, failures + grid_gaps(runs, len(failures), corner), netlists.group(1)
+    return runs, failures + off_temperature(runs, temp) + grid_gaps(runs, len(failures), corner), netlists.group(1)
+
+
+def off_temperature(runs, temp):
+    """Runs whose deck is not at the grid's temperature."""
+    return [f"{run.corner} at {run.temp:g} C, {run.vdd:.2f} V, {run.flo / 1e9:.2f} GHz is off the grid's {temp:g} C"
+            for run in runs if run.temp != temp]
 
 
 def grid_gaps(runs, failed, corner):
-    """The runs at each temperature must cover the grid of supply and LO once each; a
-    row of the configuration with its own temperature adds a second grid. Runs that
-    failed count towards the total, so a grid is judged only when none failed."""
+    """The runs at each temperature must cover the grid of supply and LO once each.
+    Runs that failed count towards the total, so a grid is judged only when none
+    failed."""
     wanted = {(round(vdd, 3), round(flo)) for vdd in SUPPLIES for flo in FREQUENCIES}
     temps = sorted({run.temp for run in runs})
     if not temps:
@@ -267,8 +278,8 @@ def main(argv):
     out.mkdir(parents=True, exist_ok=True)
     runs, failures, netlists = [], [], set()
     try:
-        for corner in CORNERS:
-            found, failed, phrase = simulate(corner, out, arguments.jobs)
+        for corner, temp in GRIDS:
+            found, failed, phrase = simulate(corner, temp, out, arguments.jobs)
             runs += found
             failures += failed
             netlists.add(phrase)

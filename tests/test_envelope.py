@@ -107,3 +107,10 @@ def test_table_rows_by_temperature():
         assert [(row["temp_c"], row["highest_dividing_lo_ghz"], row["duty_min_pct_4g80"]) for row in rows] == [
             ("27", "4.97", "22.00"), ("85", "4.80", "20.50")]
         assert rows[1]["duty_min_pct_4g97"] == "no division"
+
+
+def test_off_temperature():
+    runs = grid(27)[:2] + grid(85)[:1]
+    assert envelope.off_temperature(runs, 27) == ["tt at 85 C, 1.62 V, 3.50 GHz is off the grid's 27 C"]
+    assert len(envelope.off_temperature(runs, 85)) == 2
+    assert envelope.off_temperature(grid(27), 27) == []
