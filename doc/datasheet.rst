@@ -74,7 +74,7 @@ Operating conditions
    * - Condition
      - Value
    * - Supply
-     - 1.62 to 1.98 V, 1.8 V nominal; the divider divides at 4.80 and 4.97 GHz from 1.80 V at tt, from 1.71 V at ff_cold and only at 1.98 V on ss silicon (see Divider envelope, made on the drawing before the lift NMOS)
+     - 1.62 to 1.98 V, 1.8 V nominal; the divider meets its duty and gap limits at 4.80 and 4.97 GHz from 1.80 V on typical silicon at 27 and 85 C, from 1.71 V at ff_cold and only at 1.98 V on ss silicon (see Divider envelope)
    * - Temperature
      - -20 to 85 C
    * - RF source
@@ -89,7 +89,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from one whole sign-off run, the clean-clone CI run of this release (``bash .ci/run``, that is ``make test``, 49.1 minutes on 8 cores). The IIP3 figure is taken at a single tone level, -24 dBm, where the tones are already compressed (see Open rows). The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics. The Source column says whether a figure comes from the model, whose parameters come from block simulations of the same run, or from transistors (schematic blocks with the extracted lo_core). A blank limit marks a figure that the specification does not bound, and a blank corner one where it does not ask for the figure. "No division" marks the ss corners, where the divider does not divide at 1.62 V (see Divider envelope): every figure that needs the LO running has no value there, and the specification's rows for them are recorded as out of reach, with their best figures from the envelope.
+Every figure in this table comes from one whole sign-off run, the clean-clone CI run of this release (``bash .ci/run``, that is ``make test``, 56.3 minutes on 8 cores, with ``make envelope`` and ``make restart`` running at low priority beside it). The IIP3 figure is taken at a single tone level, -24 dBm, where the tones are already compressed (see Open rows). The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics. The Source column says whether a figure comes from the model, whose parameters come from block simulations of the same run, or from transistors (schematic blocks with the extracted lo_core). A blank limit marks a figure that the specification does not bound, and a blank corner one where it does not ask for the figure. "No division" marks the ss corners, where the divider does not divide at 1.62 V (see Divider envelope): every figure that needs the LO running has no value there, and the specification's rows for them are recorded as out of reach, with their best figures from the envelope.
 
 .. list-table::
    :header-rows: 1
@@ -104,35 +104,35 @@ Every figure in this table comes from one whole sign-off run, the clean-clone CI
      - Source
    * - Conversion gain, 2.44 GHz to 1 MHz
      - 28 dB min
-     - 36.9 dB
+     - 37.4 dB
      - no division
      - no division
-     - 40.3 dB
+     - 40.2 dB
      - model
    * - Conversion gain, 2.44 GHz to 1 MHz
      - 28 dB min
-     - 37.0 dB
+     - 37.4 dB
      - no division
      - no division
      - 40.0 dB
      - transistors, transient
    * - Conversion gain, 2.44 GHz to 20 MHz
      -
-     - 17.6 dB
+     - 17.9 dB
      - no division
      - no division
      - 23.8 dB
      - transistors, transient
    * - Model against transistors at 20 MHz
      - 1.5 dB max
-     - 0.02 dB
+     - 0.07 dB
      - no division
      - no division
-     - 0.26 dB
+     - 0.24 dB
      - model and transistors
    * - DSB noise figure, 290 K source, estimate
      - 8 dB max
-     - 5.75 dB
+     - 5.66 dB
      - no division
      - no division
      - 3.81 dB
@@ -146,52 +146,59 @@ Every figure in this table comes from one whole sign-off run, the clean-clone CI
      - transistors, .ac, held phase
    * - Duty at half supply, 4.80 and 4.97 GHz
      - 20 to 25 %
-     - 21.0 to 22.9 %
+     - 21.9 to 24.2 %
      - no division
      - no division
-     - 24.1 to 24.7 %
+     - 23.6 to 24.2 %
      - transistors, extracted lo_core
    * - Least gap between phases
      - 0 ps min
-     - 9.2 ps
+     - 4.1 ps
      - no division
      - no division
-     - 1.7 ps
+     - 4.1 ps
      - transistors, extracted lo_core
    * - Duty and least gap after a start with every enable low, and after a 2 ns LO pause with both pins high
      - 20 to 25 %, 0 ps min
-     - 21.0 to 22.9 %, 9.2 ps
+     - 21.9 to 24.2 %, 4.1 ps
      - no division
      - no division
-     - 24.1 to 24.7 %, 1.7 ps
+     - 23.6 to 24.2 %, 4.1 ps
      - transistors, extracted lo_core
    * - Least gap at 1.98 V, ss silicon, 85 C
      - 0 ps min
      -
      -
-     - 21.2 ps
+     - 7.4 ps
+     -
+     - transistors, extracted lo_core
+   * - Duty and least gap at 1.80 V, typical silicon, 85 C, 4.80 and 4.97 GHz
+     - 20 to 25 %, 0 ps min
+     - 21.4 to 23.2 %, 8.2 ps
+     -
+     -
      -
      - transistors, extracted lo_core
    * - I/Q phase error sigma, 25 mismatch samples
      - 1.5 deg max
-     - 0.79 deg (mean +1.77 deg)
+     - 0.91 deg (mean +1.92 deg)
      -
      -
      -
      - transistors, extracted lo_core
    * - I/Q phase error, no mismatch
      -
-     - +1.43 deg
+     - +1.26 deg
      - no division
      - no division
-     - +0.19 deg
+     - +0.07 deg
      - model (phase waveforms)
    * - Ripple ratio, worst mismatch sample
      - 45 dB min
-     - 59.0 dB
+     - 59.1 dB
      - no division
      - no division
-     - 65.3 dB
+     - 65.0 dB
      - transistors, .ac, and gain equation
    * - Gain from vdd to the baseband, 1 MHz, held phase
      -
@@ -202,14 +209,14 @@ Every figure in this table comes from one whole sign-off run, the clean-clone CI
      - model (block .ac)
    * - Supply power, LO running
      - 20 mW max
-     - 18.6 mW
+     - 18.8 mW
      - no division
      - no division
-     - 24.2 mW
+     - 24.5 mW
      - transistors, transient
    * - Out-of-band IIP3, tones at 10 and 19 MHz offset, -24 dBm each (stretch)
      - -12 dBm min
-     - -8.2 dBm
+     - -8.5 dBm
      -
      -
      -
@@ -265,27 +272,27 @@ The noise figure is an estimate. ngspice has no periodic noise analysis and its 
      - 0.030
      - 0.027
    * - LNTA noise folded from 3 and 5 times the LO
-     - 0.108
-     - 0.050
+     - 0.103
+     - 0.051
    * - Mixer switches
-     - 0.229
-     - 0.061
-   * - TIA OTA, through its noise gain (4.49 and 4.71)
-     - 1.444
-     - 0.549
+     - 0.212
+     - 0.062
+   * - TIA OTA, through its noise gain (4.64 and 4.68)
+     - 1.382
+     - 0.552
    * - TIA feedback resistors
-     - 0.087
+     - 0.078
      - 0.028
    * - Other TIA, through rfmix
-     - 0.132
-     - 0.119
+     - 0.151
+     - 0.115
    * - DSB noise figure, estimate
-     - 5.75 dB
+     - 5.66 dB
      - 3.81 dB
 
-The OTA's first-stage loads and input pair dominate. The drawn core's phases peak at 1.53 to 1.60 V at tt, so the switches conduct for a short window (effective duty 0.083) and at 73 ohm; on the schematic the estimate was 5.46 dB. A first estimate with ideal 0.20 windows, made before the drawn core, read 6.38 dB at ss_hot, where the model has no figure yet.
+The OTA's first-stage loads and input pair dominate. The drawn core's phases peak at 1.56 to 1.61 V at tt, so the switches conduct for a short window (effective duty 0.090) and at 70 ohm; on the schematic the estimate was 5.46 dB. A first estimate with ideal 0.20 windows, made before the drawn core, read 6.38 dB at ss_hot, where the model has no figure yet.
 
-The I/Q error of the drawn core without mismatch is +1.43 deg at tt (the model's phase waveforms; a mean of +1.77 deg over the iq bench's 25 samples), against 0.00 deg on the lo_core schematic. It comes from the layout: the enables of the two halves couple unequally to the NOR outputs, because the latches follow the Windmill's rotation, which the drawing's mirror symmetry cannot follow. On the drawing before the lift NMOS it was +0.75 deg (mean +0.85 deg), and capacitors that equalised those couplings brought that drawing to +0.03 deg on a copy of its extraction. With the lift NMOS, whose gate is the NOR output that sets its enable, it rose to the present figure; which of the new couplings raised it was not located. The iq row judges the sigma, not this error, and it is listed for the next drawing.
+The I/Q error of the drawn core without mismatch is +1.26 deg at tt (the model's phase waveforms; a mean of +1.92 deg over the iq bench's 25 samples), against 0.00 deg on the lo_core schematic. It comes from the layout: the enables of the two halves couple unequally to the NOR outputs, because the latches follow the Windmill's rotation, which the drawing's mirror symmetry cannot follow. On the drawing before the lift NMOS it was +0.75 deg (mean +0.85 deg), and capacitors that equalised those couplings brought that drawing to +0.03 deg on a copy of its extraction. With the lift NMOS, whose gate is the NOR output that sets its enable, and the wider latch NMOS of the present drawing it rose to the present figure; which of the new couplings raised it was not located. The same couplings leave the phases up to 2.0 % of duty apart at tt, p0 the narrowest and p90 the widest. The iq row judges the sigma, not this error, and it is listed for the next drawing.
 
 Conversion gain against baseband frequency
 ------------------------------------------
@@ -308,35 +315,42 @@ Divider
 
 The four phases at tt, 4.80 GHz LO, extracted lo_core under its switch and TIA load (duty bench of the clean-clone CI run, drawn by doc/plots.py). Each phase rises more slowly than it falls, so that no two phases overlap.
 
-**Start.** The divider leaves every state of its enables. Each enable has an NMOS from vdd gated by the NOR output that sets it, so a latch whose two NOR outputs are high together, as they are with every enable low or after the LO pins are both held high, is no longer held at ground (design notes, Start state). From every enable low with the LO running from the first instant, and after a 2 ns pause with both LO pins high, the divider divides in order at tt and ff_cold at both LO ends with the duty and gap of the held phase (start bench, rows start_duty, start_gap, pause_duty and pause_gap). After a 1 us supply ramp with the LO running it divides in order at tt, ff_cold and two mismatch samples at tt, with 20.6 to 24.7 % duty (the start bench's deck, design notes, Start state). At ss_cold and ss_hot it does not divide at 1.62 V from any start.
+**Start.** The divider leaves every state of its enables. Each enable has an NMOS from vdd gated by the NOR output that sets it, so a latch whose two NOR outputs are high together, as they are with every enable low or after the LO pins are both held high, is no longer held at ground (design notes, Start state). From every enable low with the LO running from the first instant, and after a 2 ns pause with both LO pins high, the divider divides in order at tt and ff_cold at both LO ends with the duty and gap of the held phase (start bench, rows start_duty, start_gap, pause_duty and pause_gap). After a 1 us supply ramp with the LO running it divides in order at tt, ff_cold and one mismatch sample at tt, with 22.2 to 24.8 % duty (``make restart``; its second mismatch sample was not run to its end on the present drawing). At ss_cold and ss_hot it does not divide at 1.62 V from any start.
 
 Divider envelope
 ~~~~~~~~~~~~~~~~
 
 .. image:: envelope.png
 
-The highest LO that divides and the duty at both LO ends against supply at each corner, extracted lo_core (``make envelope``, duty bench). The divider divides at 4.80 and 4.97 GHz from 1.80 V at tt and from 1.71 V at ff_cold, and on ss silicon only at 1.98 V. At 1.62 V it divides up to 4.00 GHz at tt, 4.50 GHz at ff_cold and 3.50 GHz at ss_hot, and not down to 3.50 GHz at ss_cold. Where it divides at 4.80 or 4.97 GHz, the duty lies between 20.9 and 24.4 %, except 16.3 to 19.4 % at ss_hot and 1.98 V. These runs were made on the drawing before the lift NMOS and not again on the present one, whose duty at the sign-off corners lies 0.1 to 0.9 % higher at tt and 0.2 to 0.4 % higher at ff_cold (duty bench). They cover the four sign-off corners only: at tt, 85 C and 1.80 V the present drawing gives 17.4 to 19.3 % at 4.97 GHz and 19.5 to 21.0 % at 4.80 GHz, under the 20 % limit (duty bench at 85 C, ``signoff sim``).
-
-The divider therefore divides at both LO ends over these supplies:
+The highest LO that divides and the duty at both LO ends against supply at each sign-off corner and on typical silicon at 85 C, extracted lo_core (``make envelope``, duty bench, 225 runs). A run divides when each phase pulses once per output period, in order; the duty and gap limits are judged apart from that. From 1.80 V the divider meets both limits at both LO ends on typical silicon, with 21.9 to 24.2 % at 27 C and 21.4 to 23.6 % at 85 C, and at ff_cold from 1.71 V with 22.2 to 24.2 %. On ss silicon it meets them only at 1.98 V, with 21.3 to 24.6 %. Below those supplies it either divides with phases that overlap or fall under 20 %, or does not divide at the upper LO end:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Supply where it divides at 4.80 and 4.97 GHz
+     - Supply where duty and gap hold at 4.80 and 4.97 GHz
+     - Below that supply
      - Highest dividing LO at 1.62 V
-   * - tt
+   * - tt, 27 C
      - 1.80 to 1.98 V
-     - 4.00 GHz
+     - 1.71 V: divides, phases overlap (up to 30.3 % and 21.6 ps)
+     - 4.75 GHz
+   * - tt, 85 C
+     - 1.80 to 1.98 V
+     - 1.71 V: 19.3 % at 4.97 GHz
+     - 4.75 GHz
    * - ss_cold
      - 1.98 V only
-     - none from 3.50 GHz
+     - 1.89 V: phases overlap (up to 31.8 % and 27.7 ps)
+     - 4.00 GHz
    * - ss_hot
-     - 1.98 V only, with 16.3 to 19.4 % duty
-     - 3.50 GHz
+     - 1.98 V only
+     - 1.89 V: 18.5 % at 4.97 GHz
+     - 4.00 GHz
    * - ff_cold
      - 1.71 to 1.98 V
-     - 4.50 GHz
+     - 1.62 V: divides, phases overlap (up to 28.7 % and 14.9 ps)
+     - 5.00 GHz, the sweep's top
 
 LO input
 ~~~~~~~~
@@ -351,7 +365,7 @@ Each LO pin drives one inverting input stage (11.5 um nfet_01v8_lvt in 10 finger
      - Edge at the pin, 10 to 90 %
      - Drive power, both pins
    * - tt, 4.80 GHz
-     - 45.6 fF
+     - 45.5 fF
      - 20.5 ps
      - 1.42 mW
    * - tt, 4.97 GHz
@@ -363,7 +377,7 @@ Each LO pin drives one inverting input stage (11.5 um nfet_01v8_lvt in 10 finger
      - 20.5 ps
      - 1.81 mW
    * - ff_cold, 4.97 GHz
-     - 47.8 fF
+     - 47.7 fF
      - 20.5 ps
      - 1.86 mW
 
@@ -374,16 +388,16 @@ Layout
 
 .. image:: lo_core_layout.png
 
-lo_core, drawn by one Magic script with the kit's device generators (``make gds``, plot by ``make layout-plot``). It is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 4101 um2, with 602 fF of wiring in its C-only extraction. Every device is drawn in fingers of 1.15 to 2.0 um on shared diffusions, each gate fed at one end from a gate bar, so no finger's poly carries more than 214 ohm. The lop half and the lon half are mirror images with mirror-image routing tracks, each phase slice is identical, and the switches sit in common centroid with dummies at the row ends.
+lo_core, drawn by one Magic script with the kit's device generators (``make gds``, plot by ``make layout-plot``). It is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 4092 um2, with 612 fF of wiring in its C-only extraction. Every device is drawn in fingers of 1.15 to 2.0 um on shared diffusions, each gate fed at one end from a gate bar, so no finger's poly carries more than 214 ohm. The lop half and the lon half are mirror images with mirror-image routing tracks, each phase slice is identical, and the switches sit in common centroid with dummies at the row ends.
 
 Porting from 22 nm FDSOI
 ------------------------
 
-**1.8 V instead of 0.7 V.** SKY130's 1.8 V devices have thresholds of about 0.4 to 0.7 V (the mixer switch's is 0.67 V at tt with its channel at vcm), so a 0.7 V supply leaves no overdrive for a switch, a stack or a divider gate. At 1.8 V the LNTA stacks its NMOS and PMOS between the rails, the TIA keeps at least 182 mV of margin on every signal-path device at ss_hot, and the switches have about 0.5 V of overdrive at the top of their phase. The price is power. The article's front end draws 370 uW and its divider 41 uW (Section VI-D). Here the divider and its LO input stages draw 8.0 to 8.2 mA at tt from 4.80 to 4.97 GHz (design notes, Start state), and the front end 18.6 mW.
+**1.8 V instead of 0.7 V.** SKY130's 1.8 V devices have thresholds of about 0.4 to 0.7 V (the mixer switch's is 0.67 V at tt with its channel at vcm), so a 0.7 V supply leaves no overdrive for a switch, a stack or a divider gate. At 1.8 V the LNTA stacks its NMOS and PMOS between the rails, the TIA keeps at least 182 mV of margin on every signal-path device at ss_hot, and the switches have about 0.5 V of overdrive at the top of their phase. The price is power. The article's front end draws 370 uW and its divider 41 uW (Section VI-D). Here the divider and its LO input stages draw 8.1 to 8.3 mA at tt from 4.80 to 4.97 GHz (duty bench), and the front end 18.8 mW.
 
-**PFETs far weaker than NFETs.** The Windmill's NOR gate makes each rising edge through two series PFETs, which the article chose because NFETs and PFETs of modern processes are nearly equal in strength (Section IV-B). SKY130's pfet_01v8 gives about a third of the current of an nfet_01v8_lvt per micron at ss_hot, which undoes that case. The cost here has three parts. Each NOR drives its switch through two inverters, because a NOR driving its switch directly could not form the phase at ss_hot, and each LO line needs its own input stage, so the phase path has three stages where the article has one. The divider draws 8.0 to 8.2 mA at tt against a budget of 8.0 mA, most of the front end's power. And the divider does not divide at 1.62 V on ss silicon, where the enable loop with its two series-PFET rises takes 170 to 240 ps against the 100.6 ps of half an LO period at 4.97 GHz, and no sizing brings it under about 110 ps (design notes, Slow corners).
+**PFETs far weaker than NFETs.** The Windmill's NOR gate makes each rising edge through two series PFETs, which the article chose because NFETs and PFETs of modern processes are nearly equal in strength (Section IV-B). SKY130's pfet_01v8 gives about a third of the current of an nfet_01v8_lvt per micron at ss_hot, which undoes that case. The cost here has three parts. Each NOR drives its switch through two inverters, because a NOR driving its switch directly could not form the phase at ss_hot, and each LO line needs its own input stage, so the phase path has three stages where the article has one. The divider draws 8.1 to 8.3 mA at tt against a budget of 8.0 mA, most of the front end's power. And the divider does not divide at 1.62 V on ss silicon, where the enable loop with its two series-PFET rises takes 170 to 240 ps against the 100.6 ps of half an LO period at 4.97 GHz, and no sizing brings it under about 110 ps (design notes, Slow corners).
 
-**Larger mismatch.** A 40-sample mismatch run of single devices at tt (W 1 um, L 0.15 um, design notes, Mismatch of the kit) gives a threshold sigma of 16.1 mV for nfet_01v8_lvt and 17.8 mV for pfet_01v8, that is about 6.2 and 6.9 mV um. The divider's devices and the switches are sized for speed and drive, several microns wide, and the I/Q phase error sigma over 25 mismatch samples is 0.79 deg at tt, within the 1.5 deg limit. The article reports a simulated I/Q mismatch sigma of 0.60 % for its divider (Section IV-C, Table I).
+**Larger mismatch.** A 40-sample mismatch run of single devices at tt (W 1 um, L 0.15 um, design notes, Mismatch of the kit) gives a threshold sigma of 16.1 mV for nfet_01v8_lvt and 17.8 mV for pfet_01v8, that is about 6.2 and 6.9 mV um. The divider's devices and the switches are sized for speed and drive, several microns wide, and the I/Q phase error sigma over 25 mismatch samples is 0.91 deg at tt, within the 1.5 deg limit. The article reports a simulated I/Q mismatch sigma of 0.60 % for its divider (Section IV-C, Table I).
 
 Open rows
 ---------
@@ -399,15 +413,13 @@ Nothing that the specification asks for is waived. The rows and parts below are 
      - open: the divider does not divide at 1.62 V on ss silicon; its envelope gives the best figures
    * - Divider at 1.62 V on ss silicon
      - open: no sizing of the NOR form divides there (design notes, Slow corners); a change of form needs a design review
-   * - Divider at the crossed corners (tt at 85 C, tt below 1.80 V, sf and fs at 1.62 V, ss transistors with low passives below 1.98 V)
-     - open: 17.4 to 19.3 % duty at tt, 85 C, 1.80 V and 4.97 GHz on the present drawing; the others, on the wide-finger drawing, no division and 19.98 % duty on fs transistors at 85 C, 1.80 V and 4.97 GHz, not run again since
-   * - Divider envelope on the present drawing
-     - not run again since the lift NMOS was added; the envelope above is the drawing's before it
+   * - Divider below 1.80 V on typical silicon, at 1.62 V at ff_cold, and at the crossed corners (sf and fs at 1.62 V, ss transistors with low passives below 1.98 V)
+     - open: typical silicon and ff_cold as in Divider envelope; at the crossed corners, on the wide-finger drawing, no division and 19.98 % duty on fs transistors at 85 C, 1.80 V and 4.97 GHz, not run again since
    * - .ac benches at three cold crossed corners
      - open: the held phase is not reached, so S11 and stability were not measured there
    * - Divider budgets of the plan
-     - not met: duty at tt under 21.5 %, gap at ff_cold under 3 ps, enable loop slack, wrong pulse, enable and phase levels, and 8.0 to 8.2 mA against 8.0 mA (see the design notes, Drawn core and Start state)
+     - not met: duty at tt up to 24.2 % against 24 %, enable loop slack, wrong pulse, enable and phase levels, and 8.1 to 8.3 mA against 8.0 mA (see the design notes, Drawn core, Start state and Typical silicon at 85 C)
    * - I/Q error of the drawn core without mismatch
-     - +1.43 deg at tt (mean of the 25 iq samples +1.77 deg), against 0.00 deg on the schematic; the enables' couplings to the NOR outputs differ between the two halves, and the lift NMOS raised it from +0.75 deg
+     - +1.26 deg at tt (mean of the 25 iq samples +1.92 deg), against 0.00 deg on the schematic; the enables' couplings to the NOR outputs differ between the two halves, and the lift NMOS and the wider latch NMOS raised it from +0.75 deg
    * - IIP3 over input level
      - the level sweep finds no linear region at tt, so it gives no intercept (see the design notes)

@@ -275,14 +275,14 @@ Four orders of the phase tracks gave +0.55 to +1.06 deg (``signoff sim`` of the 
      - 3.65, 4.44, 3
      - 7.8, 9.9, 11
      - 7.8, 9.9, 11
-     - 7.8 in 4, 10.92 in 6, 12 in 6
-     - enable edges against 19 fF of wiring
+     - 11.7 in 6, 10.92 in 6, 12 in 6
+     - enable edges against 19 fF of wiring; the phase NMOS pulls the enable low before the LO edge at 85 C (Typical silicon at 85 C)
    * - Latch lift NMOS lvt, from vdd, gated by the setting NOR
      -
      -
      -
-     - 2 in 1
-     - leaves the state with every enable low (Start state)
+     - 3.6 in 2
+     - leaves the state with every enable low (Start state); about a third of the phase NMOS
    * - First driver, NMOS lvt / PMOS
      - 2 / 4
      - 2.8 / 9
@@ -483,20 +483,28 @@ The start and pause runs give the held-phase figures, so the divider reaches the
 
 In the clean-clone CI run of the drawing with the 2 um lift the iq bench gave a sigma of 0.79 deg and a mean of +1.77 deg over its 25 samples at tt (0.87 and +0.85 deg before), and the model +1.43 deg without mismatch (+0.75 deg before); which of the lift's couplings raised the mean was not located. The front end drew 18.57 mW at tt (18.89 mW before), and every other row held where it held.
 
-**Supply ramp.** ``make restart`` runs the start bench with a 1 us supply ramp from 0 V, the LO buffer on the ramping rail, at 4.97 GHz at tt, ff_cold and two fixed-seed mismatch samples at tt, each on one core. Its first runs, and a run of the same deck on the narrow-finger drawing, stopped at the end of the ramp with timestep too small: 1 us is 4970 LO periods, so the supply's corner fell on an LO edge. The ramp now ends a quarter LO period later, which leaves the CI runs (no ramp) unchanged. The figures below come from plain ngspice runs of the decks that signoff wrote for those runs, with that change and a 5 ps step limit in place of 2 ps to fit the time left, judged by the start bench's post step over 8 to 16 ns after the ramp; ``make restart`` itself has not run to its end.
+**Supply ramp.** ``make restart`` runs the start bench with a 1 us supply ramp from 0 V, the LO buffer on the ramping rail, at 4.97 GHz at tt, ff_cold and two fixed-seed mismatch samples at tt, each on one core. Its first runs, and a run of the same deck on the narrow-finger drawing, stopped at the end of the ramp with timestep too small: 1 us is 4970 LO periods, so the supply's corner fell on an LO edge. The ramp now ends a quarter LO period later, which leaves the CI runs (no ramp) unchanged. On the present drawing ``make restart`` ran its runs at tt and ff_cold and its first mismatch sample to their end, judged by the start bench's post step over 8 to 16 ns after the ramp; its second mismatch sample was not run to its end. The runs of the drawing with the 2 um lift were plain ngspice runs of the decks that signoff wrote, with a 5 ps step limit in place of 2 ps to fit the time left.
 
 .. list-table::
    :header-rows: 1
 
    * - Run, 1 us ramp, 4.97 GHz
      - 8 to 16 ns after the ramp
-   * - present drawing, tt
-     - divides in order, 20.59 to 22.53 %, gap 10.05 ps
-   * - present drawing, ff_cold
-     - divides in order, 24.15 to 24.66 %, gap 1.77 ps
-   * - present drawing, tt, mismatch sample 1
-     - divides in order, 21.02 to 23.01 %, gap 7.50 ps
+   * - present drawing, tt (``make restart``)
+     - divides in order, 22.23 to 23.89 %, gap 4.87 ps
+   * - present drawing, ff_cold (``make restart``)
+     - divides in order, 23.59 to 24.09 %, gap 4.30 ps
+   * - present drawing, tt, mismatch sample 1 (``make restart``)
+     - divides in order, 22.29 to 24.84 %, gap 0.35 ps
    * - present drawing, tt, mismatch sample 2
+     - not run to its end
+   * - 2 um lift, tt
+     - divides in order, 20.59 to 22.53 %, gap 10.05 ps
+   * - 2 um lift, ff_cold
+     - divides in order, 24.15 to 24.66 %, gap 1.77 ps
+   * - 2 um lift, tt, mismatch sample 1
+     - divides in order, 21.02 to 23.01 %, gap 7.50 ps
+   * - 2 um lift, tt, mismatch sample 2
      - divides in order, 21.68 to 23.20 %, gap 8.75 ps
    * - narrow-finger drawing, tt
      - no division: p0 pulses with p180 (order p0 p180 p90 p270); the post step refuses the record at a repeated time point, and the order is read with that point dropped
@@ -505,7 +513,7 @@ In the clean-clone CI run of the drawing with the 2 um lift the iq bench gave a 
 Typical silicon at 85 C
 -----------------------
 
-**The fault.** The sign-off corners hold no typical silicon at 85 C, inside the specification's ranges. There, at 1.80 V, the drawing with the 2 um lift NMOS gave 17.39 to 19.35 % duty at 4.97 GHz and 19.48 to 20.96 % at 4.80 GHz, under the 20 % limit, with the phases peaking at 1.38 to 1.52 V (``signoff sim`` of the duty bench at tt with the temperature set to 85 C). The project rows duty_typical_hot and overlap_typical_hot now hold duty and gap there at both LO ends.
+**The fault.** Typical silicon at 85 C lies inside the specification's ranges but at no sign-off corner. There, at 1.80 V, the drawing with the 2 um lift NMOS gave 17.39 to 19.35 % duty at 4.97 GHz and 19.48 to 20.96 % at 4.80 GHz, under the 20 % limit, with the phases peaking at 1.38 to 1.52 V (``signoff sim`` of the duty bench at tt with the temperature set to 85 C). The project rows duty_typical_hot and overlap_typical_hot now hold duty and gap there at both LO ends.
 
 **Cause.** The NOR outputs were not the narrow part. At 4.97 GHz and 85 C each NOR output stayed above half supply for about 102 ps, a quarter of the output period, but peaked at 1.61 V, and the phases after the two drivers stayed above half supply for only 71 to 79 ps. The enable that lets a NOR rise is pulled low by the latch's phase NMOS (MN_e0_a and its copies), and at 85 C it was still falling when the LO line fell: e0 crossed 0.9 V 1.9 ps after lon_buffered did. The NOR output therefore rose on its enable, late and slowly, and its width fell from 101.7 ps at 0.9 V to 83.5 ps at 1.1 V and 62.5 ps at 1.3 V. The first driver switches above half supply, since its 2.8 um NMOS against a 9 um PMOS keeps the disabled NOR's wrong pulse (up to 0.96 V at 85 C) out of the phases, so it cut the pulse where the slow rise cost most, and the second driver cut it again (plain ngspice runs of the duty deck on that extraction, waveforms of nor0, e0 and lon_buffered).
 
@@ -608,7 +616,9 @@ From ``signoff sim`` on the redrawn extraction:
 
 The start and pause rows give these figures at tt and ff_cold. With each finger's gate resistance (duty_gate) the duty is 21.77 to 24.12 % at tt and 23.61 to 24.18 % at ff_cold. The gap at ff_cold now meets the plan's 3 ps budget, and the phases at ss_hot and 1.98 V lie within the limits, where the envelope of the narrow-finger drawing gave 16.3 to 19.4 %.
 
-The phases still differ from one another by up to 2.0 % at tt: p0 is the narrowest and p90 the widest. In a copy of the extraction, capacitors to ground that gave each phase, driver, NOR and enable net the load of its heaviest sibling cut the spread at tt and 4.97 GHz only from 1.95 to 1.68 %, so most of it comes from the couplings between nets, as the I/Q error does (lo_core_iq_offset). Mismatch widens it: over four fixed-seed samples of the start bench at tt and 4.97 GHz the duty spans 21.41 to 25.10 %, and one sample overlaps by 0.38 ps, where the drawing before gave 19.20 to 24.35 % and a least gap of 3.22 ps on the same samples (``signoff sim --samples 4``). The duty rows take no mismatch, and the spread of 3.6 % between the least phase at 85 C and the widest at ff_cold leaves no room for it.
+The phases still differ from one another by up to 2.0 % at tt: p0 is the narrowest and p90 the widest. In a copy of the extraction, capacitors to ground that gave each phase, driver, NOR and enable net the load of its heaviest sibling cut the spread at tt and 4.97 GHz only from 1.95 to 1.68 %, so most of it comes from the couplings between nets, as the I/Q error does (lo_core_iq_offset). Mismatch widens it: over four fixed-seed samples of the start bench at tt and 4.97 GHz the duty spans 21.41 to 25.10 %, and one sample overlaps by 0.38 ps, where the drawing before gave 19.20 to 24.35 % and a least gap of 3.22 ps on the same samples (``signoff sim --samples 4``). The duty rows take no mismatch. Between the least phase (tt at 85 C, 21.41 %) and the widest (tt at 27 C, 24.19 %) the window keeps 1.4 and 0.8 % of margin, less than four samples already take.
+
+In the clean-clone CI run of the present drawing the iq bench gives a sigma of 0.91 deg and a mean of +1.92 deg over its 25 samples at tt (0.79 and +1.77 deg with the 2 um lift), and the model +1.26 deg without mismatch (+1.43 deg before). The wider phases raise the model's gain at tt from 36.92 to 37.41 dB and lower its noise estimate from 5.75 to 5.66 dB, the front end draws 18.77 mW at tt (18.57 mW before), and every other row holds where it held.
 
 LNTA
 ----
@@ -1324,7 +1334,7 @@ The case of T2 now meets its limits, and the project's row overlap_high_supply (
 Envelope
 --------
 
-``make envelope`` runs the duty bench on the extracted lo_core over supply and LO at the process and temperature of each locked corner (180 runs) and writes doc/envelope.csv and doc/envelope.rst. The present tables come from the narrow-finger drawing before the lift NMOS of the section Start state (``python3 -m dunlin.envelope -j 6``, 63 minutes beside the CI run) and were not made again on the present drawing. Every grid point reached its held phase. The divider divides at 4.80 and 4.97 GHz from 1.80 V at tt, from 1.71 V at ff_cold and only at 1.98 V on ss silicon, where ss_hot gives 16.3 to 19.4 % duty. At 1.62 V it divides up to 4.00 GHz at tt, 4.50 GHz at ff_cold, 3.50 GHz at ss_hot and not down to 3.50 GHz at ss_cold. The wide-finger drawing divided a little further at low supply (4.25 GHz at tt and 5.00 GHz at ff_cold at 1.62 V, 3.75 GHz at ss_hot, from 1.89 V at 4.80 GHz on ss silicon), because the narrow-finger sizes were trimmed for the balance between tt and ff_cold at their own supplies.
+``make envelope`` runs the duty bench on the extracted lo_core over supply and LO at the process and temperature of each locked corner, and on typical silicon at 85 C, which the row duty_typical_hot holds (225 runs), and writes doc/envelope.csv and doc/envelope.rst. Each grid sets its temperature with ``--at``, which overrides the temperature of that row, so each run of signoff sim gives one grid. The present tables come from the present drawing (``python3 -m dunlin.envelope -j 4``, 79 minutes at low priority beside the CI run). Every grid point reached its held phase. With duty and gap both within their limits at 4.80 and 4.97 GHz, the divider holds from 1.80 V on typical silicon at 27 and 85 C, from 1.71 V at ff_cold and only at 1.98 V on ss silicon. Below those supplies the phases overlap (typical silicon at 27 C and 1.71 V, up to 30.3 % and 21.6 ps of overlap; ss_cold at 1.89 V; ff_cold at 1.62 V) or fall under 20 % (typical silicon at 85 C and 1.71 V, 19.3 %; ss_hot at 1.89 V, 18.5 %). At 1.62 V it divides up to 4.75 GHz on typical silicon, 4.00 GHz on ss silicon and 5.00 GHz, the sweep's top, at ff_cold. The narrow-finger drawing before the lift NMOS divided at 1.62 V up to 4.00 GHz at tt, 4.50 GHz at ff_cold, 3.50 GHz at ss_hot and not down to 3.50 GHz at ss_cold, and gave 16.3 to 19.4 % at ss_hot and 1.98 V, where the present drawing gives 21.3 to 23.4 %.
 
 Slow corners
 ------------

@@ -13,36 +13,38 @@ rfin -+- Lg -- rfg -- [lnta] -- Cc -- rfmix -- [mixer] - bip,bin - [tia I] - bbi
 
 ## Results
 
-Every figure below comes from one whole `make test` on a clean clone (`bash .ci/run` with an empty HOME, 49.1 minutes of wall time on 8 cores, alone on the machine). Both configurations ended SIGNOFF OPEN: every unmet row is on the pending list. The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics (signoff prints these rows as "met on the schematic" because of the cells that stay schematic). Model figures come from the model bench, whose parameters come from block simulations of the same run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C). The datasheet describes the part for its users.
+Every figure below comes from one whole `make test` on a clean clone (`bash .ci/run` with an empty HOME, 56.3 minutes of wall time on 8 cores, with `make envelope` and `make restart` running at low priority beside it). Both configurations ended SIGNOFF OPEN: every unmet row is on the pending list. The divider and mixer switches are simulated from the C-only extraction of the drawn lo_core, and the bias, LNTA and TIAs from their schematics (signoff prints these rows as "met on the schematic" because of the cells that stay schematic). Model figures come from the model bench, whose parameters come from block simulations of the same run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C). The datasheet describes the part for its users.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|---|
-| Conversion gain, 1 MHz | 28 dB min | 36.9 | out of reach | out of reach | 40.3 | model |
-| DSB noise figure, estimate, with the LNTA's gate resistance | 8 dB max | 5.75 | out of reach | out of reach | 3.81 | model, .noise of the blocks |
-| Model against transistors, 20 MHz | 1.5 dB max | 0.02 | out of reach | out of reach | 0.26 | agree, extracted lo_core and model |
-| Conversion gain on transistors, 1 MHz | 28 dB min | 37.0 | out of reach | out of reach | 40.0 | tran |
+| Conversion gain, 1 MHz | 28 dB min | 37.4 | out of reach | out of reach | 40.2 | model |
+| DSB noise figure, estimate, with the LNTA's gate resistance | 8 dB max | 5.66 | out of reach | out of reach | 3.81 | model, .noise of the blocks |
+| Model against transistors, 20 MHz | 1.5 dB max | 0.07 | out of reach | out of reach | 0.24 | agree, extracted lo_core and model |
+| Conversion gain on transistors, 1 MHz | 28 dB min | 37.4 | out of reach | out of reach | 40.0 | tran |
 | S11, worst over 2.400 to 2.4835 GHz | -10 dB max | -14.1 | -16.7 | -15.4 | -12.8 | s11, held in one phase |
-| Duty at half supply, 4.80 and 4.97 GHz | 20 to 25 % | 21.0 to 22.9 | out of reach | out of reach | 24.1 to 24.7 | duty (also the lo_core row) |
-| Least gap between phases | 0 ps min | 9.2 | out of reach | out of reach | 1.7 | duty |
-| Duty with each finger's gate resistance (project row) | 20 to 25 % | 20.6 to 22.6 | | | 24.1 to 24.7 | duty_gate |
-| Least gap with each finger's gate resistance (project row) | 0 ps min | 10.4 | | | 1.8 | duty_gate |
-| Duty after a start with every enable low, and after a 2 ns LO pause with both pins high (project rows) | 20 to 25 % | 21.0 to 22.9 | | | 24.1 to 24.7 | start |
-| Least gap after those starts (project rows) | 0 ps min | 9.2 | | | 1.7 | start |
-| Least gap at 1.98 V on ss silicon at 85 C (project row) | 0 ps min | | | 21.2 | | duty |
-| I/Q phase error sigma, 25 samples | 1.5 deg max | 0.79 (mean +1.77) | | | | iq |
-| Ripple ratio, worst of 20 samples | 45 dB min | 59.0 | out of reach | out of reach | 65.3 | ripple, gain equation on same-run .ac and transient |
-| Supply power | 20 mW max | 18.6 | | | | tran |
-| Out-of-band IIP3 (stretch), tones at -24 dBm | -12 dBm min | -8.2 | | | | iip3, one level, tones compressed |
+| Duty at half supply, 4.80 and 4.97 GHz | 20 to 25 % | 21.9 to 24.2 | out of reach | out of reach | 23.6 to 24.2 | duty (also the lo_core row) |
+| Least gap between phases | 0 ps min | 4.1 | out of reach | out of reach | 4.1 | duty |
+| Duty with each finger's gate resistance (project row) | 20 to 25 % | 21.8 to 24.1 | | | 23.6 to 24.2 | duty_gate |
+| Least gap with each finger's gate resistance (project row) | 0 ps min | 4.4 | | | 4.1 | duty_gate |
+| Duty after a start with every enable low, and after a 2 ns LO pause with both pins high (project rows) | 20 to 25 % | 21.9 to 24.2 | | | 23.6 to 24.2 | start |
+| Least gap after those starts (project rows) | 0 ps min | 4.1 | | | 4.1 | start |
+| Least gap at 1.98 V on ss silicon at 85 C (project row) | 0 ps min | | | 7.4 | | duty |
+| Duty on typical silicon at 85 C and 1.80 V, 4.80 and 4.97 GHz (project row, tt column) | 20 to 25 % | 21.4 to 23.2 | | | | duty |
+| Least gap on typical silicon at 85 C and 1.80 V (project row, tt column) | 0 ps min | 8.2 | | | | duty |
+| I/Q phase error sigma, 25 samples | 1.5 deg max | 0.91 (mean +1.92) | | | | iq |
+| Ripple ratio, worst of 20 samples | 45 dB min | 59.1 | out of reach | out of reach | 65.0 | ripple, gain equation on same-run .ac and transient |
+| Supply power | 20 mW max | 18.8 | | | | tran |
+| Out-of-band IIP3 (stretch), tones at -24 dBm | -12 dBm min | -8.5 | | | | iip3, one level, tones compressed |
 | TIA phase margin, differential | 60 deg min | 82.0 | 80.0 | 82.2 | 82.7 | stability |
 | TIA phase margin, common mode | 45 deg min | 78.3 | 77.6 | 77.3 | 79.1 | stability |
 | Reference current after a 100 ns and a 100 us ramp | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | startup |
 | TIA outputs from vcm after start-up, also from outputs at vdd (project row) | 100 mV max | 12.0 | 14.7 | 16.9 | 11.8 | startup |
 
-"Out of reach" marks the rows that need the LO running at ss_cold and ss_hot, where the Windmill divider does not divide at 4.80 or 4.97 GHz at 1.62 V. The locked limits record them as out of reach with three attempt records (Slow corners: single large input stage; NOR pairs driven from the pins; searches over all thirteen widths), and they stay on the pending list with their best figures. At 1.62 V the narrow-finger divider divides up to 3.50 GHz at ss_hot and not at all down to 3.50 GHz at ss_cold, and on ss silicon it divides at 4.80 and 4.97 GHz only at 1.98 V (see the divider's envelope in the datasheet). Project rows hold each of those rows at tt and ff_cold (cg, nf, duty, overlap, function and agreement, and lo_core's duty), so a regression where a row is met fails CI. The model's conversion gain at typical (project row cg_tt) is the first row above.
+"Out of reach" marks the rows that need the LO running at ss_cold and ss_hot, where the Windmill divider does not divide at 4.80 or 4.97 GHz at 1.62 V. The locked limits record them as out of reach with three attempt records (Slow corners: single large input stage; NOR pairs driven from the pins; searches over all thirteen widths), and they stay on the pending list with their best figures. At 1.62 V the divider divides up to 4.00 GHz at ss_hot and ss_cold, and on ss silicon it meets its duty and gap limits at 4.80 and 4.97 GHz only at 1.98 V (see the divider's envelope in the datasheet). Project rows hold each of those rows at tt and ff_cold (cg, nf, duty, overlap, function and agreement, and lo_core's duty), so a regression where a row is met fails CI. The model's conversion gain at typical (project row cg_tt) is the first row above.
 
-The duty bench also prints the divider's own figures: 8.03 to 8.20 mA at tt, the enable loop's slack at half supply (-48 to -54 ps at tt), the disabled NOR's wrong pulse (0.83 to 0.88 V at tt), and the LO pins' capacitance (about 45 fF) and drive power (1.42 to 1.46 mW for both pins at tt). The duty at tt (under 21.5 %) and the gap at ff_cold (under 3 ps) are outside the plan's budgets, and the I/Q error's mean of +1.77 deg over its 0.3 deg aim; both are on the pending list with their causes. Each latch enable has an NMOS from vdd gated by the NOR output that sets it, so that the divider leaves the state with every enable low, in which p0 pulses with p180; the start bench holds that at tt and ff_cold, and `make restart` runs a 1 us supply ramp with the LO running.
+The duty bench also prints the divider's own figures: 8.14 to 8.31 mA at tt, the enable loop's slack at half supply (-33 to -38 ps at tt), the disabled NOR's wrong pulse (0.85 to 0.91 V at tt), and the LO pins' capacitance (about 45 fF) and drive power (1.42 to 1.46 mW for both pins at tt). The widest phase at tt (24.2 % against 24 %) is outside the plan's budgets, and the I/Q error's mean of +1.92 deg over its 0.3 deg aim; both are on the pending list with their causes. Each latch enable has an NMOS from vdd gated by the NOR output that sets it, so that the divider leaves the state with every enable low, in which p0 pulses with p180; the start bench holds that at tt and ff_cold, and `make restart` runs a 1 us supply ramp with the LO running. The latch NMOS that pulls each enable low is wide enough to do so before the LO edge on typical silicon at 85 C, where the sign-off corners do not reach, and the project rows duty_typical_hot and overlap_typical_hot hold it there.
 
-The drawn lo_core (layout/lo_core.tcl) draws every device in fingers of 2 um or less on shared diffusions, with mirror-image routing tracks for its two halves. It is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 4101 um2, with 602 fF of extracted wiring. The kit's MOS models and the C-only extraction leave out each finger's poly gate resistance, so the command bench duty_gate puts it back (412 resistors, 214 ohm at most) and runs the duty deck at tt and ff_cold. Its configuration, signoff/lo_core.toml, holds the duty row on lo_core alone. Three planted faults are caught: the TIA Miller capacitors at a tenth of their area fail the stability row, Cc drawn as one small MIM unit fails the model's gain row at typical, and two phase wires exchanged at the switches in the layout script fail LVS.
+The drawn lo_core (layout/lo_core.tcl) draws every device in fingers of 2 um or less on shared diffusions, with mirror-image routing tracks for its two halves. It is clean in the kit's KLayout deck and Magic's full DRC, matches its schematic in LVS and covers 4092 um2, with 612 fF of extracted wiring. The kit's MOS models and the C-only extraction leave out each finger's poly gate resistance, so the command bench duty_gate puts it back (424 resistors, 214 ohm at most) and runs the duty deck at tt and ff_cold. Its configuration, signoff/lo_core.toml, holds the duty row on lo_core alone. Three planted faults are caught: the TIA Miller capacitors at a tenth of their area fail the stability row, Cc drawn as one small MIM unit fails the model's gain row at typical, and two phase wires exchanged at the switches in the layout script fail LVS.
 
 ![lo_core layout](doc/lo_core_layout.png)
 
@@ -69,7 +71,7 @@ The drawn lo_core (layout/lo_core.tcl) draws every device in fingers of 2 um or 
 | `make model CORNER=tt` | the model bench alone: gain, noise estimate, I/Q error, supply coupling and their parameters |
 | `make iip3-sweep` | the out-of-band IIP3 over input levels at tt, the intercept from fitted slopes (outside CI) |
 | `make plots` | the datasheet's plots in doc/ from fresh model, s11 and duty runs and doc/envelope.csv (outside CI) |
-| `make envelope` | the divider's envelope over supply, LO and corner, into doc/envelope.csv and doc/envelope.rst (180 runs, about 63 minutes on 6 to 8 cores beside other runs, outside CI) |
+| `make envelope` | the divider's envelope over supply and LO at each corner and on typical silicon at 85 C, into doc/envelope.csv and doc/envelope.rst (225 runs, 79 minutes on 4 cores at low priority beside the CI run, outside CI) |
 | `make restart` | the start bench after a 1 us supply ramp with the LO running, at tt, ff_cold and two mismatch samples at tt (outside CI, one core a run) |
 
 `signoff sim benches/crossed.toml BENCH --corner sf` runs a bench at the crossed corners that no locked corner covers (ss transistors with low passives, ff with high passives, sf and fs).
