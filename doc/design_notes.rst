@@ -1694,6 +1694,10 @@ Each entry gives what failed, its cause and the fix.
      - 17.39 to 19.35 % duty at 4.97 GHz on typical silicon at 85 C and 1.80 V, a corner that no sign-off corner holds.
      - Each enable still fell when the LO line fell, so its NOR rose late and low, and the first driver, which switches above half supply, cut the pulse short.
      - Latch phase NMOS 7.8 to 11.7 um and lift 2 to 3.6 um, and the rows duty_typical_hot and overlap_typical_hot (see Typical silicon at 85 C).
+   * - envelope
+     - ``make envelope`` refused its runs at tt once the row duty_typical_hot existed.
+     - signoff sim runs every row's temperature, so each corner gave a second grid at 85 C, which the grid check counted as repeats.
+     - Each grid passes its temperature with ``--at``, which overrides the row's, and a run off that temperature fails the envelope.
    * - mixer
      - 119 ohm on-resistance at ss_hot.
      - 20 um switches with the channel at vcm.

@@ -168,21 +168,12 @@ def off_temperature(runs, temp):
 
 
 def grid_gaps(runs, failed, corner):
-    """The runs at each temperature must cover the grid of supply and LO once each.
-    Runs that failed count towards the total, so a grid is judged only when none
-    failed."""
+    """The runs of one grid, with those that failed, must cover supply and LO once each."""
     wanted = {(round(vdd, 3), round(flo)) for vdd in SUPPLIES for flo in FREQUENCIES}
-    temps = sorted({run.temp for run in runs})
-    if not temps:
-        return [f"no run at {corner} was judged"]
-    gaps = []
-    if len(runs) + failed != len(wanted) * len(temps):
-        gaps.append(f"runs at {corner} do not cover the grid of supply and LO once at each of {len(temps)} temperatures")
-    for temp in temps:
-        here = [(round(run.vdd, 3), round(run.flo)) for run in runs if run.temp == temp]
-        if not failed and (len(set(here)) != len(here) or set(here) != wanted):
-            gaps.append(f"runs at {corner} and {temp:g} C do not cover the grid of supply and LO once each")
-    return gaps
+    found = {(round(run.vdd, 3), round(run.flo)) for run in runs}
+    if len(runs) + failed != len(wanted) or len(found) != len(runs) or not found <= wanted:
+        return [f"runs at {corner} do not cover the grid of supply and LO once each"]
+    return []
 
 
 def table(runs):

@@ -76,24 +76,23 @@ def grid(temp, skip=0):
     return [envelope.Run("tt", temp, vdd, flo, True, (22.0,) * 4, 5.0) for vdd, flo in points[skip:]]
 
 
-def test_grid_at_two_temperatures():
-    assert envelope.grid_gaps(grid(27) + grid(85), 0, "tt") == []
-    assert envelope.grid_gaps(grid(85) + grid(27), 0, "tt") == []
+def test_whole_grid():
+    assert envelope.grid_gaps(grid(27), 0, "tt") == []
+    assert envelope.grid_gaps(grid(27, skip=1), 1, "tt") == []
 
 
 @pytest.mark.parametrize(
-    "runs, failed, says",
+    "runs, failed",
     [
-        (grid(27) + grid(85, skip=1), 0, "do not cover the grid of supply and LO once at each of 2"),
-        (grid(27) + grid(85, skip=2), 1, "do not cover the grid"),
-        (grid(27) + grid(27)[:1] + grid(85, skip=1), 0, "27 C do not cover"),
-        (grid(27, skip=1), 0, "once at each of 1"),
-        ([], 3, "no run at tt"),
+        (grid(27, skip=1), 0),
+        (grid(27, skip=2), 1),
+        (grid(27) + grid(27)[:1], 0),
+        (grid(27, skip=1) + grid(27)[1:2], 1),
+        ([], 3),
     ],
 )
-def test_grid_gaps(runs, failed, says):
-    gaps = envelope.grid_gaps(runs, failed, "tt")
-    assert gaps and says in " ".join(gaps)
+def test_grid_gaps(runs, failed):
+    assert envelope.grid_gaps(runs, failed, "tt") == ["runs at tt do not cover the grid of supply and LO once each"]
 
 
 def test_table_rows_by_temperature():
