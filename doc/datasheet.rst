@@ -74,7 +74,7 @@ Operating conditions
    * - Condition
      - Value
    * - Supply
-     - 1.62 to 1.98 V, 1.8 V nominal; the divider meets its duty and gap limits at 4.80 and 4.97 GHz from 1.80 V on typical silicon at 27 and 85 C, from 1.71 V at ff_cold and only at 1.98 V on ss silicon (see Divider envelope)
+     - 1.62 to 1.98 V, 1.8 V nominal; the divider meets its duty and gap limits at 4.80 and 4.97 GHz from 1.80 V on typical silicon at 27 and 85 C, from 1.71 V at ff_cold (-20 C), at 1.62 V on ff silicon at 85 C, the one supply run there, and only at 1.98 V on ss silicon (see Divider envelope and Open rows)
    * - Temperature
      - -20 to 85 C
    * - RF source
@@ -230,10 +230,10 @@ Every figure in this table comes from one whole sign-off run, the clean-clone CI
      - transistors, .ac
    * - TIA phase margin, common mode
      - 45 deg min
-     - 78.3 deg
-     - 77.6 deg
-     - 77.3 deg
-     - 79.1 deg
+     - not measured
+     - not measured
+     - not measured
+     - not measured
      - transistors, .ac
    * - Bias current after a 100 ns or 100 us supply ramp, over its operating point
      - 0.95 to 1.05
@@ -256,6 +256,8 @@ Every figure in this table comes from one whole sign-off run, the clean-clone CI
      - 182 mV
      - 307 mV
      - transistors, operating point
+
+The CMFB loop's phase margin is not measured, so the table gives no common-mode figure. The stability bench takes its common-mode figure at the last unity crossing of the return ratio with both output probes driven in phase, 166 to 349 MHz in this run, and below that crossing the return ratio's phase already passes 180 deg (near 16 MHz at tt, with 19 dB of magnitude, in a plain ngspice run of that run's stability deck for TIA I that prints the return ratio point by point), so that figure does not describe the CMFB loop. A margin taken with the loop broken at the CMFB sense device is open (see Open rows).
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model combines .noise runs of the LNTA and one TIA with the switches' thermal noise through the commutation, and refers the source to 290 K at every temperature.
 
@@ -413,8 +415,10 @@ Nothing that the specification asks for is waived. The rows and parts below are 
      - open: the divider does not divide at 1.62 V on ss silicon; its envelope gives the best figures
    * - Divider at 1.62 V on ss silicon
      - open: no sizing of the NOR form divides there (design notes, Slow corners); a change of form needs a design review
-   * - Divider below 1.80 V on typical silicon, at 1.62 V at ff_cold, and at the crossed corners (sf and fs at 1.62 V, ss transistors with low passives below 1.98 V)
-     - open: typical silicon and ff_cold as in Divider envelope; at the crossed corners, on the wide-finger drawing, no division and 19.98 % duty on fs transistors at 85 C, 1.80 V and 4.97 GHz, not run again since
+   * - Divider below 1.80 V on typical silicon, on ff silicon at 1.62 V, and at the crossed corners (sf and fs at 1.62 V, ss transistors with low passives below 1.98 V)
+     - open: typical silicon as in Divider envelope; ff silicon at 1.62 V divides at 4.97 GHz at -20 and 85 C with low and with high passives, but at -20 C its phases overlap (up to 28.7 % and 14.9 ps) with either passives, while at 85 C they hold 22.4 to 24.5 % and 2.8 ps of gap (signoff sim of the duty bench on the extracted lo_core, 1.62 V, at ff_cold and with high passives, each at -20 and 85 C); at the other crossed corners, on the wide-finger drawing, no division and 19.98 % duty on fs transistors at 85 C, 1.80 V and 4.97 GHz, not run again since
+   * - TIA common-mode feedback loop's phase margin
+     - not measured: the stability bench's common-mode figure is taken at the last unity crossing of the common-mode return ratio, which the CMFB loop does not set (see Electrical characteristics)
    * - .ac benches at three cold crossed corners
      - open: the held phase is not reached, so S11 and stability were not measured there
    * - Divider budgets of the plan

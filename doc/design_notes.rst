@@ -752,11 +752,11 @@ The second-stage sources were cut from 11 units for the power row once the divid
      - 19.72 mW
      - -7.0 dBm
 
-Six units keep 0.6 mW of margin on the power row and meet the stretch IIP3 row. At 6 units the phase margin is 80.0 deg or more differential and 77.4 deg or more common mode at every corner (clean-clone CI run).
+Six units keep 0.6 mW of margin on the power row and meet the stretch IIP3 row. At 6 units the differential phase margin is 80.0 deg or more at every corner (clean-clone CI run).
 
 The reference half of the CMFB pair feeds its current into the two first-stage outputs. In the latched state (outputs at vdd, input pair and loads off) that current alone lifts the first-stage outputs and turns the second stage on, so the outputs settle in about 120 ns. The startup bench starts one run in exactly that state.
 
-The 0 V sources vprobe_p and vprobe_n between the second-stage drains and the outputs are loop-gain probes for the stability bench (Tian's method, run once in antiphase for the differential loop and once in phase for the common-mode loop). They are plain wires in normal operation.
+The 0 V sources vprobe_p and vprobe_n between the second-stage drains and the outputs are loop-gain probes for the stability bench (Tian's method, run once in antiphase for the differential loop and once in phase for the common mode). They are plain wires in normal operation. In phase, the return ratio at the probes passes through the CMFB loop and the output stage's Miller loop together, and the bench takes its margin at the last unity crossing: at tt for TIA I the ratio is 54.1 dB at 1 kHz, its phase passes 180 deg near 16 MHz with 19 dB of magnitude, and it crosses unity at 188 MHz with 93.7 deg (a plain ngspice run of the stability deck of the clean-clone CI run, printing the return ratio point by point). Over the four corners that run's last crossings lie at 166 to 349 MHz with 77.3 to 93.7 deg. That figure does not describe the CMFB loop, whose margin is not measured (tia_cmfb_margin on the pending list); the plan is a deck that breaks the loop at the gate of the CMFB sense device XM10, with the differential loop closed.
 
 Noise estimate
 --------------

@@ -192,6 +192,11 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - serious
      - Latch phase NMOS 11.7 um, so enables fall before the LO edge; lift 3.6 um.
      - duty_typical_hot and overlap_typical_hot rows.
+   * - CMFB
+     - The common-mode margin shown was the Miller loop's last crossing, not the CMFB loop's; ff silicon at 1.62 V went unnamed.
+     - moderate
+     - No figure; the CMFB margin is stated unmeasured; ff at 1.62 V listed.
+     - Pending tia_cmfb_margin and crossed_divider.
 
 Checked and left unchanged
 --------------------------
