@@ -257,7 +257,7 @@ Every figure in this table comes from one whole sign-off run, the clean-clone CI
      - 307 mV
      - transistors, operating point
 
-The CMFB loop's phase margin is not measured, so the table gives no common-mode figure. The stability bench takes its common-mode figure at the last unity crossing of the return ratio with both output probes driven in phase, 166 to 349 MHz in this run, and below that crossing the return ratio's phase already passes 180 deg (near 16 MHz at tt, with 19 dB of magnitude, in a plain ngspice run of that run's stability deck for TIA I that prints the return ratio point by point), so that figure does not describe the CMFB loop. A margin taken with the loop broken at the CMFB sense device is open (see Open rows).
+The CMFB loop's phase margin is not measured, so the table gives no common-mode figure. The stability bench takes its common-mode figure at the last unity crossing of the in-phase return ratio, above the frequency where its phase has already passed 180 deg, so that figure does not describe the CMFB loop (design notes, TIA; Open rows).
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model combines .noise runs of the LNTA and one TIA with the switches' thermal noise through the commutation, and refers the source to 290 K at every temperature.
 

@@ -42,7 +42,7 @@ Every figure below comes from one whole `make test` on a clean clone (`bash .ci/
 
 "Out of reach" marks the rows that need the LO running at ss_cold and ss_hot, where the Windmill divider does not divide at 4.80 or 4.97 GHz at 1.62 V. The locked limits record them as out of reach with three attempt records (Slow corners: single large input stage; NOR pairs driven from the pins; searches over all thirteen widths), and they stay on the pending list with their best figures. At 1.62 V the divider divides up to 4.00 GHz at ss_hot and ss_cold, and on ss silicon it meets its duty and gap limits at 4.80 and 4.97 GHz only at 1.98 V (see the divider's envelope in the datasheet). Project rows hold each of those rows at tt and ff_cold (cg, nf, duty, overlap, function and agreement, and lo_core's duty), so a regression where a row is met fails CI. The model's conversion gain at typical (project row cg_tt) is the first row above.
 
-The CMFB loop's phase margin is not measured, so the common-mode row gives no figure. The stability bench's common-mode figure, which signoff judges against that row, is the margin at the last unity crossing of the return ratio with both output probes driven in phase, 166 to 349 MHz in this run. Below that crossing the return ratio's phase already passes 180 deg, near 16 MHz at tt with 19 dB of magnitude (TIA I, a plain ngspice run of this run's stability deck at tt that prints the return ratio point by point), so the figure does not describe the CMFB loop. It is on the pending list as tia_cmfb_margin.
+The CMFB loop's phase margin is not measured, so the common-mode row gives no figure. The stability bench's common-mode figure, which signoff judges against that row, is taken at the last unity crossing of the in-phase return ratio, above the frequency where its phase has already passed 180 deg, so it does not describe the CMFB loop (design notes, TIA). It is on the pending list as tia_cmfb_margin.
 
 The duty bench also prints the divider's own figures: 8.14 to 8.31 mA at tt, the enable loop's slack at half supply (-33 to -38 ps at tt), the disabled NOR's wrong pulse (0.85 to 0.91 V at tt), and the LO pins' capacitance (about 45 fF) and drive power (1.42 to 1.46 mW for both pins at tt). The widest phase at tt (24.2 % against 24 %) is outside the plan's budgets, and the I/Q error's mean of +1.92 deg over its 0.3 deg aim; both are on the pending list with their causes. Each latch enable has an NMOS from vdd gated by the NOR output that sets it, so that the divider leaves the state with every enable low, in which p0 pulses with p180; the start bench holds that at tt and ff_cold, and `make restart` runs a 1 us supply ramp with the LO running. The latch NMOS that pulls each enable low is wide enough to do so before the LO edge on typical silicon at 85 C, where the sign-off corners do not reach, and the project rows duty_typical_hot and overlap_typical_hot hold it there.
 
